@@ -1,0 +1,38 @@
+# ponquadmixer: the designer's verbs.
+#   make sim     the whole chain at the typical corner, its figures printed (the main job)
+#   make check   the tests and the sign-off of every configuration; prints signoff/pending
+#   make tables  the gm/ID and CML delay tables (sizing/tables/*.csv, generated)
+#   make plots   the README's plots (doc/*.png, generated)
+#   make corners the chain at every corner (not part of check; signoff run covers it)
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim check test signoff tables plots corners
+
+sim:
+	signoff sim signoff/ponquadmixer.toml chain --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || status=1; done; exit $$status
+
+check:
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for c in $(SIGNOFF_CONFIGS); do signoff run $$c || status=1; done; \
+	echo "== signoff/pending (what is not met or not built yet) =="; cat signoff/pending; \
+	exit $$status
+
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/cml_table.py
+
+plots:
+	$(PYTHON) doc/plots.py
+
+corners:
+	signoff sim signoff/ponquadmixer.toml chain

@@ -1,0 +1,85 @@
+* chain: the whole of ponquadmixer at one corner, one transient with the range switched mid-run
+*
+* Sources and loads (architecture.md, Benches):
+* - RF: a -40 dBm tone at 885 MHz (f_LO + 5 MHz) from two 100 ohm sources in antiphase,
+*   AC-coupled by 100 pF a side (1.8 ohm at 880 MHz).
+* - Clock: 1.76 GHz, 0.6 V pk-pk a side, 40 ps edges, through 50 ohm a side.
+* - Outputs: the next stage, 20 kohm differential and 2 pF a side, on I and on Q.
+* - HG: high (high range) until 300 ns, then low.
+* The run starts from the operating point with the divider started by .ic; 100 ns settle,
+* high-range window 100 to 300 ns, 100 ns discarded after the range switch (design-review
+* R11), low-range window 400 to 600 ns. Each window is one 5 MHz period, fitted with DC.
+* Prints (ngspice): s11_db, lo_swing_v, steer_pct, headroom_mv; (chain_post.py): gain_high_db,
+* gain_low_db, gain_step_db, iq_phase_deg, ssb_db.
+.include spice/pqm_top.spice
+.include spice/pqm_lo_div2.spice
+.include spice/pqm_ifamp.spice
+.param vemf = 0.0126491
+.param frf = 885e6
+Vdd vdd 0 {vdd}
+.include benches/inc/rf_tone.spice
+.include benches/inc/clock.spice
+* range pin: high range, then low range from 300 ns (100 ps edge)
+Vhg hg 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
+.include benches/inc/loads.spice
+* start the divider: one latch output held low through the operating point
+.ic v(xdut.xlo.lqn)=0.9
+.save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
+.save v(xdut.xp) v(xdut.xn) v(xdut.sp) v(xdut.xcore.sip) v(xdut.xcore.sqp) v(rp1) v(rn1) v(srp)
+.control
+set num_threads=1
+* input match at the operating point
+op
+ac lin 1 880e6 880e6
+let zin = v(rp1,rn1)/((v(srp)-v(rp1))/100)
+let s11 = (zin-200)/(zin+200)
+let s11_db = db(mag(s11))
+print s11_db
+tran 50p 600n 0 10p
+* LO swing at the quad gates, smallest pk-pk of the four lines, one side
+meas tran hip max v(xdut.loip) from=250n to=300n
+meas tran lip min v(xdut.loip) from=250n to=300n
+meas tran hin max v(xdut.loin) from=250n to=300n
+meas tran lin min v(xdut.loin) from=250n to=300n
+meas tran hqp max v(xdut.loqp) from=250n to=300n
+meas tran lqp min v(xdut.loqp) from=250n to=300n
+meas tran hqn max v(xdut.loqn) from=250n to=300n
+meas tran lqn min v(xdut.loqn) from=250n to=300n
+let pp = vector(4)
+let pp[0] = hip - lip
+let pp[1] = hin - lin
+let pp[2] = hqp - lqp
+let pp[3] = hqn - lqn
+let lo_swing_v = minimum(pp)
+print lo_swing_v
+* Bixer steering: the I quad's share of the P side's current at its own crossings (both I
+* gates equal), from the drops across the splitting resistors (V_S - V_X = I RS); the mean
+* of four crossings
+let dvi = v(xdut.xcore.sip) - v(xdut.xp)
+let dvq = v(xdut.xcore.sqp) - v(xdut.xp)
+let dlo = v(xdut.loip) - v(xdut.loin)
+meas tran tc1 when dlo=0 cross=1 from=250n
+meas tran tc2 when dlo=0 cross=2 from=250n
+meas tran tc3 when dlo=0 cross=3 from=250n
+meas tran tc4 when dlo=0 cross=4 from=250n
+meas tran vi1 find dvi at=$&tc1
+meas tran vq1 find dvq at=$&tc1
+meas tran vi2 find dvi at=$&tc2
+meas tran vq2 find dvq at=$&tc2
+meas tran vi3 find dvi at=$&tc3
+meas tran vq3 find dvq at=$&tc3
+meas tran vi4 find dvi at=$&tc4
+meas tran vq4 find dvq at=$&tc4
+let steer_pct = 25*(vi1/(vi1+vq1) + vi2/(vi2+vq2) + vi3/(vi3+vq3) + vi4/(vi4+vq4))
+print steer_pct
+* Gm headroom: the least V_DS of the Gm pair less its V_DSAT estimate is taken in the post
+meas tran vxmin min v(xdut.xp) from=100n to=300n
+meas tran vspmax max v(xdut.sp) from=100n to=300n
+* baseband outputs on a uniform 50 ps grid for the post's tone fits
+let vi = v(ioutp) - v(ioutn)
+let vq = v(qoutp) - v(qoutn)
+linearize vi vq
+wrdata chain_out.txt vi vq
+.endc
+.end

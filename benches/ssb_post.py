@@ -1,0 +1,32 @@
+"""Post of the ssb bench: sideband suppression from the I/Q gain ratio and phase of one window.
+
+Reads ssb_out.txt (t, I, t, Q) from $SIGNOFF_DIR; prints ssb_db, iq_gain_db (Q less I) and
+iq_phase_deg.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from pqm import measure as m  # noqa: E402
+
+F_IF = 5e6
+WINDOW = (100e-9, 300e-9)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    t, (vi, vq) = m.read_wrdata(os.path.join(folder, "ssb_out.txt"), 2)
+    a_i, a_q, phase = m.iq(t, vi, vq, F_IF, *WINDOW)
+    print(f"ssb_db = {m.ssb_db(a_q / a_i, phase):.4f}")
+    print(f"iq_gain_db = {20 * math.log10(a_q / a_i):.5f}")
+    print(f"iq_phase_deg = {phase:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except m.MeasureError as error:
+        print(f"ssb_post: {error}", file=sys.stderr)
+        sys.exit(1)

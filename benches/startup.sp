@@ -1,0 +1,48 @@
+* startup: pqm_bias alone from a supply ramp, 1 us and 100 us, two copies in one transient
+* Each copy has its own supply: an ideal PWL ramp from 0 to {vdd} behind 1 ohm (source
+* impedance). Loads: each output into a diode-connected nfet_01v8 W=4 L=1, standing in for
+* the receivers' diodes (pqm_gm, pqm_lo_div2, two pqm_ota). Zero-volt sources read the current
+* into IB_GM's diode and the supply current.
+* Writes (wrdata, in the run folder): startup_fast.txt and startup_slow.txt, each with the
+* IB_GM current, the supply current and the sum of the four output currents, all in A.
+* benches/startup_post.py reads them and prints settle_us, idd_bias_ua and ib_ua.
+.param tr_fast = 1u
+.param tr_slow = 100u
+* --- copy 1: 1 us ramp
+Vs1 vs1 0 PWL(0 0 {tr_fast} {vdd})
+Rs1 vs1 vdd1 1
+Vm1 vdd1 vdd1b 0
+Xb1 vdd1b 0 gm1 lo1 ifi1 ifq1 pqm_bias
+Va1 gm1 dgm1 0
+Vb1 lo1 dlo1 0
+Vc1 ifi1 difi1 0
+Vd1 ifq1 difq1 0
+XLa1 dgm1 dgm1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLb1 dlo1 dlo1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLc1 difi1 difi1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLd1 difq1 difq1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- copy 2: 100 us ramp
+Vs2 vs2 0 PWL(0 0 {tr_slow} {vdd})
+Rs2 vs2 vdd2 1
+Vm2 vdd2 vdd2b 0
+Xb2 vdd2b 0 gm2 lo2 ifi2 ifq2 pqm_bias
+Va2 gm2 dgm2 0
+Vb2 lo2 dlo2 0
+Vc2 ifi2 difi2 0
+Vd2 ifq2 difq2 0
+XLa2 dgm2 dgm2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLb2 dlo2 dlo2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLc2 difi2 difi2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLd2 difq2 difq2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.save i(va1) i(vb1) i(vc1) i(vd1) i(vm1) i(va2) i(vb2) i(vc2) i(vd2) i(vm2)
+.control
+set num_threads=1
+* both copies start from zero volts everywhere (uic): a dead reference stays dead
+* 150 us: the slow ramp ends at 100 us and has 50 us to settle; max step 20 ns
+tran 5n 150u 0 20n uic
+let iout1 = i(va1) + i(vb1) + i(vc1) + i(vd1)
+let iout2 = i(va2) + i(vb2) + i(vc2) + i(vd2)
+wrdata startup_fast.txt i(va1) i(vm1) iout1
+wrdata startup_slow.txt i(va2) i(vm2) iout2
+.endc
+.end
