@@ -21,7 +21,7 @@ Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
 .include benches/inc/loads.spice
 * a small imbalance in the divider at t = 0 stands in for the noise that starts it
 .ic v(xdut.xlo.lqn)=0.01
-.save v(rp1) v(rn1) v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
+.save v(vdd) v(rp1) v(rn1) v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 .control
 set num_threads=1
 tran 10p 350n 0 10p uic
@@ -33,15 +33,15 @@ meas tran hqp max v(xdut.loqp) from=250n to=350n
 meas tran lqp min v(xdut.loqp) from=250n to=350n
 meas tran hqn max v(xdut.loqn) from=250n to=350n
 meas tran lqn min v(xdut.loqn) from=250n to=350n
-meas tran cmi avg v(ioutp,0) from=250n to=350n
-meas tran cmin avg v(ioutn,0) from=250n to=350n
-meas tran cmq avg v(qoutp,0) from=250n to=350n
-meas tran cmqn avg v(qoutn,0) from=250n to=350n
+meas tran cmi avg v(ioutp) from=250n to=350n
+meas tran cmin avg v(ioutn) from=250n to=350n
+meas tran cmq avg v(qoutp) from=250n to=350n
+meas tran cmqn avg v(qoutn) from=250n to=350n
 let lo_pp_ip = hip - lip
 let lo_pp_in = hin - lin
 let lo_pp_qp = hqp - lqp
 let lo_pp_qn = hqn - lqn
-let vdd_final = v(vdd)[length(v(vdd))-1]
+meas tran vdd_final avg v(vdd) from=300n to=350n
 echo "lo_pp $&lo_pp_ip $&lo_pp_in $&lo_pp_qp $&lo_pp_qn" > lo_leak_checks.txt
 echo "if_out $&cmi $&cmin $&cmq $&cmqn" >> lo_leak_checks.txt
 echo "vdd $&vdd_final" >> lo_leak_checks.txt

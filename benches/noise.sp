@@ -33,7 +33,8 @@
 *   source's share against 2 x 4kT x 200 ohm x gain^2.
 * Left out: LO noise; flicker noise folded by the switching beyond its frozen-state share;
 * RF-band sources' harmonics above 5 x f_LO and their baseband (c0) path; the Q output.
-* Writes: noise_bb_K.raw, noise_rf_K.raw (.noise densities, K = 0..15) and noise_ac.txt.
+* Writes: noise_bb_K.raw, noise_rf_K.raw (.noise densities, K = 0..15), and the complex .ac
+* transfers phase by phase: noise_ac_w.txt (w), noise_ac_s.txt (signal), noise_ac_z.txt (Z_T).
 .include spice/pqm_ifamp.spice
 * frozen LO: phase index and levels
 .param lo_k = 0
@@ -84,6 +85,16 @@ HPB prb prb_a VSIN -0.5
 * and into the I quad's output (IP in, IN out)
 IXINJ xn xp dc 0 ac 0
 ITST in ip dc 0 ac 0
+* AC test currents across each switch, drain to source as its channel noise flows: the sign
+* of each switch's frozen transfer to the I output, for its flicker noise (see the post)
+ISWI1 ip xcore.sip dc 0 ac 0
+ISWI2 in xcore.sip dc 0 ac 0
+ISWI3 in xcore.sin dc 0 ac 0
+ISWI4 ip xcore.sin dc 0 ac 0
+ISWQ1 qp xcore.sqp dc 0 ac 0
+ISWQ2 qn xcore.sqp dc 0 ac 0
+ISWQ3 qn xcore.sqn dc 0 ac 0
+ISWQ4 qp xcore.sqn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -91,14 +102,38 @@ set num_threads=1
 option sparse
 set filetype=ascii
 set appendwrite
-* fresh files: the .ac tables are appended phase by phase
-shell rm -f noise_ac_w.txt noise_ac_s.txt noise_ac_z.txt
+* pass 1: each frozen state's DC current drawn by the quads from the four outputs (drains)
+let iip = vector(16)
+let iin = vector(16)
+let iqp = vector(16)
+let iqn = vector(16)
 let k = 0
 while k < 16
   alterparam lo_k = $&k
   reset
-  * baseband sources: output noise density at the I output, 1 and 2 MHz
-  noise v(ioutp,ioutn) vrfp lin 2 1e6 2e6 1
+  op
+  let iip[k] = @m.xcore.xmi1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmi4.msky130_fd_pr__nfet_01v8[id]
+  let iin[k] = @m.xcore.xmi2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmi3.msky130_fd_pr__nfet_01v8[id]
+  let iqp[k] = @m.xcore.xmq1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmq4.msky130_fd_pr__nfet_01v8[id]
+  let iqn[k] = @m.xcore.xmq2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmq3.msky130_fd_pr__nfet_01v8[id]
+  let k = k + 1
+end
+print iip iin iqp iqn
+* fresh files: the .ac tables are appended phase by phase
+shell rm -f noise_ac_w.txt noise_ac_s.txt noise_ac_z.txt noise_ac_sw.txt
+let k = 0
+while k < 16
+  alterparam lo_k = $&k
+  reset
+  if k = 0
+    * the frozen LO's levels as used (phase 0: LOIP at its top, LOIN at its bottom)
+    op
+    let nf_lo_high_v = v(loip)
+    let nf_lo_low_v = v(loin)
+    print nf_lo_high_v nf_lo_low_v
+  end
+  * baseband sources: output noise density at the I output, 1, 2 and 3 MHz
+  noise v(ioutp,ioutn) vrfp lin 3 1e6 3e6 1
   setplot previous
   write noise_bb_{$&k}.raw
   * RF-band sources: density of the quad's differential RF output current, n x 880 MHz
@@ -111,28 +146,31 @@ while k < 16
   alter itst acmag = 0
   alter ixinj acmag = 1
   ac lin 5 880e6 4400e6
-  let kk = k + 0*frequency
-  let wre = real(v(prb))
-  let wim = imag(v(prb))
-  wrdata noise_ac_w.txt kk wre wim
+  let wx = v(prb)
+  wrdata noise_ac_w.txt wx
   * signal: 1 V differential EMF to the quad's output current
   alter ixinj acmag = 0
   alter vrfp acmag = 0.5
   alter vrfn acmag = 0.5
   ac lin 1 880e6 880e6
-  let kk = k + 0*frequency
-  let sre = real(v(prb))
-  let sim = imag(v(prb))
-  wrdata noise_ac_s.txt kk sre sim
-  * transimpedance: quad output current to the I output, 1 and 2 MHz
+  let hs = v(prb)
+  wrdata noise_ac_s.txt hs
+  * transimpedance: quad output current to the I output, 1, 2 and 3 MHz
   alter vrfp acmag = 0
   alter vrfn acmag = 0
   alter itst acmag = 1
-  ac lin 2 1e6 2e6
-  let kk = k + 0*frequency
-  let zre = real(v(ioutp) - v(ioutn))
-  let zim = imag(v(ioutp) - v(ioutn))
-  wrdata noise_ac_z.txt kk zre zim
+  ac lin 3 1e6 3e6
+  let zt = v(ioutp) - v(ioutn)
+  wrdata noise_ac_z.txt zt
+  alter itst acmag = 0
+  * each switch's transfer to the I output, 1 MHz
+  foreach sw iswi1 iswi2 iswi3 iswi4 iswq1 iswq2 iswq3 iswq4
+    alter $sw acmag = 1
+    ac lin 1 1e6 1e6
+    let gsw = v(ioutp) - v(ioutn)
+    wrdata noise_ac_sw.txt gsw
+    alter $sw acmag = 0
+  end
   let k = k + 1
 end
 .endc

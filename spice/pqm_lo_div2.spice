@@ -17,8 +17,11 @@ XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XCK VDD VSS CKP CKN CKBP CKBN IB pqm_ckbuf
 XLQ VDD VSS LIN LIP CKBP CKBN LQP LQN IB pqm_cml_latch
 XLI VDD VSS LQP LQN CKBN CKBP LIP LIN IB pqm_cml_latch
-XBI VDD VSS LIP LIN LOIP LOIN IB pqm_lobuf
-XBQ VDD VSS LQP LQN LOQP LOQN IB pqm_lobuf
+* shared LO-buffer rail: d = 4 mA x 37.5 ohm = 0.15 V under VDD for both buffers, so the
+* I and Q lines share one high level (pqm_lobuf). Generic poly w 16 um (0.25 mA/um), l 12.45.
+XRSH VDD TOPLO sky130_fd_pr__res_generic_po w=16 l=12.45
+XBI TOPLO VSS LIP LIN LOIP LOIN IB pqm_lobuf
+XBQ TOPLO VSS LQP LQN LOQP LOQN IB pqm_lobuf
 * wire load, estimate: about 100 um of routing on each internal line
 CW1 CKBP VSS 8f
 CW2 CKBN VSS 8f
