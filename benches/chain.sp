@@ -27,6 +27,22 @@ Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
 .ic v(xdut.xlo.lqn)=0.9
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 .save v(xdut.xp) v(xdut.xn) v(xdut.sp) v(xdut.xcore.sip) v(xdut.xcore.sqp) v(rp1) v(rn1) v(srp)
+.save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifq.xota.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifq.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifq.xota.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifq.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 * input match at the operating point
@@ -73,9 +89,102 @@ meas tran vi4 find dvi at=$&tc4
 meas tran vq4 find dvq at=$&tc4
 let steer_pct = 25*(vi1/(vi1+vq1) + vi2/(vi2+vq2) + vi3/(vi3+vq3) + vi4/(vi4+vq4))
 print steer_pct
-* Gm headroom: the least V_DS of the Gm pair less its V_DSAT estimate is taken in the post
-meas tran vxmin min v(xdut.xp) from=100n to=300n
-meas tran vspmax max v(xdut.sp) from=100n to=300n
+* Headroom (architecture.md, Budgets): the least V_DS - V_DSAT over 100 to 600 ns of the
+* Gm pair, the eight switches, and each IF amplifier's input pair and tail, in mV
+let headroom_mv = 1e6
+let headroom_gm_mv = 1e6
+let h_xgm_xm1 = @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xgm_xm1 min h_xgm_xm1 from=100n to=600n
+if 1000*hm_xgm_xm1 lt headroom_gm_mv
+  let headroom_gm_mv = 1000*hm_xgm_xm1
+end
+let h_xgm_xm2 = @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xgm_xm2 min h_xgm_xm2 from=100n to=600n
+if 1000*hm_xgm_xm2 lt headroom_gm_mv
+  let headroom_gm_mv = 1000*hm_xgm_xm2
+end
+if headroom_gm_mv lt headroom_mv
+  let headroom_mv = headroom_gm_mv
+end
+let headroom_sw_mv = 1e6
+let h_xmi1 = @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmi1 min h_xmi1 from=100n to=600n
+if 1000*hm_xmi1 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmi1
+end
+let h_xmi2 = @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmi2 min h_xmi2 from=100n to=600n
+if 1000*hm_xmi2 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmi2
+end
+let h_xmi3 = @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmi3 min h_xmi3 from=100n to=600n
+if 1000*hm_xmi3 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmi3
+end
+let h_xmi4 = @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmi4 min h_xmi4 from=100n to=600n
+if 1000*hm_xmi4 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmi4
+end
+let h_xmq1 = @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmq1 min h_xmq1 from=100n to=600n
+if 1000*hm_xmq1 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmq1
+end
+let h_xmq2 = @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmq2 min h_xmq2 from=100n to=600n
+if 1000*hm_xmq2 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmq2
+end
+let h_xmq3 = @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmq3 min h_xmq3 from=100n to=600n
+if 1000*hm_xmq3 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmq3
+end
+let h_xmq4 = @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xmq4 min h_xmq4 from=100n to=600n
+if 1000*hm_xmq4 lt headroom_sw_mv
+  let headroom_sw_mv = 1000*hm_xmq4
+end
+if headroom_sw_mv lt headroom_mv
+  let headroom_mv = headroom_sw_mv
+end
+let headroom_if_mv = 1e6
+let h_xifi_xm1 = @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xifi_xm1 min h_xifi_xm1 from=100n to=600n
+if 1000*hm_xifi_xm1 lt headroom_if_mv
+  let headroom_if_mv = 1000*hm_xifi_xm1
+end
+let h_xifi_xm2 = @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xifi_xm2 min h_xifi_xm2 from=100n to=600n
+if 1000*hm_xifi_xm2 lt headroom_if_mv
+  let headroom_if_mv = 1000*hm_xifi_xm2
+end
+let h_xifi_xmt = @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xifi_xmt min h_xifi_xmt from=100n to=600n
+if 1000*hm_xifi_xmt lt headroom_if_mv
+  let headroom_if_mv = 1000*hm_xifi_xmt
+end
+let h_xifq_xm1 = @m.xdut.xifq.xota.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifq.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xifq_xm1 min h_xifq_xm1 from=100n to=600n
+if 1000*hm_xifq_xm1 lt headroom_if_mv
+  let headroom_if_mv = 1000*hm_xifq_xm1
+end
+let h_xifq_xm2 = @m.xdut.xifq.xota.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifq.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xifq_xm2 min h_xifq_xm2 from=100n to=600n
+if 1000*hm_xifq_xm2 lt headroom_if_mv
+  let headroom_if_mv = 1000*hm_xifq_xm2
+end
+let h_xifq_xmt = @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran hm_xifq_xmt min h_xifq_xmt from=100n to=600n
+if 1000*hm_xifq_xmt lt headroom_if_mv
+  let headroom_if_mv = 1000*hm_xifq_xmt
+end
+if headroom_if_mv lt headroom_mv
+  let headroom_mv = headroom_if_mv
+end
+print headroom_gm_mv headroom_sw_mv headroom_if_mv headroom_mv
 * baseband outputs on a uniform 50 ps grid for the post's tone fits
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)

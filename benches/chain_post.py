@@ -25,8 +25,7 @@ def main():
     low = [m.gain_db(ai_l, V_EMF), m.gain_db(aq_l, V_EMF)]
     steps = [h - l for h, l in zip(high, low)]
     # the step farthest from its 16 dB target is the worse one
-    _, worst_off = m.largest([abs(step - 16.0) for step in steps])
-    step = next(s for s in steps if abs(s - 16.0) == worst_off)
+    _, step = m.farthest(steps, 16.0)
     print(f"gain_high_db = {m.weakest(high)[1]:.4f}")
     print(f"gain_low_db = {m.weakest(low)[1]:.4f}")
     print(f"gain_step_db = {step:.4f}")

@@ -15,6 +15,9 @@
 * IB_LO, which feeds the divider in pqm_top, ends in a copy of the divider's bias diode.
 *
 * Method (noise_post.py does the arithmetic; its docstring has the equations):
+* - Pass 1 (op only): each state's DC drain current of the quads into the four outputs.
+*   Pass 2 restores, in every state, the LO-averaged DC current at each output (ICIP..ICQN,
+*   noiseless DC sources), so RL and the IF amplifiers sit at their running operating point.
 * - Sense: 0 V sources VSIP/VSIN between the I quad's outputs and its pole capacitor carry the
 *   quad's RF output current (the 23 pF short it at 880 MHz); the CCVS pair HPA/HPB, a probe
 *   only, gives v(prb) = (i(VSIP) - i(VSIN))/2, the differential RF output current.
@@ -26,15 +29,22 @@
 *   the output by the phase-averaged transimpedance from the quad's output (test current
 *   ITST across IP/IN) to the I output at 1 MHz.
 * - Baseband sources (RS, switches, RL, the IF amplifiers, pqm_bias, bench parts): per
-*   phase, .noise at the I output at 1 MHz; the mean of the 16 powers (white noise under a
-*   time-varying gain).
+*   phase, .noise at the I output at 1 MHz; white parts: the mean of the 16 powers. The
+*   switches' flicker is slow beside the LO, so it adds coherently over a period: the mean
+*   of its signed amplitudes, the sign of each switch's frozen transfer from an .ac run with
+*   a test current across that switch (ISWI1..ISWQ4). The post also prints nf_dsb_bound_db,
+*   with that flicker taken as a mean of powers (an upper bound).
 * - F_DSB = total output noise / the source's share at n = 1 (both sidebands), the source
 *   taken at 290 K. Cross-checks printed: the conversion gain from the same runs, and the
-*   source's share against 2 x 4kT x 200 ohm x gain^2.
-* Left out: LO noise; flicker noise folded by the switching beyond its frozen-state share;
-* RF-band sources' harmonics above 5 x f_LO and their baseband (c0) path; the Q output.
+*   source's share against 2 x 4kT x 200 ohm x gain^2; the post fails if they disagree.
+* Left out: LO noise (amplitude and phase); flicker folded by the switching other than the
+*   frozen-state share above; the RF-band sources' harmonics above 5 x f_LO and their
+*   baseband (c0) path, zero without mismatch; mismatch; the switching dynamics that the
+*   frozen states miss (this deck's conversion gain reads about 0.9 dB above the chain
+*   transient at tt, so the figure may read up to about that much low); the Q output.
 * Writes: noise_bb_K.raw, noise_rf_K.raw (.noise densities, K = 0..15), and the complex .ac
-* transfers phase by phase: noise_ac_w.txt (w), noise_ac_s.txt (signal), noise_ac_z.txt (Z_T).
+* transfers phase by phase: noise_ac_w.txt (w), noise_ac_s.txt (signal), noise_ac_z.txt (Z_T),
+* noise_ac_sw.txt (each switch to the I output). Prints nf_lo_high_v, nf_lo_low_v (LO used).
 .include spice/pqm_ifamp.spice
 * frozen LO: phase index and levels
 .param lo_k = 0
@@ -85,6 +95,15 @@ HPB prb prb_a VSIN -0.5
 * and into the I quad's output (IP in, IN out)
 IXINJ xn xp dc 0 ac 0
 ITST in ip dc 0 ac 0
+* DC restoring currents (bench stand-ins, noiseless, no AC load): in each frozen state they
+* draw from each output the time average of the quads' drain current less this state's, so
+* that RL, the pole caps and the IF amplifiers sit at their running (LO-averaged) operating
+* point; a frozen state alone would put them at the extremes of the 2 f_LO common-mode swing
+* (at ss_cold it pushed the IF amplifier's input out of range at some phases)
+ICIP ip 0 dc 0
+ICIN in 0 dc 0
+ICQP qp 0 dc 0
+ICQN qn 0 dc 0
 * AC test currents across each switch, drain to source as its channel noise flows: the sign
 * of each switch's frozen transfer to the I output, for its flicker noise (see the post)
 ISWI1 ip xcore.sip dc 0 ac 0
@@ -118,13 +137,20 @@ while k < 16
   let iqn[k] = @m.xcore.xmq2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmq3.msky130_fd_pr__nfet_01v8[id]
   let k = k + 1
 end
-print iip iin iqp iqn
 * fresh files: the .ac tables are appended phase by phase
 shell rm -f noise_ac_w.txt noise_ac_s.txt noise_ac_z.txt noise_ac_sw.txt
 let k = 0
 while k < 16
   alterparam lo_k = $&k
   reset
+  let cor = mean(iip) - iip[k]
+  alter icip dc = $&cor
+  let cor = mean(iin) - iin[k]
+  alter icin dc = $&cor
+  let cor = mean(iqp) - iqp[k]
+  alter icqp dc = $&cor
+  let cor = mean(iqn) - iqn[k]
+  alter icqn dc = $&cor
   if k = 0
     * the frozen LO's levels as used (phase 0: LOIP at its top, LOIN at its bottom)
     op

@@ -11,6 +11,8 @@ Inputs, written by benches/noise.sp in $SIGNOFF_DIR; phase k = 0..15, phi_k = k 
   noise_ac_s.txt  s_k: i_d per volt of the source's differential EMF, at 880 MHz
   noise_ac_z.txt  Z_k: the I output (V) per unit test current into the quad's output,
                   1, 2 and 3 MHz
+  noise_ac_sw.txt g_sk: the I output (V) per unit test current across switch s (drain to
+                  source), 1 MHz, switches in the order MI1..MI4, MQ1..MQ4
 
 Method. The input network and the Gm are time-invariant; the quad weighs the Gm's drain
 current by w(phi) on its way to its output. A source d in the RF band (the 200 ohm source,
@@ -20,9 +22,14 @@ i_X at n f_LO +- f_IF lands at f_IF with the Fourier coefficient
     c_n = (1/16) sum_k w_k exp(+j n phi_k)
 (the same weight for both sidebands). Its density at the output is then
     N_d = sum_n 2 |c_n|^2 / mean_k |w_k|^2  x  mean_k P_dk(n)  x  |Z|^2,  Z = mean_k Z_k(1 MHz).
-Baseband sources (RS, switches, RL, the IF amplifiers, pqm_bias, the bench's parts) are white
-or slow at 1 MHz, so under the time-varying gain their output density is the time average of
-the frozen ones: N_d = mean_k P_dk(1 MHz at the output).
+Baseband sources (RS, switches, RL, the IF amplifiers, pqm_bias, the bench's parts): their
+white parts, under the time-varying gain, give the time average of the frozen densities,
+N_d = mean_k P_dk(1 MHz at the output). The switches' flicker part is slow beside the LO, so
+over one period it adds coherently: N = |mean_k sqrt(F_sk) g_sk / |g_sk||^2, F_sk the frozen
+flicker density of switch s and g_sk its signed transfer to the output
+(noise_ac_sw.txt). nf_dsb_bound_db takes that flicker as a mean of powers instead, an upper
+bound (mean of squares >= square of mean). The other blocks are nearly time-invariant (the
+deck holds the outputs at the LO-averaged DC current), so both ways agree for them.
     F_DSB = total / N_source(n = 1), the source taken at 290 K:
     F = (N_added + N_s1 x 290/T) / (N_s1 x 290/T),
 N_s1 the source's share through the fundamental (both sidebands), T the run's temperature.
@@ -34,9 +41,17 @@ sum to ngspice's total; the conversion gain from the same runs gives back the so
 thermal noise of about 250 ohm a side (rl_check within a factor of 2: poly resistors do
 make noise in .noise).
 
-Left out: LO noise (the lines are noiseless DC sources); flicker noise folded by the
-switching beyond its frozen-state share; the RF-band sources' harmonics above 5 f_LO and
-their baseband path through c_0 (about 0 for a balanced quad); the Q output.
+Known answer: the same deck on toy blocks (a noisy 200 ohm termination, an ideal Gm of
+20 mS, an ideal weight w = cos(phi), RL = 250 ohm, a 1 kohm noise current weighted by w,
+an ideal IF amplifier) must read F = 1 + 2 T/290 (4.87 dB at 27 C): 1 from the termination,
+0.8 from RL and 0.2 from the weighted 1 kohm, against the source's 1.
+
+Left out: LO noise (the lines are noiseless DC sources); flicker folded by the switching
+other than the frozen-state share above; the RF-band sources' harmonics above 5 f_LO and
+their baseband path through c_0 (zero without mismatch); mismatch; the switching dynamics
+that frozen states miss (the conversion gain read here, nf_gain_est_db, sits about 0.9 dB
+above the chain transient's at tt, so nf_dsb_db may read up to about that much low); the
+Q output.
 """
 
 import math

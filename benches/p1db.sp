@@ -1,6 +1,6 @@
 * p1db: input 1 dB compression, high range, six input levels in one transient
 *
-* The RF EMF steps through -40, -28, -24, -20, -16 and -12 dBm available (200 ohm), each
+* The RF EMF steps through -40, -24, -20, -16, -12 and -8 dBm available (200 ohm), each
 * level held 250 ns (300 ns for the first): 50 ns to settle after each 1 ns step (100 ns
 * from the operating point for the first), then one 200 ns window (a whole 5 MHz period).
 * Sources and loads as in chain; HG high. The post fits each window and interpolates where
@@ -11,9 +11,9 @@
 .param frf = 885e6
 .param pi = 3.14159265358979
 Vdd vdd 0 {vdd}
-* EMF envelope (V peak differential): -40 -28 -24 -20 -16 -12 dBm
-Venv env 0 pwl(0 0.0126491 300n 0.0126491 301n 0.0502377 550n 0.0502377 551n 0.0796214
-+ 800n 0.0796214 801n 0.126191 1050n 0.126191 1051n 0.200000 1300n 0.200000 1301n 0.317608)
+* EMF envelope (V peak differential): -40 -24 -20 -16 -12 -8 dBm
+Venv env 0 pwl(0 0.0126491 300n 0.0126491 301n 0.0798105 550n 0.0798105 551n 0.126491
++ 800n 0.126491 801n 0.200475 1050n 0.200475 1051n 0.317731 1300n 0.317731 1301n 0.50357)
 Renv env 0 1meg
 * two 100 ohm sources in antiphase, AC-coupled (as benches/inc/rf_tone.spice)
 Bp srp 0 v = 0.5*v(env)*sin(2*pi*frf*time)

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from pqm import measure as m  # noqa: E402
 
 F_IF = 5e6
-LEVELS_DBM = [-40, -28, -24, -20, -16, -12]
+LEVELS_DBM = [-40, -24, -20, -16, -12, -8]
 WINDOWS = [(100e-9, 300e-9), (350e-9, 550e-9), (600e-9, 800e-9), (850e-9, 1050e-9),
            (1100e-9, 1300e-9), (1350e-9, 1550e-9)]
 

@@ -250,6 +250,12 @@ def weakest(values):
     return k, values[k]
 
 
+def farthest(values, target):
+    """(index, value) of the value farthest from target: the worse of two gain steps."""
+    k, _ = largest([abs(float(value) - target) for value in values])
+    return k, float(values[k])
+
+
 def largest(values):
     """(index, value) of the largest value: the worse of two settling times or currents."""
     k, value = weakest([-float(value) for value in values])

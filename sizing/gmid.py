@@ -19,7 +19,7 @@ with VGS), each quantity is interpolated onto a grid of gm/ID:
     gds_id = gds / ID                             (1/V)
     gm_gds = gm / gds                             (intrinsic gain)
 
-Writes sizing/tables/gmid_<device>_L<L>.csv (L in um as 0.15, 0.3, 0.5, 1) and prints one
+Writes sizing/tables/gmid_<device>_L<L>.csv (L in um as 0.15, 0.18, 0.3, 0.35, 0.5, 1) and prints one
 sanity line a table.  Run from anywhere: python3 sizing/gmid.py
 """
 import math
@@ -36,7 +36,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"]
-LENGTHS = [0.15, 0.3, 0.5, 1.0]
+LENGTHS = [0.15, 0.18, 0.3, 0.35, 0.5, 1.0]
 W_REF = 5.0          # um, one finger; inside the kit's 5..7 um width bin at every length
 VDS = 0.9            # V (magnitude)
 VGS_MAX = 1.8        # V (magnitude)

@@ -14,14 +14,14 @@
 .subckt pqm_ota VDD VSS INP INN OUTP OUTN SNP SNN IB
 
 * ---- bias: IB diode and tails (nfet L 0.5, 6.25 uA/um per 4 um unit) ----
-XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA diode, 6.25 uA/um, gm/ID about 11.5: same unit as every tail below
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA diode, 6.25 uA/um, gmid nfet_01v8 L0.5 row gm/ID=12 (5.8 uA/um): same unit as every tail below
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=76 nf=19 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ stage-1 tail, 19 units = 475 uA; VDS >= 0.2 V left at ss_cold, VG 0.95 V
 XMTC CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB tail, 1 unit = 25 uA
 
 * ---- stage 1 ----
-XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.35 W=140 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6 $ input pair, 256 uA, 1.8 uA/um, gm/ID about 17 (gm 4.5 mS); nfet, not lvt: at high VG (1.3 V at ss_cold) the lvt source rose to the drains and the pair went triode
+XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.35 W=140 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6 $ input pair, 256 uA, 1.8 uA/um, gmid nfet_01v8 L0.35 row gm/ID=18 (2.1 uA/um; gm 4.5 mS); nfet, not lvt: at high VG (1.3 V at ss_cold) the lvt source rose to the drains and the pair went triode
 XM2 D2 INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.35 W=140 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6 $ matched to XM1, own instance
-XM3 D1 PG VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ load, 256 uA, 1.6 uA/um, gm/ID about 14; L 0.18: VSG 0.86 V at tt (L 0.25 gave 1.07 V, no headroom), gds/ID 0.65 /V
+XM3 D1 PG VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ load, 256 uA, 1.6 uA/um, gmid pfet_01v8 L0.18 row gm/ID=14 (1.4 uA/um); L 0.18: VSG 0.86 V at tt (L 0.25 gave 1.07 V, no headroom), gds/ID 0.65 /V
 XM4 D2 PG VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ matched to XM3
 XMX1 D1 D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cross-coupled, about 16 uA, gm 0.22 mS: cancels half the stage-1 drain conductance (VDS of the pair is only 0.16..0.25 V), stage-1 gain x2
 XMX2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to XMX1
@@ -31,7 +31,7 @@ XRC2 D2 PG VSS sky130_fd_pr__res_high_po w=1 l=91.2 $ matched to XRC1
 * ---- stage 2 ----
 XM5 OUTP D1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=180 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201 $ 9/8 of the load (a mirror): 276 uA, gm 3.9 mS; drives OUTP in phase with INP
 XM6 OUTN D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=180 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201 $ matched to XM5
-XM7 OUTP NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ sink, 6 units of XMND: 267 uA + feedback DC (up to 130 uA), 12..16 uA/um
+XM7 OUTP NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ sink, 6 units of XMND: 267 uA + feedback DC (up to 130 uA), 12..16 uA/um, gmid nfet_01v8 L0.35 row gm/ID=11 (10.3 uA/um)
 XM8 OUTN NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matched to XM7
 XCC1 OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Miller, about 3.3 pF: GBW = gm1 / (2 pi Cc) about 200 MHz
 XCC2 OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ matched to XCC1

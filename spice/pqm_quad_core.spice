@@ -14,9 +14,11 @@ XRSIP XP SIP sky130_fd_pr__res_generic_po w=10 l=8.3
 XRSQP XP SQP sky130_fd_pr__res_generic_po w=10 l=8.3
 XRSIN XN SIN sky130_fd_pr__res_generic_po w=10 l=8.3
 XRSQN XN SQN sky130_fd_pr__res_generic_po w=10 l=8.3
-* Switches: nfet_01v8 L 0.15, W 80 um in 8 fingers: V_ov about 0.2 V at the full 2 mA
-* (sizing/gmid.py table nfet_01v8 L0.15, 25 uA/um), gate about 0.13 pF, so each LO line
-* (two gates) sees about 0.26 pF with its wire. Each switch is its own instance (matching).
+* Switches: nfet_01v8 L 0.15, W 80 um in 8 fingers: 25 uA/um at the full 2 mA, gmid
+* nfet_01v8 L0.15 row gm/ID=10 (28 uA/um, V_ov 0.13 V), so V_ov,on + I RS = 0.21 V < V_sw/2
+* = 0.3 V (the Bixer's steering margin); 1 mA (the even split) is row gm/ID=14. Gate about
+* 0.13 pF, so each LO line (two gates) sees about 0.26 pF with its wire. Each switch is
+* its own instance (matching).
 XMI1 IP LOIP SIP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMI2 IN LOIN SIP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMI3 IN LOIP SIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9

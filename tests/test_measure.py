@@ -142,6 +142,9 @@ def test_worst_in_both_orders():
     assert m.weakest([20.5, 21.0]) == (0, 20.5)
     assert m.largest([1.2, 3.4]) == (1, 3.4)
     assert m.largest([3.4, 1.2]) == (0, 3.4)
+    assert m.farthest([15.2, 16.5], 16.0) == (0, 15.2)
+    assert m.farthest([16.5, 15.2], 16.0) == (1, 15.2)
+    assert m.farthest([17.1, 15.2], 16.0) == (0, 17.1)
     with pytest.raises(m.MeasureError):
         m.weakest([])
     with pytest.raises(m.MeasureError):

@@ -1,0 +1,146 @@
+"""The benches' posts on synthetic records with known answers, and on broken ones, which
+must fail (non-zero exit, no figure)."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from pqm import measure as m  # noqa: E402
+
+
+def run_post(name, folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / name)], cwd=ROOT, capture_output=True,
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    figures = {}
+    for line in done.stdout.splitlines():
+        if "=" in line and not line.startswith("#"):
+            key, value = line.split("=", 1)
+            figures[key.strip()] = float(value)
+    return done.returncode, figures
+
+
+def write(path, t, *ys):
+    path.write_text("\n".join(" ".join(f"{v:.10e}" for pair in zip([tt] * len(ys), row) for v in pair)
+                              for tt, row in zip(t, zip(*ys))) + "\n")
+
+
+def tone(t, amplitude, phase_deg, f=5e6):
+    return amplitude * np.cos(2 * np.pi * f * t + math.radians(phase_deg))
+
+
+V_EMF = 0.0126491
+
+
+def chain_record(tmp_path, q_sign=1.0, gain_high=22.5, gain_low=6.5, q_gain_db=0.0):
+    t = np.arange(0, 600.01e-9, 50e-12)
+    a_high = V_EMF / 2 * 10 ** (gain_high / 20)
+    a_low = V_EMF / 2 * 10 ** (gain_low / 20)
+    a = np.where(t < 300e-9, a_high, a_low)
+    vi = a * np.cos(2 * np.pi * 5e6 * t)
+    vq = q_sign * a * 10 ** (q_gain_db / 20) * np.cos(2 * np.pi * 5e6 * t - math.pi / 2)
+    write(tmp_path / "chain_out.txt", t, vi, vq)
+
+
+def test_chain_post_known_gains_and_phase(tmp_path):
+    chain_record(tmp_path, q_gain_db=-0.2)
+    code, figures = run_post("chain_post.py", tmp_path)
+    assert code == 0
+    assert figures["gain_high_db"] == pytest.approx(22.3, abs=0.01)  # Q, the weaker
+    assert figures["gain_low_db"] == pytest.approx(6.3, abs=0.01)
+    assert figures["gain_step_db"] == pytest.approx(16.0, abs=0.01)
+    assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=0.05)
+
+
+def test_chain_post_swapped_q_reads_minus_90(tmp_path):
+    chain_record(tmp_path, q_sign=-1.0)
+    code, figures = run_post("chain_post.py", tmp_path)
+    assert code == 0
+    assert figures["iq_phase_deg"] == pytest.approx(-90.0, abs=0.05)
+    assert figures["ssb_db"] < -30
+
+
+def test_chain_post_fails_without_its_record(tmp_path):
+    code, figures = run_post("chain_post.py", tmp_path)
+    assert code != 0 and not figures
+    (tmp_path / "chain_out.txt").write_text("0 1 0 2\n1e-9 oops 1e-9 3\n")
+    code, figures = run_post("chain_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_ssb_post_known_imbalance(tmp_path):
+    t = np.arange(0, 300.01e-9, 50e-12)
+    g = 10 ** (0.3 / 20)
+    write(tmp_path / "ssb_out.txt", t, tone(t, 0.1, 0), tone(t, 0.1 * g, -87.0))
+    code, figures = run_post("ssb_post.py", tmp_path)
+    assert code == 0
+    assert figures["ssb_db"] == pytest.approx(m.ssb_db(g, 87.0), abs=0.01)
+    assert figures["iq_phase_deg"] == pytest.approx(87.0, abs=0.02)
+    assert figures["iq_gain_db"] == pytest.approx(0.3, abs=0.001)
+
+
+def test_p1db_post_known_compression(tmp_path):
+    t = np.arange(0, 1550.01e-9, 50e-12)
+    levels = [-40, -24, -20, -16, -12, -8]
+    gains = [22.5, 22.5, 22.4, 22.0, 21.5, 19.0]   # 1 dB down at -12 dBm exactly
+    starts = [0, 300e-9, 550e-9, 800e-9, 1050e-9, 1300e-9, 1e9]
+    a = np.zeros_like(t)
+    for k, level in enumerate(levels):
+        inside = (t >= starts[k]) & (t < starts[k + 1])
+        a[inside] = m.emf_for_dbm(level) / 2 * 10 ** (gains[k] / 20)
+    vi = a * np.cos(2 * np.pi * 5e6 * t)
+    write(tmp_path / "p1db_out.txt", t, vi, vi * 1.01)
+    code, figures = run_post("p1db_post.py", tmp_path)
+    assert code == 0
+    assert figures["p1db_dbm"] == pytest.approx(-12.0, abs=0.05)
+
+
+def test_lo_leak_post_known_power_and_its_checks(tmp_path):
+    t = np.arange(0, 350.001e-9, 10e-12)
+    vd = 0.01 * np.cos(2 * np.pi * 880e6 * t) + 0.002 * np.cos(2 * np.pi * 1.76e9 * t)
+    vc = 0.001 * np.cos(2 * np.pi * 880e6 * t)
+    write(tmp_path / "lo_leak_out.txt", t, vd, vc)
+    good = "lo_pp 0.7 0.7 0.71 0.69\nif_out 1.0 1.0 1.01 0.99\nvdd 1.8\n"
+    (tmp_path / "lo_leak_checks.txt").write_text(good)
+    code, figures = run_post("lo_leak_post.py", tmp_path)
+    assert code == 0
+    assert figures["lo_leak_dbm"] == pytest.approx(10 * math.log10(0.01 ** 2 / 400 / 1e-3), abs=0.01)
+    assert figures["lo2_leak_dbm"] == pytest.approx(10 * math.log10(0.002 ** 2 / 400 / 1e-3), abs=0.05)
+    # a dead LO line, an IF output stuck low, a garbled line: no figure
+    for bad in (good.replace("0.69", "0.35"), good.replace("0.99", "0.05"), good.replace("vdd 1.8", "vdd x")):
+        (tmp_path / "lo_leak_checks.txt").write_text(bad)
+        code, figures = run_post("lo_leak_post.py", tmp_path)
+        assert code != 0 and not figures
+
+
+def startup_record(tmp_path, name, final, tau=0.2e-6, start=1e-6):
+    t = np.linspace(0, 150e-6, 30001)
+    i_gm = final * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
+    write(tmp_path / f"startup_{name}.txt", t, i_gm, 5 * i_gm, 4 * i_gm)
+
+
+def test_startup_post_known_settling_in_both_orders(tmp_path):
+    # the fast ramp settles 0.5 us after its 90 % point, the slow one at once: the worse wins
+    startup_record(tmp_path, "fast", 25e-6, tau=0.5e-6 / math.log(20), start=0.9e-6)
+    startup_record(tmp_path, "slow", 25e-6, tau=1e-9, start=0.0)
+    code, figures = run_post("startup_post.py", tmp_path)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(0.5, abs=0.02)
+    startup_record(tmp_path, "fast", 25e-6, tau=1e-9, start=0.0)
+    startup_record(tmp_path, "slow", 25e-6, tau=0.5e-6 / math.log(20), start=90e-6)
+    code, figures = run_post("startup_post.py", tmp_path)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_startup_post_fails_a_dead_reference(tmp_path):
+    startup_record(tmp_path, "fast", 25e-6)
+    startup_record(tmp_path, "slow", 2e-9)   # stuck at leakage
+    code, figures = run_post("startup_post.py", tmp_path)
+    assert code != 0 and "settle_us" not in figures
