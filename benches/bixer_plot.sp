@@ -4,7 +4,7 @@
 * folder: bixer_currents.txt, the drain currents of the four switches that the P side of the
 * Gm feeds (I quad: XMI1 to IP, XMI2 to IN; Q quad: XMQ1 to QP, XMQ2 to QN) with the LO
 * lines, over the last 2 ns; iq_out.txt, the I and Q differential outputs over 100 to 300 ns.
-* Prints the mean of each branch current over the last 2 ns (one LO period is 1.136 ns).
+* Prints the mean of each branch current (A) over the last 2 ns (one LO period is 1.136 ns).
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice
 .include spice/pqm_ifamp.spice
@@ -26,10 +26,10 @@ let ii1 = @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[id]
 let ii2 = @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[id]
 let iq1 = @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[id]
 let iq2 = @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[id]
-meas tran i_mi1_ua avg ii1 from=298n to=300n
-meas tran i_mi2_ua avg ii2 from=298n to=300n
-meas tran i_mq1_ua avg iq1 from=298n to=300n
-meas tran i_mq2_ua avg iq2 from=298n to=300n
+meas tran i_mi1_a avg ii1 from=298n to=300n
+meas tran i_mi2_a avg ii2 from=298n to=300n
+meas tran i_mq1_a avg iq1 from=298n to=300n
+meas tran i_mq2_a avg iq2 from=298n to=300n
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)
 let loi = v(xdut.loip) - v(xdut.loin)
