@@ -1,15 +1,20 @@
 # ponquadmixer: the designer's verbs.
+#   make setup   installs the Python packages that the posts, tests and plots import (pinned)
 #   make sim     the whole chain at the typical corner, its figures printed (the main job)
 #   make check   the tests and the sign-off of every configuration; prints signoff/pending
 #   make tables  the gm/ID and CML delay tables (sizing/tables/*.csv, generated)
 #   make plots   the README's plots (doc/*.png, generated)
 #   make corners the chain at every corner (not part of check; signoff run covers it)
+#   make leak-mc the LO leakage in mismatch samples at tt (a longer run, not part of check)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff tables plots corners
+.PHONY: setup sim check test signoff tables plots corners leak-mc
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 sim:
 	signoff sim signoff/ponquadmixer.toml chain --corner tt
@@ -36,3 +41,6 @@ plots:
 
 corners:
 	signoff sim signoff/ponquadmixer.toml chain
+
+leak-mc:
+	signoff sim signoff/ponquadmixer.toml lo_leak --samples 6
