@@ -36,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except m.MeasureError as error:
-        print(f"chain_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    m.run_post("chain_post", main)

@@ -58,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except m.MeasureError as error:
-        print(f"lo_leak_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    m.run_post("lo_leak_post", main)

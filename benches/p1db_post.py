@@ -32,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except m.MeasureError as error:
-        print(f"p1db_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    m.run_post("p1db_post", main)

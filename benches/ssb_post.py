@@ -25,8 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except m.MeasureError as error:
-        print(f"ssb_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    m.run_post("ssb_post", main)

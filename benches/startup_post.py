@@ -16,7 +16,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from pqm.measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from pqm.measure import read_wrdata, run_post, settle_time  # noqa: E402
 
 IB_DESIGN = 25e-6        # A, per output, tt
 RAMPS = {"fast": 1e-6, "slow": 100e-6}   # supply ramp times in startup.sp, s
@@ -46,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("startup", main)

@@ -26,7 +26,8 @@ signoff/pending.
      - Front end near 7 dB (effective gate reactance about 150 ohm, RL 250 ohm, R1
        2.5 kohm); chain about 22.5 dB in the high range.
      - p1db row at every corner; chain prints gain_low_db (the front end, IF at 0 dB).
-     - P1dB -13.0 dBm at tt; gain_low_db 5.97 to 7.53 dB over the corners.
+     - P1dB -13.1 dBm at tt, -14.7 (ss_cold) to -11.0 dBm (ff_hot); gain_low_db 5.97 to
+       7.53 dB over the corners.
    * - R2
      - A switched branch across R1 could only add gain and moved the pole; an nfet switch
        at VG stays off from 1.62 V.
@@ -97,7 +98,7 @@ signoff/pending.
        function_tt (one tt run); the simulator's rate measured first.
      - CI wall time and each bench's CPU time, in the README.
      - About 2 CPU minutes a simulated microsecond for the whole IP; the whole sign-off
-       run in about 7 minutes on 6 cores (README).
+       run in 6 min 7 s on 8 cores, 38 CPU minutes (README, with each bench's time).
    * - R10
      - Pole capacitors of 20 pF an I/Q pair against the real RL par R1 put the pole near
        57 MHz.

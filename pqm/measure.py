@@ -15,6 +15,7 @@ Conventions (architecture.md, 'Frequency plan and figures'):
 """
 
 import math
+import sys
 
 import numpy as np
 
@@ -260,3 +261,12 @@ def largest(values):
     """(index, value) of the largest value: the worse of two settling times or currents."""
     k, value = weakest([-float(value) for value in values])
     return k, -value
+
+
+def run_post(name, main):
+    """Run a bench's post: a MeasureError exits non-zero and prints no figure."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
