@@ -5,13 +5,14 @@
 #   make tables  the gm/ID and CML delay tables (sizing/tables/*.csv, generated)
 #   make plots   the README's plots (doc/*.png, generated)
 #   make corners the chain at every corner (not part of check; signoff run covers it)
+#   make blocks  the block benches (LO path, IF amplifier) at tt
 #   make leak-mc the LO leakage in mismatch samples at tt (a longer run, not part of check)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim check test signoff tables plots corners leak-mc
+.PHONY: setup sim check test signoff tables plots corners leak-mc blocks
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -44,3 +45,6 @@ corners:
 
 leak-mc:
 	signoff sim signoff/ponquadmixer.toml lo_leak --samples 6
+
+blocks:
+	signoff sim signoff/ponquadmixer.toml lo_div2 ifamp pole --corner tt

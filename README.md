@@ -97,6 +97,10 @@ bash .ci/run          # installs what the project uses, then runs the tests: mak
 
 `make check` installs nothing. It runs the measurement tests (`pytest`) and
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+Other targets: `make blocks` runs the block benches at tt (LO path, IF amplifier, pole),
+`make corners` runs the chain at every corner, `make leak-mc` runs the LO leakage in
+mismatch samples, `make plots` remakes the plots, and `make tables` remakes the sizing
+tables.
 
 ## Sign-off
 
