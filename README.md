@@ -151,7 +151,10 @@ so wall time is CPU time. The figures come from the run folders' time stamps.
 
 The simulator runs the whole IP at about 2 CPU minutes a simulated microsecond (chain: 70 s
 for 0.6 us). The whole sign-off run took 6 min 7 s of wall time and 38 CPU minutes on
-8 cores.
+8 cores. The whole CI, `bash .ci/run` on a clean clone of commit cada66c with an empty HOME
+and nothing beside it, took 6 min 45 s on 8 cores (pip check, 25 tests, the sign-off run
+with its planted fault). It ended SIGNOFF OPEN with the same figures as the run above.
+The commit after it changed only this paragraph.
 
 ## Layout of the repository
 
