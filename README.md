@@ -110,7 +110,8 @@ benches at every corner and mismatch sample and judges each figure against the l
 limits. Its last line is the verdict. **Only SIGNOFF PASS is signed off.** Today the verdict
 is SIGNOFF OPEN: everything that fails is listed on `signoff/pending` with its reason
 (the model and its two rows, the drawn core, two planted faults that come with those
-parts, and the datasheet).
+parts, and the datasheet). The same list also holds the unmet stretch noise row and three
+finds in the plan that the design works around.
 
 One fault is planted now, as signoff's `[[fault]]`: `tests/faults/swap_q_lo.patch` swaps
 the Q quad's LO pair. In the run above, function_tt caught it (iq_phase_deg near -90).
