@@ -70,3 +70,14 @@ are schematic simulations (ngspice through ``signoff sim``) unless an entry says
 :Fix: the 5.73 um resistors of entry 3 (heads 2.4 % and 0.4 %); the whole chain now gives
   15.19 dB at ss_cold and 15.75 dB at tt. The rest of the ss_cold shift is the
   transmission gates' resistance and the OTA's loop gain.
+
+7. P1dB staircase that never compressed at ff_hot
+------------------------------------------------
+:Seen: the first whole sign-off run gave no P1dB at ff_hot: the gain at the top level of the
+  staircase (-12 dBm) was still within 0.3 dB of its -40 dBm value, so the post refused to
+  give a figure (a check that can't decide fails).
+:Cause: the bench, not the circuit: the mixer and IF amplifier stay linear further at
+  ff_hot (1.98 V) than the staircase reached.
+:Fix: the levels are -40, -24, -20, -16, -12 and -8 dBm; P1dB now reads -14.7 to -11.0 dBm
+  over the corners (signoff run), and the post still fails a staircase that never
+  compresses (tests/test_measure.py).

@@ -42,14 +42,14 @@ XRZ2 ZN D2 VSS sky130_fd_pr__res_high_po w=1 l=1.2 $ matched to XRZ1
 XRS1 SNP VCS VSS sky130_fd_pr__res_high_po w=1 l=122 $ 40 kohm sense: 80 kohm across the outputs, small beside the 20 kohm load
 XRS2 SNN VCS VSS sky130_fd_pr__res_high_po w=1 l=122 $ matched to XRS1
 XRT1 VDD RT1 VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ reference divider, 4 units of 20 kohm over 5: VREF = 5/9 VDD, 10 uA at 1.8 V
-XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XRT4 RT3 VREF VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XRB1 VREF RB1 VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XRB5 RB4 VSS VSS sky130_fd_pr__res_high_po w=1 l=60.4
+XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
+XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
+XRT4 RT3 VREF VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
+XRB1 VREF RB1 VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
+XRB5 RB4 VSS VSS sky130_fd_pr__res_high_po w=1 l=60.4 $ divider unit, 20 kohm, matched to XRT1 (own instance)
 XMC1 CA VCS CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ error pair, sense side, about 12.5 uA, 3 uA/um, gm/ID about 15; lvt for the 0.9 V input at ss_cold
 XMC2 CB VREF CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side, matched to XMC1
 XMPA CA CA VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the sense-side current
