@@ -155,7 +155,7 @@ for 0.6 us). The whole sign-off run took 6 min 7 s of wall time and 38 CPU minut
 8 cores. The whole CI, `bash .ci/run` on a clean clone of commit cada66c with an empty HOME
 and nothing beside it, took 6 min 45 s on 8 cores (pip check, 25 tests, the sign-off run
 with its planted fault). It ended SIGNOFF OPEN with the same figures as the run above.
-The commit after it changed only this paragraph.
+The commits after it changed only comments, documents and the pending list.
 
 ## Layout of the repository
 
