@@ -1,4 +1,6 @@
-* bixer_plot: the data of the README's two plots (doc/plots.py runs it at tt)
+* bixer_plot: the data of the README's two plots (doc/plots.py runs it at tt, on the
+* schematic: it reads the switch currents by device name, and the extracted core renumbers
+* its devices)
 *
 * The chain's sources and loads, high range, -40 dBm at f_LO + 5 MHz. Writes, in the run
 * folder: bixer_currents.txt, the drain currents of the four switches that the P side of the

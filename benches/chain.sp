@@ -9,7 +9,7 @@
 * The run starts from the operating point with the divider started by .ic; 100 ns settle,
 * high-range window 100 to 300 ns, 100 ns discarded after the range switch (design-review
 * R11), low-range window 400 to 600 ns. Each window is one 5 MHz period, fitted with DC.
-* Prints (ngspice): s11_db, lo_swing_v, steer_pct, headroom_mv; (chain_post.py): gain_high_db,
+* Prints (ngspice): s11_db, lo_swing_v, steer_pct, headroom_mv, vds_sw_min_mv; (chain_post.py): gain_high_db,
 * gain_low_db, gain_step_db, iq_phase_deg, ssb_db.
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice
@@ -26,17 +26,10 @@ Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
 * start the divider: one latch output held low through the operating point
 .ic v(xdut.xlo.lqn)=0.9
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
-.save v(xdut.xp) v(xdut.xn) v(xdut.sp) v(xdut.xcore.sip) v(xdut.xcore.sqp) v(rp1) v(rn1) v(srp)
+.save v(xdut.xp) v(xdut.xn) v(xdut.sp) v(rp1) v(rn1) v(srp) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+.save v(xdut.xcore.sip) v(xdut.xcore.sin) v(xdut.xcore.sqp) v(xdut.xcore.sqn)
 .save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
@@ -90,7 +83,8 @@ meas tran vq4 find dvq at=$&tc4
 let steer_pct = 25*(vi1/(vi1+vq1) + vi2/(vi2+vq2) + vi3/(vi3+vq3) + vi4/(vi4+vq4))
 print steer_pct
 * Headroom (architecture.md, Budgets): the least V_DS - V_DSAT over 100 to 600 ns of the
-* Gm pair, the eight switches, and each IF amplifier's input pair and tail, in mV
+* Gm pair and of each IF amplifier's input pair and tail, in mV; for the switches, their
+* least V_DS (below)
 let headroom_mv = 1e6
 let headroom_gm_mv = 1e6
 let h_xgm_xm1 = @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -106,49 +100,50 @@ end
 if headroom_gm_mv lt headroom_mv
   let headroom_mv = headroom_gm_mv
 end
-let headroom_sw_mv = 1e6
-let h_xmi1 = @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi1.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmi1 min h_xmi1 from=100n to=600n
-if 1000*hm_xmi1 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmi1
+* the switches: the extracted core's devices have no schematic names, so their V_DSAT can't
+* be read; the least V_DS of the eight (drain less source node) stands in, printed as
+* vds_sw_min_mv, to be set against the switches' V_DSAT of 0.11 to 0.2 V (gmid nfet_01v8
+* L0.15 rows gm/ID=10 to 14, the full side current and the even split)
+let vds_sw_min_mv = 1e6
+let vds_sw0 = v(xdut.ip) - v(xdut.xcore.sip)
+meas tran vm_sw0 min vds_sw0 from=100n to=600n
+if 1000*vm_sw0 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw0
 end
-let h_xmi2 = @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi2.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmi2 min h_xmi2 from=100n to=600n
-if 1000*hm_xmi2 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmi2
+let vds_sw1 = v(xdut.in) - v(xdut.xcore.sip)
+meas tran vm_sw1 min vds_sw1 from=100n to=600n
+if 1000*vm_sw1 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw1
 end
-let h_xmi3 = @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi3.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmi3 min h_xmi3 from=100n to=600n
-if 1000*hm_xmi3 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmi3
+let vds_sw2 = v(xdut.in) - v(xdut.xcore.sin)
+meas tran vm_sw2 min vds_sw2 from=100n to=600n
+if 1000*vm_sw2 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw2
 end
-let h_xmi4 = @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmi4.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmi4 min h_xmi4 from=100n to=600n
-if 1000*hm_xmi4 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmi4
+let vds_sw3 = v(xdut.ip) - v(xdut.xcore.sin)
+meas tran vm_sw3 min vds_sw3 from=100n to=600n
+if 1000*vm_sw3 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw3
 end
-let h_xmq1 = @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmq1 min h_xmq1 from=100n to=600n
-if 1000*hm_xmq1 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmq1
+let vds_sw4 = v(xdut.qp) - v(xdut.xcore.sqp)
+meas tran vm_sw4 min vds_sw4 from=100n to=600n
+if 1000*vm_sw4 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw4
 end
-let h_xmq2 = @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmq2 min h_xmq2 from=100n to=600n
-if 1000*hm_xmq2 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmq2
+let vds_sw5 = v(xdut.qn) - v(xdut.xcore.sqp)
+meas tran vm_sw5 min vds_sw5 from=100n to=600n
+if 1000*vm_sw5 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw5
 end
-let h_xmq3 = @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmq3 min h_xmq3 from=100n to=600n
-if 1000*hm_xmq3 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmq3
+let vds_sw6 = v(xdut.qn) - v(xdut.xcore.sqn)
+meas tran vm_sw6 min vds_sw6 from=100n to=600n
+if 1000*vm_sw6 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw6
 end
-let h_xmq4 = @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xmq4 min h_xmq4 from=100n to=600n
-if 1000*hm_xmq4 lt headroom_sw_mv
-  let headroom_sw_mv = 1000*hm_xmq4
-end
-if headroom_sw_mv lt headroom_mv
-  let headroom_mv = headroom_sw_mv
+let vds_sw7 = v(xdut.qp) - v(xdut.xcore.sqn)
+meas tran vm_sw7 min vds_sw7 from=100n to=600n
+if 1000*vm_sw7 lt vds_sw_min_mv
+  let vds_sw_min_mv = 1000*vm_sw7
 end
 let headroom_if_mv = 1e6
 let h_xifi_xm1 = @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -184,7 +179,7 @@ end
 if headroom_if_mv lt headroom_mv
   let headroom_mv = headroom_if_mv
 end
-print headroom_gm_mv headroom_sw_mv headroom_if_mv headroom_mv
+print headroom_gm_mv vds_sw_min_mv headroom_if_mv headroom_mv
 * baseband outputs on a uniform 50 ps grid for the post's tone fits
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)

@@ -1,6 +1,6 @@
 * lo_div2: the LO path alone (pqm_lo_div2) from .op, divider started by .ic
 * Stimulus: 1.76 GHz clock, 0.6 V pk-pk a side, 40 ps edges, ideal PULSE sources behind
-* 50 ohm a side. IB: 25 uA from an ideal source standing in for pqm_bias (fed from its own
+* 50 ohm a side. IB: 98 uA (IB_LO) from an ideal source standing in for pqm_bias (fed from its own
 * supply node so idd_lo_ma is the LO path's current alone). Loads: 0.25 pF on each LO line,
 * an estimate of two mixer switch gates plus wire.
 * Prints: lo_swing_v (smallest pk-pk of the four lines, one side), lo_vhigh_v (highest
@@ -16,7 +16,7 @@
 Vdd vdd 0 {vdd}
 Vm vdd vdd_lo 0
 Vb vddb 0 {vdd}
-Ib vddb ib 25u
+Ib vddb ib 98u
 * clock: both sides start low, so the coupling capacitors see no differential step at t=0
 Vcp ckp_s 0 PULSE(0.6 {0.6+ckpp} 0 40p 40p {tck/2-40p} {tck})
 Vcn ckn_s 0 PULSE(0.6 {0.6+ckpp} {tck/2} 40p 40p {tck/2-40p} {tck})

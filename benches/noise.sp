@@ -10,14 +10,19 @@
 *   LOIP = lo_mid + lo_amp cos(phi), LOIN = lo_mid - lo_amp cos(phi)
 *   LOQP = lo_mid + lo_amp cos(phi + 90), LOQN = lo_mid - lo_amp cos(phi + 90)  (Q leads I)
 * each behind a noiseless 385 ohm (the LO buffer's load resistor: the lines' source
-* impedance; the LO's own noise is left out). lo_mid, lo_amp: the measured LO levels
-* (defaults: tt, 0.92 to 1.66 V at the quad gates); a corner may set them as params.
-* IB_LO, which feeds the divider in pqm_top, ends in a copy of the divider's bias diode.
+* impedance; the LO's own noise is left out). lo_mid, lo_amp: the LO levels of the corner
+* being run (design-review F6), measured first in the same deck: pqm_lo_div2, fed by IB_LO
+* and the bench clock (benches/inc/clock.spice), drives a second pqm_quad_core (its LO load:
+* the switch gates, with the source nodes carrying the side current from two 2 mA bench
+* sinks standing in for the Gm) for 30 ns from .ic; the high and low levels over the last
+* 10 ns, averaged over the four lines, set lo_mid and lo_amp. That side circuit shares only
+* the ideal supply and the bias with the noise path, so it adds nothing to the output noise.
 *
 * Method (noise_post.py does the arithmetic; its docstring has the equations):
-* - Pass 1 (op only): each state's DC drain current of the quads into the four outputs.
-*   Pass 2 restores, in every state, the LO-averaged DC current at each output (ICIP..ICQN,
-*   noiseless DC sources), so RL and the IF amplifiers sit at their running operating point.
+* - Pass 1 (op only): each state's DC level at the four outputs, and the outputs' DC
+*   resistance. Pass 2 restores, in every state, the LO-averaged DC level at each output
+*   (ICIP..ICQN, noiseless DC sources drawing (V_k - mean V)/R_dc), so RL and the IF
+*   amplifiers sit at their running operating point.
 * - Sense: 0 V sources VSIP/VSIN between the I quad's outputs and its pole capacitor carry the
 *   quad's RF output current (the 23 pF short it at 880 MHz); the CCVS pair HPA/HPB, a probe
 *   only, gives v(prb) = (i(VSIP) - i(VSIN))/2, the differential RF output current.
@@ -44,7 +49,8 @@
 *   transient at tt, so the figure may read up to about that much low); the Q output.
 * Writes: noise_bb_K.raw, noise_rf_K.raw (.noise densities, K = 0..15), and the complex .ac
 * transfers phase by phase: noise_ac_w.txt (w), noise_ac_s.txt (signal), noise_ac_z.txt (Z_T),
-* noise_ac_sw.txt (each switch to the I output). Prints nf_lo_high_v, nf_lo_low_v (LO used).
+* noise_ac_sw.txt (each switch to the I output). Prints nf_lo_high_v, nf_lo_low_v (the LO
+* levels used, from this corner's divider run).
 .include spice/pqm_ifamp.spice
 * frozen LO: phase index and levels
 .param lo_k = 0
@@ -77,8 +83,14 @@ XIFQ vdd 0 qp qn qoutp qoutn hg ib_ifq pqm_ifamp
 .include benches/inc/loads.spice
 
 * ---- bench stand-ins ----
-* the divider's 25 uA bias diode (as in pqm_lo_div2): pqm_bias's IB_LO output sees its load
-XMIB ib_lo ib_lo 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the corner's LO levels: the divider from the bench clock into a copy of the core (F6)
+.include spice/pqm_lo_div2.spice
+.include benches/inc/clock.spice
+XLO vdd 0 ckp ckn cloip cloin cloqp cloqn ib_lo pqm_lo_div2
+XCLO vdd 0 cxp cxn cloip cloin cloqp cloqn cip cin cqp cqn pqm_quad_core
+ICXP cxp 0 dc 2m
+ICXN cxn 0 dc 2m
+.ic v(xlo.lqn)=0.9
 * frozen LO lines: DC sources behind the LO buffer's 385 ohm, noiseless (LO noise left out)
 Vloip loip_s 0 dc {lo_mid + lo_amp*cos(lo_phi)}
 Vloin loin_s 0 dc {lo_mid - lo_amp*cos(lo_phi)}
@@ -96,9 +108,9 @@ HPB prb prb_a VSIN -0.5
 IXINJ xn xp dc 0 ac 0
 ITST in ip dc 0 ac 0
 * DC restoring currents (bench stand-ins, noiseless, no AC load): in each frozen state they
-* draw from each output the time average of the quads' drain current less this state's, so
-* that RL, the pole caps and the IF amplifiers sit at their running (LO-averaged) operating
-* point; a frozen state alone would put them at the extremes of the 2 f_LO common-mode swing
+* draw from each output what brings it to its level averaged over the states (about the
+* time average of the quads' drain current less this state's), so that RL, the pole caps
+* and the IF amplifiers sit at their running (LO-averaged) operating point; a frozen state alone would put them at the extremes of the 2 f_LO common-mode swing
 * (at ss_cold it pushed the IF amplifier's input out of range at some phases)
 ICIP ip 0 dc 0
 ICIN in 0 dc 0
@@ -121,35 +133,76 @@ set num_threads=1
 option sparse
 set filetype=ascii
 set appendwrite
-* pass 1: each frozen state's DC current drawn by the quads from the four outputs (drains)
-let iip = vector(16)
-let iin = vector(16)
-let iqp = vector(16)
-let iqn = vector(16)
+* the corner's LO levels at the quad gates (F6): the divider's run into the copy core
+tran 20p 30n 0 10p
+meas tran h1 max v(cloip) from=20n to=30n
+meas tran l1 min v(cloip) from=20n to=30n
+meas tran h2 max v(cloin) from=20n to=30n
+meas tran l2 min v(cloin) from=20n to=30n
+meas tran h3 max v(cloqp) from=20n to=30n
+meas tran l3 min v(cloqp) from=20n to=30n
+meas tran h4 max v(cloqn) from=20n to=30n
+meas tran l4 min v(cloqn) from=20n to=30n
+let lo_top = (h1 + h2 + h3 + h4)/4
+let lo_bot = (l1 + l2 + l3 + l4)/4
+let lo_mid_v = (lo_top + lo_bot)/2
+let lo_amp_v = (lo_top - lo_bot)/2
+print lo_mid_v lo_amp_v
+alterparam lo_mid = $&lo_mid_v
+alterparam lo_amp = $&lo_amp_v
+reset
+* back to the constant plot: the vectors below must outlive each analysis's own plot
+setplot const
+* pass 1: each frozen state's DC level at the four outputs, uncorrected; their mean over the
+* 16 states is the LO-averaged level that the restoring currents hold in pass 2. The outputs'
+* DC resistance (RL with the IF amplifier's input) comes from a 10 uA step in state 0.
+* (By node voltages, not device currents: the extracted core's devices have no schematic
+* names.)
+let vip = vector(16)
+let vin = vector(16)
+let vqp = vector(16)
+let vqn = vector(16)
+let zip = vector(1)
+let zin = vector(1)
+let zqp = vector(1)
+let zqn = vector(1)
 let k = 0
 while k < 16
   alterparam lo_k = $&k
   reset
   op
-  let iip[k] = @m.xcore.xmi1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmi4.msky130_fd_pr__nfet_01v8[id]
-  let iin[k] = @m.xcore.xmi2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmi3.msky130_fd_pr__nfet_01v8[id]
-  let iqp[k] = @m.xcore.xmq1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmq4.msky130_fd_pr__nfet_01v8[id]
-  let iqn[k] = @m.xcore.xmq2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmq3.msky130_fd_pr__nfet_01v8[id]
+  let vip[k] = v(ip)
+  let vin[k] = v(in)
+  let vqp[k] = v(qp)
+  let vqn[k] = v(qn)
   let k = k + 1
 end
+alterparam lo_k = 0
+reset
+alter icip dc = 10u
+alter icin dc = 10u
+alter icqp dc = 10u
+alter icqn dc = 10u
+op
+let zip[0] = (vip[0] - v(ip))/10u
+let zin[0] = (vin[0] - v(in))/10u
+let zqp[0] = (vqp[0] - v(qp))/10u
+let zqn[0] = (vqn[0] - v(qn))/10u
+print zip zin zqp zqn
 * fresh files: the .ac tables are appended phase by phase
 shell rm -f noise_ac_w.txt noise_ac_s.txt noise_ac_z.txt noise_ac_sw.txt
 let k = 0
 while k < 16
   alterparam lo_k = $&k
   reset
-  let cor = mean(iip) - iip[k]
+  * draw from each output what lifts (or lowers) it from this state's level to the mean
+  let cor = (vip[k] - mean(vip))/zip
   alter icip dc = $&cor
-  let cor = mean(iin) - iin[k]
+  let cor = (vin[k] - mean(vin))/zin
   alter icin dc = $&cor
-  let cor = mean(iqp) - iqp[k]
+  let cor = (vqp[k] - mean(vqp))/zqp
   alter icqp dc = $&cor
-  let cor = mean(iqn) - iqn[k]
+  let cor = (vqn[k] - mean(vqn))/zqn
   alter icqn dc = $&cor
   if k = 0
     * the frozen LO's levels as used (phase 0: LOIP at its top, LOIN at its bottom)

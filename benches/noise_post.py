@@ -38,7 +38,7 @@ The split (nf_part_*_pct) is each block's share of that total, in percent.
 Checks, each of which fails the bench: every file present and complete; the device densities
 sum to ngspice's total; the conversion gain from the same runs gives back the source's share
 (src_check = N_s1 / (2 x 4kT x 200 ohm x A^2), within 20%); the load resistors RL make the
-thermal noise of about 250 ohm a side (rl_check within a factor of 2: poly resistors do
+thermal noise of about 320 ohm a side (rl_check within a factor of 2: poly resistors do
 make noise in .noise).
 
 Known answer: the same deck on toy blocks (a noisy 200 ohm termination, an ideal Gm of
@@ -65,7 +65,7 @@ N_HARM = 5            # RF points n x 880 MHz, n = 1..5
 F_LO = 880e6
 F_IF = (1e6, 2e6, 3e6)  # baseband points; the figure is at the first
 R_SOURCE = 200.0      # differential source resistance, ohm
-R_LOAD_SIDE = 250.0   # RL a side, nominal (four 1 kohm stripes)
+R_LOAD_SIDE = 320.0   # RL a side, nominal (four 1.28 kohm stripes)
 T0 = 290.0            # the noise figure's reference temperature, K
 K_B = 1.380649e-23
 
@@ -75,11 +75,8 @@ RF_BLOCKS = (("source", ("rsp", "rsn")),
              ("gm", ("xgm.",)))
 # the switches, in the order of the deck's test currents ISWI1..ISWQ4
 SWITCHES = ["mi1", "mi2", "mi3", "mi4", "mq1", "mq2", "mq3", "mq4"]
-BB_BLOCKS = (("core_rs", ("xcore.xrs",)),
-             ("core_sw", ("xcore.xm",)),
-             ("core_rl", ("xcore.xrl",)),
-             ("core", ("xcore.",)),
-             ("ifamp", ("xifi.", "xifq.")),
+# the core's devices are told apart by core_map (by name or by nets), not by prefix
+BB_BLOCKS = (("ifamp", ("xifi.", "xifq.")),
              ("bias", ("xbias.",)))
 
 
@@ -158,12 +155,75 @@ def block_of(device, table):
     return None
 
 
-def switch_of(device):
-    """'m.xcore.xmi1.msky130_fd_pr__nfet_01v8' -> 'mi1'."""
-    path = device.split(".")
-    if len(path) < 3 or path[1] != "xcore" or path[2][1:] not in SWITCHES:
-        raise NoiseError(f"{device}: not one of the core's switches")
-    return path[2][1:]
+# the core's switches by their output (drain) and gate nets, as in spice/pqm_quad_core.spice
+SWITCH_NETS = {("ip", "loip"): "mi1", ("in", "loin"): "mi2", ("in", "loip"): "mi3", ("ip", "loin"): "mi4",
+               ("qp", "loqp"): "mq1", ("qn", "loqn"): "mq2", ("qn", "loqp"): "mq3", ("qp", "loqn"): "mq4"}
+OUTPUTS = ("ip", "in", "qp", "qn")
+
+
+def core_map(folder):
+    """{instance: (block, switch or None)} for the core's devices, from the run's netlist.
+
+    The schematic names its devices (XMI1, XRSIP, XRLIP1, ...), and so does the toy; the
+    extracted core's devices are numbered (X0, X1, ...), so they are told apart by model and,
+    for the switches, by their output and gate nets. Dummies (every pin on one net) and
+    anything else in the core go to 'core'. Reads cells.spice, else run.sp, in FOLDER.
+    """
+    text = None
+    for name in ("cells.spice", "run.sp"):
+        try:
+            with open(os.path.join(folder, name)) as f:
+                text = f.read().lower()
+            if ".subckt pqm_quad_core" in text:
+                break
+        except OSError:
+            continue
+    if text is None or ".subckt pqm_quad_core" not in text:
+        raise NoiseError(f"{folder}: no netlist with pqm_quad_core (cells.spice or run.sp)")
+    body = text[text.index(".subckt pqm_quad_core"):]
+    body = body[:body.index(".ends")]
+    lines = body.replace("\n+", " ").splitlines()[1:]
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        inst = words[0]
+        model = next((w for w in words[1:] if w.startswith("sky130_fd_pr__")), "")
+        if inst.startswith("xmi") or inst.startswith("xmq"):
+            found[inst] = ("core_sw", inst[1:])
+        elif inst.startswith("xrs"):
+            found[inst] = ("core_rs", None)
+        elif inst.startswith("xrl"):
+            found[inst] = ("core_rl", None)
+        elif not inst.startswith("x"):
+            found[inst] = ("core", None)
+        elif model.startswith("sky130_fd_pr__res_generic_po"):
+            found[inst] = ("core_rs", None)
+        elif model.startswith("sky130_fd_pr__res_high_po"):
+            found[inst] = ("core_rl", None)
+        elif model.startswith("sky130_fd_pr__nfet"):
+            d, g, src = words[1], words[2], words[3]
+            out = [n for n in (d, src) if n in OUTPUTS]
+            sw = SWITCH_NETS.get((out[0], g)) if len(out) == 1 else None
+            found[inst] = ("core_sw", sw) if sw else ("core", None)
+        else:
+            found[inst] = ("core", None)
+    if not any(b == "core_sw" for b, _ in found.values()):
+        raise NoiseError(f"{folder}: no switch found in pqm_quad_core")
+    return found
+
+
+def core_block(device, cmap):
+    """(block, switch) of a device inside the core ('m.xcore.x3.msky130...' -> ('core_sw',
+    'mi1')), or None for a device elsewhere."""
+    path = device[2:] if len(device) > 2 and device[1] == "." else device
+    parts = path.split(".")
+    if len(parts) < 2 or parts[0] != "xcore":
+        return None
+    if parts[1] not in cmap:
+        raise NoiseError(f"{device}: not a device of the core's netlist")
+    return cmap[parts[1]]
 
 
 def read_ac_rows(path, ncols, freq):
@@ -228,10 +288,12 @@ def estimate(folder, temp_c):
     conv_m = np.array([2 * abs(fourier(w[:, i], -(i + 1))) ** 2 / np.mean(np.abs(w[:, i]) ** 2)
                        for i in range(N_HARM)])
 
+    cmap = core_map(folder)
     parts = {}
     src1 = 0.0
     rl_sim = 0.0
-    sw_flicker = {}            # switch -> sum over phases of its signed flicker amplitude
+    sw_flicker = {}            # switch device -> sum over phases of its signed flicker amplitude
+    sw_seen = set()            # the switches (mi1 .. mq4) those devices belong to
     sw_flicker_power = 0.0     # the same flicker taken as a mean of powers (the bound)
     for k in range(N_PHASE):
         path = os.path.join(folder, f"noise_rf_{k}.raw")
@@ -252,22 +314,25 @@ def estimate(folder, temp_c):
         for d, p in dev.items():
             if block_of(d, RF_BLOCKS) is not None:
                 continue                                # counted through the LO above
-            block = block_of(d, BB_BLOCKS) or "bench"
+            in_core = core_block(d, cmap)
+            block, sw = in_core if in_core else (block_of(d, BB_BLOCKS) or "bench", None)
             if block == "core_sw":
-                # white parts: mean of powers; flicker: signed amplitude, summed coherently
-                sw = switch_of(d)
+                # white parts: mean of powers; flicker: each device's signed amplitude,
+                # summed coherently over the phases (an extracted switch is several finger
+                # devices, each its own noise source: their powers add afterwards)
                 fl = flick[d][0]
                 parts[block] = parts.get(block, 0.0) + (p[0] - fl) / N_PHASE
                 g = g_sw[k, SWITCHES.index(sw)]
                 sign = g / abs(g) if abs(g) > 0 else 1.0
-                sw_flicker[sw] = sw_flicker.get(sw, 0.0) + math.sqrt(fl) * sign / N_PHASE
+                sw_flicker[d] = sw_flicker.get(d, 0.0) + math.sqrt(fl) * sign / N_PHASE
+                sw_seen.add(sw)
                 sw_flicker_power += fl / N_PHASE
             else:
                 parts[block] = parts.get(block, 0.0) + p[0] / N_PHASE
             if block == "core_rl":
                 rl_sim += p[0] / N_PHASE
-    if sorted(sw_flicker) != sorted(SWITCHES):
-        raise NoiseError(f"switches found: {sorted(sw_flicker)}, expected {SWITCHES}")
+    if sorted(sw_seen) != sorted(SWITCHES):
+        raise NoiseError(f"switches found: {sorted(sw_seen)}, expected {SWITCHES}")
     sw_flicker_coherent = sum(abs(a) ** 2 for a in sw_flicker.values())
     parts["core_sw"] = parts.get("core_sw", 0.0) + sw_flicker_coherent
     for needed in ("source", "coils", "gm", "core_rs", "core_sw", "core_rl", "ifamp"):
@@ -293,7 +358,7 @@ def estimate(folder, temp_c):
     if not 0.8 < src_check < 1.25:
         raise NoiseError(f"src_check {src_check:.3f}: the source's share disagrees with the gain")
     if not 0.5 < rl_check < 2.0:
-        raise NoiseError(f"rl_check {rl_check:.3f}: RL's noise is not that of ~250 ohm")
+        raise NoiseError(f"rl_check {rl_check:.3f}: RL's noise is not that of ~{R_LOAD_SIDE:.0f} ohm")
 
     fig = {"nf_dsb_db": 10 * math.log10(f_dsb)}
     pct = lambda v: 100.0 * v / total                              # noqa: E731

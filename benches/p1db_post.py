@@ -1,4 +1,4 @@
-"""Post of the p1db bench: the gain at each of the six levels, and P1dB.
+"""Post of the p1db bench: the gain at each of the four levels, and P1dB.
 
 Reads p1db_out.txt (t, I, t, Q) from $SIGNOFF_DIR. Prints p1db_dbm, the lower of the I and Q
 outputs' compression points, and the weaker output's gain at each level.
@@ -11,9 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from pqm import measure as m  # noqa: E402
 
 F_IF = 5e6
-LEVELS_DBM = [-40, -24, -20, -16, -12, -8]
-WINDOWS = [(100e-9, 300e-9), (350e-9, 550e-9), (600e-9, 800e-9), (850e-9, 1050e-9),
-           (1100e-9, 1300e-9), (1350e-9, 1550e-9)]
+LEVELS_DBM = [-40, -20, -16, -12]
+WINDOWS = [(100e-9, 300e-9), (350e-9, 550e-9), (600e-9, 800e-9), (850e-9, 1050e-9)]
 
 
 def main():

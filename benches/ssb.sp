@@ -4,7 +4,9 @@
 * one draw of every device in the whole IP (core, divider, buffers and both IF amplifiers in
 * one deck, so no two blocks share a draw). A -40 dBm tone at f_LO + 5 MHz, 100 ns to
 * settle from the operating point, one 200 ns window. The post computes the suppression from
-* the I/Q gain ratio and phase (architecture.md, Frequency plan and figures).
+* the I/Q gain ratio and phase (architecture.md, Frequency plan and figures), and the
+* sample's high-range gain; the deck prints the sample's LO swing at the quad gates
+* (lo_swing_v, the smallest pk-pk of the four lines, one side: design-review F7).
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice
 .include spice/pqm_ifamp.spice
@@ -16,10 +18,25 @@ Vdd vdd 0 {vdd}
 Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top
 .include benches/inc/loads.spice
 .ic v(xdut.xlo.lqn)=0.9
-.save v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+.save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 .control
 set num_threads=1
 tran 50p 300n 0 10p
+meas tran hip max v(xdut.loip) from=250n to=300n
+meas tran lip min v(xdut.loip) from=250n to=300n
+meas tran hin max v(xdut.loin) from=250n to=300n
+meas tran lin min v(xdut.loin) from=250n to=300n
+meas tran hqp max v(xdut.loqp) from=250n to=300n
+meas tran lqp min v(xdut.loqp) from=250n to=300n
+meas tran hqn max v(xdut.loqn) from=250n to=300n
+meas tran lqn min v(xdut.loqn) from=250n to=300n
+let pp = vector(4)
+let pp[0] = hip - lip
+let pp[1] = hin - lin
+let pp[2] = hqp - lqp
+let pp[3] = hqn - lqn
+let lo_swing_v = minimum(pp)
+print lo_swing_v
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)
 linearize vi vq

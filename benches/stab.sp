@@ -2,9 +2,11 @@
 * pqm_ota and pqm_iffb are instantiated apart (not pqm_ifamp) so the probe pair sits between
 * the OTA outputs (a) and everything they drive (b): its own sense inputs SNP/SNN, the
 * feedback network and the load. Both the differential loop and the common-mode loop (the
-* CMFB senses at b) are broken there. Source: the mixer node, RL = 250 ohm to VDD a side,
-* 1 mA sinks standing in for the switching quad, 23 pF across the pair. Load: 20 kohm
-* differential, 2 pF a side. Both ranges, HG = {vdd} then 0.
+* CMFB senses at b) are broken there. Source: the mixer node, RL = 320 ohm to VDD a side
+* (the core's four res_high_po stripes w=5.73 l=21.5 in parallel, so the res corner acts),
+* 1 mA sinks standing in for the switching quad, the IP's pole capacitor pqm_polecap
+* (18.7 pF across the pair, 1 pF a side to VSS). Load: 20 kohm differential, 2 pF a side.
+* Both ranges, HG = {vdd} then 0.
 * Tian: run 1 injects a voltage in series (va - vb = 1), run 2 a current into a; with
 * v = v(a), i = the probe current from a to b, D = 2(i1 v2 - v1 i2) + v1 + i2 and
 * T = D / (1 - D) (positive at low frequency for negative feedback; PM = 180 + phase(T)
@@ -12,16 +14,23 @@
 * +1/+1, half the sums. A loop with no unity crossing fails its meas, and the figure with it.
 .include spice/pqm_ota.spice
 .include spice/pqm_iffb.spice
+.include spice/pqm_polecap.spice
 
 VDD vdd 0 {vdd}
 IB vdd ib 25u
 VHG hg 0 {vdd}
 * mixer stand-in
-RLP vdd mp 250
-RLN vdd mn 250
+XRLP1 vdd mp 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLP2 vdd mp 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLP3 vdd mp 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLP4 vdd mp 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLN1 vdd mn 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLN2 vdd mn 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLN3 vdd mn 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLN4 vdd mn 0 sky130_fd_pr__res_high_po w=5.73 l=21.5
 ISP mp 0 1m
 ISN mn 0 1m
-CPOLE mp mn 23p
+XPC mp mn 0 pqm_polecap
 
 * OTA: its non-inverting input takes the N side's VG (inverting block, see pqm_ifamp)
 XOTA vdd 0 vgn vgp ap an bp bn ib pqm_ota

@@ -1,10 +1,11 @@
 * startup: pqm_bias alone from a supply ramp, 1 us and 100 us, two copies in one transient
 * Each copy has its own supply: an ideal PWL ramp from 0 to {vdd} behind 1 ohm (source
-* impedance). Loads: each output into a diode-connected nfet_01v8 W=4 L=1, standing in for
-* the receivers' diodes (pqm_gm, pqm_lo_div2, two pqm_ota). Zero-volt sources read the current
-* into IB_GM's diode and the supply current.
+* impedance). Loads: each output into a copy of its receiver's diode (pqm_gm's replica
+* nfet_01v8 W=12 L=0.15, pqm_lo_div2's W=16 L=0.5, each pqm_ota's W=4 L=0.5). Zero-volt
+* sources read each output's current and the supply current.
 * Writes (wrdata, in the run folder): startup_fast.txt and startup_slow.txt, each with the
-* IB_GM current, the supply current and the sum of the four output currents, all in A.
+* IB_IFI current (25 uA designed), the supply current and the sum of the four output
+* currents, all in A.
 * benches/startup_post.py reads them and prints settle_us, idd_bias_ua and ib_ua.
 .param tr_fast = 1u
 .param tr_slow = 100u
@@ -17,10 +18,10 @@ Va1 gm1 dgm1 0
 Vb1 lo1 dlo1 0
 Vc1 ifi1 difi1 0
 Vd1 ifq1 difq1 0
-XLa1 dgm1 dgm1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLb1 dlo1 dlo1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLc1 difi1 difi1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLd1 difq1 difq1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLa1 dgm1 dgm1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XLb1 dlo1 dlo1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XLc1 difi1 difi1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLd1 difq1 difq1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * --- copy 2: 100 us ramp
 Vs2 vs2 0 PWL(0 0 {tr_slow} {vdd})
 Rs2 vs2 vdd2 1
@@ -30,10 +31,10 @@ Va2 gm2 dgm2 0
 Vb2 lo2 dlo2 0
 Vc2 ifi2 difi2 0
 Vd2 ifq2 difq2 0
-XLa2 dgm2 dgm2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLb2 dlo2 dlo2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLc2 difi2 difi2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLd2 difq2 difq2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLa2 dgm2 dgm2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XLb2 dlo2 dlo2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XLc2 difi2 difi2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLd2 difq2 difq2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .save i(va1) i(vb1) i(vc1) i(vd1) i(vm1) i(va2) i(vb2) i(vc2) i(vd2) i(vm2)
 .control
 set num_threads=1
@@ -42,7 +43,7 @@ set num_threads=1
 tran 5n 150u 0 20n uic
 let iout1 = i(va1) + i(vb1) + i(vc1) + i(vd1)
 let iout2 = i(va2) + i(vb2) + i(vc2) + i(vd2)
-wrdata startup_fast.txt i(va1) i(vm1) iout1
-wrdata startup_slow.txt i(va2) i(vm2) iout2
+wrdata startup_fast.txt i(vc1) i(vm1) iout1
+wrdata startup_slow.txt i(vc2) i(vm2) iout2
 .endc
 .end

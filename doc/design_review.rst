@@ -3,11 +3,15 @@ Design review: findings and where each is covered
 
 The plan (architecture.md in the steering notes) was reviewed before design work, by
 reviewers who had only the specification and the plan; findings R1 to R11 came from that
-round. A second reading of the plan raised cases S1 to S3. For each: the failing case, its
-severity, the fix (or the reason for none), the test or run that covers it, and its result
-now. Results are schematic simulations (``signoff run signoff/ponquadmixer.toml`` at the
-four corners, or ``signoff sim`` where the row says so); "not built yet" parts stand in
-signoff/pending.
+round. A second reading of the plan raised cases S1 to S3. A review of the first circuit
+raised F1 to F8, and a review of the revised plan (corners, layout, model) M1 to M5. For
+each: the failing case, its severity, the fix (or the reason for none), the test or run
+that covers it, and its result now. Unless a row says otherwise, results come from the
+sign-off run of this tree (``make signoff``: ``signoff run`` on signoff/ponquadmixer.toml
+and signoff/pqm_quad_core.toml; the README names it), with the drawn core's extracted
+netlist (Magic, capacitance) in every bench that holds the core and every other block as
+its schematic, at the five locked corners and at 1.62 and 1.98 V where a row runs both.
+"Not built yet" parts stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +30,17 @@ signoff/pending.
      - Front end near 7 dB (effective gate reactance about 150 ohm, RL 250 ohm, R1
        2.5 kohm); chain about 22.5 dB in the high range.
      - p1db row at every corner; chain prints gain_low_db (the front end, IF at 0 dB).
-     - P1dB -13.1 dBm at tt, -14.7 (ss_cold) to -11.0 dBm (ff_hot); gain_low_db 5.97 to
-       7.53 dB over the corners.
+     - P1dB -15.2 dBm at tt, -16.1 (sf_cold) to -14.3 dBm (ff_hot), limit -22; gain_low_db
+       6.59 to 9.23 dB over the corners and supply ends (RL now 320 ohm, F2).
    * - R2
      - A switched branch across R1 could only add gain and moved the pole; an nfet switch
        at VG stays off from 1.62 V.
      - serious
-     - R1 fixed; R2 = 6.31 R1; for 0 dB a branch R2/5.31 across R2 through a transmission
+     - R1 fixed; R2 = 6.63 R1 (6.31 in the first circuit; raised to centre the step,
+       doc/failures.rst 12); for 0 dB a branch R2/5.63 across R2 through a transmission
        gate at the VG end, a matched always-on gate in series with R2 (pqm_iffb).
-     - gain_step row at every corner.
-     - 15.19 (ss_cold) to 15.86 dB (ff_hot), limit 14.5 to 17.5.
+     - gain_step row at every corner and both supply ends.
+     - 15.77 (ss_hot, 1.62 V) to 16.22 dB (ff_hot, 1.98 V), limit 14.5 to 17.5.
    * - R3
      - The Bixer's RS drop was written backwards; at RS 100 ohm the off quad's margin and
        the Gm's V_DS at ss_cold were both lost.
@@ -43,8 +48,9 @@ signoff/pending.
      - RS 40 ohm (I RS 0.08 V), V_sw/2 above 0.3 V, V_H = VDD - 0.15 V from one shared
        LO rail; equations corrected in pqm_quad_core.
      - chain prints steer_pct and headroom_mv at every corner; function row.
-     - steer_pct 8.6 (tt) to 12.0 % (ff_hot), target under 20 %; Gm headroom 345 mV and
-       switch headroom 505 mV at their worst corners.
+     - steer_pct 6.3 (sf_cold) to 13.2 % (ff_hot, 1.62 V), target under 20 %; Gm headroom
+       360 mV at worst (ss_cold, 1.62 V); the switches' least V_DS 550 mV (ff_hot, 1.98 V;
+       their V_DSAT is 0.11 to 0.2 V).
    * - R4
      - With square LO one I and one Q gate are high between crossings, so the window
        coefficient is about 0.78, not 0.9.
@@ -60,8 +66,8 @@ signoff/pending.
      - R1 2.5 kohm (about 0.1 mA a side in the low range); output common mode 5/9 VDD;
        an nfet input pair that works at high VG.
      - supply row (both ranges); chain headroom_mv at every corner.
-     - 12.87 mA at tt (limit 16); least headroom 85 mV (IF input pair, ss_cold, high
-       range), positive at every corner.
+     - 13.02 mA at tt (limit 16); the IF input pair and tail keep 236 mV or more at every
+       corner and supply end (F1).
    * - R6
      - The LO buffer's input from a latch high at VDD left too little swing; the quad gates
        load a line with 0.25 to 0.7 pF.
@@ -69,7 +75,8 @@ signoff/pending.
      - Latch loads shifted under VDD; switches at V_ov up to 0.2 V; near-sine LO of
        0.7 V or more into the real gates, about 2 mA a buffer.
      - chain prints lo_swing_v at every corner; lo_leak fails under 0.4 V pk-pk.
-     - lo_swing_v 0.698 (ss_hot) to 0.765 V (tt, ff_hot).
+     - lo_swing_v 0.635 (ff_hot, 1.62 V) to 0.811 V (sf_cold, 1.98 V); 0.663 V or more in
+       every ssb sample at 1.62 V.
    * - R7
      - With the CMFB inside the OTA and the probe outside it, the CM loop stayed closed:
        pm_cm_deg had no crossing.
@@ -78,7 +85,7 @@ signoff/pending.
        both loops with Tian's probe, DM and CM, in both ranges; a loop with no unity
        crossing fails its measure.
      - ifamp_stability and ifamp_cmfb_stability rows at every corner.
-     - pm_dm 73.5 to 80.6 deg (limit 60); pm_cm 95.0 to 97.8 deg (limit 45).
+     - pm_dm 67.2 (ff_hot) to 75.3 deg (limit 60); pm_cm 101.1 to 107.1 deg (limit 45).
    * - R8
      - A dead reference at leakage "settles" to the wrong value and passed a 5 % band; the
        chain starts from .op and may land in either state.
@@ -88,7 +95,7 @@ signoff/pending.
        and fails unless the LO runs and both IF outputs reach their common mode.
      - bias_startup row; tests/test_measure.py::test_settle_time_fails_a_dead_trace and
        tests/test_posts.py::test_startup_post_fails_a_dead_reference; lo_leakage row.
-     - 0 to 0.032 us over the corners (limit 5); the dead-trace tests pass (fail as they
+     - 0.10 to 0.52 us over the corners (limit 5); the dead-trace tests pass (fail as they
        should); lo_leak runs at every corner.
    * - R9
      - Long windows, an 8-level staircase and a fault rerun at every corner pushed CI past
@@ -97,15 +104,18 @@ signoff/pending.
      - 5 MHz tone, 200 ns windows, runs from .op, a 6-level staircase; the fault aimed at
        function_tt (one tt run); the simulator's rate measured first.
      - CI wall time and each bench's CPU time, in the README.
-     - About 2 CPU minutes a simulated microsecond for the whole IP; the whole sign-off
-       run in 6 min 7 s on 8 cores, 38 CPU minutes (README, with each bench's time).
+     - About 4 CPU minutes a simulated microsecond for the whole IP on this machine (the
+       first circuit's tree runs at the same rate here); the sign-off runs in about 20 min
+       on 8 cores, p1db cut to four levels to hold it (README, with each bench's time).
    * - R10
      - Pole capacitors of 20 pF an I/Q pair against the real RL par R1 put the pole near
        57 MHz.
      - moderate
-     - 23.4 pF across each pair (two halves with opposite plates), 1 pF to VSS a side.
+     - Sized from RL par R1 (now 284 ohm): 18.7 pF across each pair (two halves with
+       opposite plates), 1 pF to VSS a side.
      - pole bench (``signoff sim signoff/ponquadmixer.toml pole``).
-     - Mixer pole 16.1 MHz, baseband bandwidth 12.9 MHz at tt (target near 15 MHz).
+     - Mixer pole 16.8 MHz at tt, 12.5 (ss_hot) to 22.2 MHz (ff_hot); baseband bandwidth
+       11.3 MHz at tt (target near 15 MHz).
    * - R11
      - A fit that starts at the HG edge reads the new range 0.4 to 0.5 dB off.
      - moderate
@@ -139,3 +149,88 @@ signoff/pending.
        amplifiers (the ssb bench already draws every device of the IP in one deck).
      - iip2 row (model bench); ssb row.
      - Not built yet for iip2 (pending, with the rule); the ssb bench draws from one deck.
+   * - F1
+     - sf (slow nfet, fast pfet), 1.62 V, -20 C: the IF input pair kept 3 mV of
+       V_DS - V_DSAT; the step read 14.02 dB and the I/Q gain spread doubled.
+     - serious
+     - lvt stage-1 and stage-2 pfets in pqm_ota (drains about 0.25 V higher), a 400 um
+       input pair, the tail at half the density, lvt range switches in pqm_iffb
+       (doc/failures.rst 8, 9, 15).
+     - chain's headroom_if_mv and gain_step at every corner and supply end; ssb at sf_cold.
+     - Least headroom of the IF input pair and tail 236 mV (ff_hot, 1.62 V), 276 mV at
+       sf_cold, 1.62 V; step 16.03 dB at sf_cold, 1.62 V; sideband suppression 34.58 dB
+       worst of 30 samples at sf_cold.
+   * - F2
+     - ff, 85 C, 1.62 V: conversion gain 20.98 dB, 1 dB over the limit before extraction.
+     - serious
+     - RL 320 ohm, R2/R1 6.63, the Gm current where the match was tuned
+       (doc/failures.rst 10 to 12).
+     - conversion_gain_high and gain_step at both supply ends of every corner; p1db row.
+     - 22.75 dB at worst (ff_hot, 1.62 V; extracted core), 2.75 dB over the limit; 25.35 dB
+       at best; P1dB -16.1 dBm at worst (limit -22, at least -19 asked).
+   * - F3
+     - The Gm's 1.5 um replica, copied 80 times: about 20 % Gm-current spread, about 1 dB of
+       gain per sigma, seen by no row.
+     - moderate
+     - pqm_bias gives 392 uA to a replica of four of the main devices' 5 um fingers; the
+       bias core at L 2 (doc/failures.rst 11).
+     - gmbias bench in 30 samples (``make gm-mc``); ssb prints each sample's gain_high_db.
+     - Gm current 4.1 % (ss_cold) and 3.8 % (sf_cold), 1 sigma; gain_high_db over the 60
+       ssb samples: 24.38 to 24.84 dB, sigma 0.13 dB (ss_cold) and 0.12 dB (sf_cold).
+   * - F4
+     - The mismatch rows ran at tt; the spread is widest cold.
+     - moderate
+     - Locked: sideband_suppression (and iip2) run 30 samples at each of ss_cold and
+       sf_cold.
+     - sideband_suppression row.
+     - Worst 34.48 dB (ss_cold, sample 3) and 34.58 dB (sf_cold, sample 3) of 60, limit 28;
+       I/Q gain sigma 0.084 dB and phase sigma 0.81 to 0.83 deg at both.
+   * - F5
+     - lo_leak read the simulator's floor on the symmetric schematic.
+     - moderate
+     - The extracted core in lo_leak; ``make leak-mc`` at ss_cold on it.
+     - lo_leakage row at every corner; ``make leak-mc`` (8 samples, ss_cold).
+     - -142.9 to -130.3 dBm over the corners (extracted core, no mismatch); -141.1 to
+       -134.1 dBm differential and -103.9 to -97.8 dBm common mode over 8 samples at
+       ss_cold (limit -60).
+   * - F6
+     - The noise bench held tt's LO levels at every corner.
+     - moderate
+     - The deck runs pqm_lo_div2 into a copy of the core first and freezes the corner's own
+       levels (doc/failures.rst 13).
+     - noise bench prints nf_lo_high_v and nf_lo_low_v.
+     - 1.475 / 0.823 V (ss_hot) to 1.809 / 1.078 V (ff_hot); 1.667 / 0.905 V at tt.
+   * - F7
+     - The LO buffers' low level spread 38 mV (1 sigma) at ss_cold: each 2 mA tail copied
+       one 4 um diode.
+     - minor
+     - The divider's reference diode is four 4 um fingers at 98 uA (IB_LO); the tails copy
+       four times the area.
+     - ssb prints each sample's lo_swing_v; ``make leak-mc`` prints each line's levels.
+     - lo_swing_v sigma 20 mV over 30 samples at each cold corner (0.663 V least); the low
+       levels' sigma 4.8 to 6.6 mV in the 8 leak-mc samples at ss_cold.
+   * - F8
+     - pqm_bias cited a conventions file the project does not have; the plan's three errors
+       stood as pending rows.
+     - minor
+     - pqm_bias cites architecture.md; the plan is corrected and the three plan_* rows are
+       off signoff/pending.
+     - Review of spice/pqm_bias.spice and signoff/pending.
+     - Done.
+   * - M1
+     - res_generic_po has no mismatch draw and no head resistance in the kit's model: RS
+       hides its mismatch, and RS without its licons is off by its heads.
+     - serious
+     - RL, R1, R2 stay high_po; RS counts its heads (35 ohm body and two rows of 29 licons
+       a head: 40 ohm at tt, up to 43 ohm at res high) and budgets its unmodelled mismatch
+       by hand, 1.3 % (1 sigma), 0.05 dB of I/Q gain (spice/pqm_quad_core.spice).
+     - LVS sizes (signoff/pqm_quad_core.toml); the core's row core_iq_gain_balance.
+     - LVS matches 28 devices and 12 ports; core_iq_gain_balance 0.005 to 0.006 dB at tt,
+       ss_cold and ff_hot (limit 0.05, extracted core, ideal quadrature LO).
+   * - M2 to M5
+     - The model's traps (its Gm output impedance, the IM2 conventions, test tones at once,
+       the second circuit fault).
+     - serious to moderate
+     - Come with the model.
+     - model_agreement and iip2 rows; the model's tests; the second circuit fault.
+     - Not built yet (signoff/pending).

@@ -29,7 +29,7 @@ are schematic simulations (ngspice through ``signoff sim``) unless an entry says
   architecture's "constant-gm" is replaced by this threshold-difference reference.
 
 3. I/Q gain error from the LO buffers' own level shifts and narrow IF resistors
-------------------------------------------------------------------------------
+-------------------------------------------------------------------------------
 :Seen: the first whole chain gave an I/Q gain error of 0.40 dB (1 sigma) over 4 mismatch
   samples at 1.62 V, and a worst sideband suppression of 29.4 dB (``signoff sim ... ssb
   --samples 4``): 30 samples would not all hold 28 dB.
@@ -72,7 +72,7 @@ are schematic simulations (ngspice through ``signoff sim``) unless an entry says
   transmission gates' resistance and the OTA's loop gain.
 
 7. P1dB staircase that never compressed at ff_hot
-------------------------------------------------
+-------------------------------------------------
 :Seen: the first whole sign-off run gave no P1dB at ff_hot: the gain at the top level of the
   staircase (-12 dBm) was still within 0.3 dB of its -40 dBm value, so the post refused to
   give a figure (a check that can't decide fails).
@@ -81,3 +81,116 @@ are schematic simulations (ngspice through ``signoff sim``) unless an entry says
 :Fix: the levels are -40, -24, -20, -16, -12 and -8 dBm; P1dB now reads -14.7 to -11.0 dBm
   over the corners (signoff run), and the post still fails a staircase that never
   compresses (tests/test_measure.py).
+
+8. IF amplifier's input pair out of V_DS at slow nfet, fast pfet and cold (F1)
+------------------------------------------------------------------------------
+:Seen: the first review's case F1: at sf, 1.62 V, -20 C the input pair kept 3 mV of
+  V_DS - V_DSAT in the chain (85 mV at ss_cold), the high range lost 1.2 dB and the gain step
+  read 14.02 dB (limit 14.5). With RL at 320 ohm (entry 9) the ifamp block bench still read
+  108 mV at sf_cold, 1.62 V, high range (``signoff sim ... ifamp --corner sf_cold --at
+  vdd=1.62``).
+:Cause: the stage-1 drains sit at VDD - V_SG of the pfet loads, about 0.61 V at 1.62 V and
+  -20 C with pfet_01v8 (threshold magnitude near 1 V cold), while the pair's sources follow the high
+  range's VG (1.2 V) down to 0.44 V: 0.18 V of V_DS was left. The CMFB's error pair also ran
+  into triode there and left the output common mode 63 mV low.
+:Fix: stage-1 loads (and the stage-2 pfets they mirror into) are pfet_01v8_lvt at L 0.5
+  (V_SG 0.55 V at tt, 0.77 V at sf_cold), which lifts the drains by about 0.25 V; a wider
+  input pair (W 200) for a lower V_GS and less flicker; the tail at half the current density
+  for its own headroom at the low range's VG near 1.05 V; a larger cross-coupled pair to win
+  back the stage-1 gain the lvt loads' conductance costs; lvt CMFB diodes and mirror with a
+  wider error pair; Miller 4.6 pF with a 0.96 kohm nulling resistor. The ifamp bench then
+  reads at least 216 mV for the pair and the tail at every corner, both supply ends and both
+  ranges, pm_dm 67 deg and pm_cm 96 deg or more.
+
+9. Range switches nearly off at the low range's VG (found while fixing F1)
+--------------------------------------------------------------------------
+:Seen: with RL at 320 ohm the low range's VG fell to about 1.06 V at 1.62 V, -20 C; the
+  always-on gate in series with R2 (pfet_01v8) read 7 kohm there in the low range, and the
+  gain step fell to 13.35 dB at sf_cold (ifamp block bench).
+:Cause: pfet_01v8's threshold magnitude is about 1.06 V cold, so a gate at VSS with its source at VG near
+  1.06 V has no overdrive; the nfet half of the gate is at its weakest at 1.62 V too.
+:Fix: the four range-switch pfets are pfet_01v8_lvt at L 0.35 (W 24 and 126, the same 4 : 21
+  conductance ratio as before), 0.21 to 0.51 kohm over the corners.
+
+10. Conversion gain 1 dB over its limit at fast, hot and 1.62 V (F2)
+--------------------------------------------------------------------
+:Seen: the first review's case F2: ff, 85 C, 1.62 V gave 20.98 dB of high-range gain (the
+  chain at that supply end, schematic), and the locked limits now run the gain rows at both
+  supply ends of every corner.
+:Cause: low poly (RL), the lowest supply and the weakest LO together; the front end had
+  only the plan's 3.4 dB for corners, the 5 MHz tone and extraction.
+:Fix: RL 320 ohm (RL par R1 from 227 to 284 ohm, +1.9 dB, pole capacitors scaled to
+  18.7 pF), and the feedback ratio R2/R1 from 6.31 to 6.63, which centres the gain step
+  (entry 12). The Gm current was also set where the input match was tuned (entry 11).
+
+11. Gm current set by a narrow replica, and its spread (F3)
+-----------------------------------------------------------
+:Seen: the first review's case F3: the Gm's replica diode (W 1.5, L 0.15, 25 uA) was
+  copied 80 times into each side; the Gm current varied about 20 % between samples. A
+  gmbias bench (pqm_bias into pqm_gm, drains held at 1.2 V) then showed the first circuit's
+  Gm at 5.4 mA at tt, not the 4 mA the ratio gives: the single narrow finger reads strong.
+  A replica at the ratio's density (W 24 at 392 uA) gave 3.8 mA, and the input match fell to
+  -17 dB (it had been tuned at 5.4 mA) and the gain by about 1 dB.
+:Cause: a small, narrow replica: its area sets the spread, and its narrow-width threshold
+  shift set the current away from the designed ratio.
+:Fix: pqm_bias gives 392 uA to IB_GM, into a replica of four of the main devices' 5 um
+  fingers (each side copies it 6 times at the same finger current): 5.15 mA at tt, S11
+  -25.7 dB at tt. pqm_bias's core went from L 1 to L 2 at the same W/L (its own spread 4.6 %
+  to 2.2 %). The Gm current now spreads 4.1 % (ss_cold) and 3.8 % (sf_cold), 1 sigma over 30
+  samples (gmbias bench); 12 um at 196 uA had given 5.6 %.
+
+12. IF gain step 0.2 to 0.5 dB under its 16 dB target
+-----------------------------------------------------
+:Seen: with the lvt OTA (entry 8) the step read 15.49 to 15.81 dB over the corners and
+  supply ends (the chain, extracted core).
+:Cause: the larger Miller capacitor that the low range's phase margin needed lowers the
+  OTA's loop gain at 5 MHz, and the feedback ratio R2/R1 = 6.31 gave exactly 16 dB only
+  with an ideal amplifier.
+:Fix: R2 = 6.63 R1 (+16.4 dB by the ratio), R2b recomputed so that R2 par R2b is R1 again;
+  the step is then centred near 16 dB and the high range gains 0.4 dB of margin.
+
+13. The noise estimate used typical LO levels at every corner (F6)
+------------------------------------------------------------------
+:Seen: the first review's case F6: the noise bench held the LO at 0.92 to 1.66 V at every
+  corner (nf_lo_high_v 1.66 V at 1.62 V).
+:Cause: the frozen LO levels were deck defaults from a tt run.
+:Fix: the deck first runs pqm_lo_div2 from the bench clock into a copy of the core for
+  30 ns and sets the frozen levels from it; it prints them (nf_lo_high_v, nf_lo_low_v) at
+  every corner.
+
+14. The extracted core simulated 1.7 times slower
+-------------------------------------------------
+:Seen: with the drawn core in the benches, the supply bench at tt took 155 s against 91 s
+  on the schematic (two runs side by side).
+:Cause: Magic extracts each gate finger as its own transistor (64 switch fingers) and keeps
+  the shorted dummies: 100 devices where the schematic has 28.
+:Fix: ``make extract`` merges the fingers of each transistor into one multi-finger device
+  and drops the shorted dummies (layout/merge_fingers.py, tested in
+  tests/test_merge_fingers.py); the configurations name that netlist as the core's
+  extraction, and signoff checks that it matches the schematic and holds Magic's
+  capacitance (642.6 fF).
+
+15. The stretch noise row misses 12 dB at the hot corners: three recorded attempts
+----------------------------------------------------------------------------------
+The DSB noise figure is a stretch row (printed, gating nothing), an estimate from .noise at
+16 frozen LO phases (benches/noise.sp). The first circuit read 13.4 to 16.3 dB over its four
+corners, about 70 % of it from the IF amplifier. Each attempt below was run with the noise
+bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
+
+:Attempt 1: RL 320 ohm (entry 10) and the lvt-loaded OTA with a 200 um input pair (entry 8):
+  12.53 dB at tt; 11.75 to 14.5 dB over the five corners (the sign-off run before entry 12's
+  ratio change). At tt the IF amplifier was 58 % of the output noise, the switches' flicker
+  27 %.
+:Attempt 2: the OTA's input pair widened to 400 um (half its flicker power), nothing else:
+  11.96 dB at tt, but the differential loop's phase margin fell to 59.5 deg at ff_hot and
+  58.5 deg at ff, 85 C, 1.62 V (stab bench), under the 60 deg of ifamp_stability. Not kept.
+:Attempt 3: the 400 um pair with the Miller capacitors raised from 4.6 to 5.6 pF: phase
+  margin 67.2 deg or more at every corner (66.0 deg at ff, 85 C, 1.62 V), the gain step
+  15.8 to 16.2 dB, and 11.96 dB at tt, 11.19 (ss_cold), 11.28 (sf_cold), 13.54 (ss_hot) and
+  14.01 dB (ff_hot). Kept.
+:Cause of what is left: at the hot corners the switches' flicker rises to 40 % of the output
+  noise (ff_hot) and the IF amplifier stays near half of it; the front end's gain is lowest
+  there (low poly, fast devices). The levers left are a quieter IF input stage (about ten
+  times the gate area for 3 nV/rtHz) and larger switches, both beyond the noise row's worth
+  as a stretch.
+:Status: unmet at ss_hot and ff_hot; the best figures stand on signoff/pending.

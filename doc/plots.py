@@ -25,7 +25,7 @@ OUT = ROOT / "build" / "plots"
 
 
 def run():
-    command = ["signoff", "sim", "signoff/ponquadmixer.toml", "bixer_plot", "--corner", "tt", "-j", "1", "--out", str(OUT)]
+    command = ["signoff", "sim", "signoff/ponquadmixer.toml", "bixer_plot", "--corner", "tt", "--schematic", "-j", "1", "--out", str(OUT)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout)
     if done.returncode != 0:

@@ -35,7 +35,7 @@ TABLES = os.path.join(HERE, "tables")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
-DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"]
+DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
 LENGTHS = [0.15, 0.18, 0.3, 0.35, 0.5, 1.0]
 W_REF = 5.0          # um, one finger; inside the kit's 5..7 um width bin at every length
 VDS = 0.9            # V (magnitude)

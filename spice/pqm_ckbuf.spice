@@ -2,7 +2,7 @@
 * a side) comes through kit MIM capacitors; the pair's gates are biased from the buffer's
 * own load node TOP (the output high level) through poly resistors, so the input DC, the
 * output levels and the latch clock pairs all move together with VDD and the corner.
-* Tail 0.8 mA (32 x the IB diode). Outputs OP/ON drive the two latch clock pairs.
+* Tail 0.8 mA (32 x the 4 um unit of the IB diode). Outputs OP/ON drive the two latch clock pairs.
 .subckt pqm_ckbuf VDD VSS CKP CKN OP ON IB
 * coupling: 16 x 16 um MIM, about 0.5 pF, against about 30 fF of gate: < 0.6 dB loss
 XCC1 CKP GP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -20,6 +20,6 @@ XRSH VDD TOP sky130_fd_pr__res_generic_po w=2 l=16.1
 * steers the 0.8 mA fully with 0.3 V pk-pk a side
 XM1 ON GP T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM2 OP GN T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* tail: 32 fingers of the IB diode, 0.8 mA (gmid nfet_01v8 L0.5 row gm/ID=12)
+* tail: 32 fingers of the IB diode's 4 um unit, 0.8 mA (gmid nfet_01v8 L0.5 row gm/ID=12)
 XMT T IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 .ends pqm_ckbuf

@@ -1,10 +1,10 @@
 * pqm_cml_latch: CML D latch, transparent while CK > CKB, holding while CK < CKB.
 * Three levels: tail mirror, clock pair, then the data pair (track) and the cross-coupled
-* pair (hold). Tail 0.8 mA (32 x the 25 uA IB diode, same L). Loads: 500 ohm a side to a
+* pair (hold). Tail 0.8 mA (32 x the 4 um finger of the IB diode, same L and density). Loads: 500 ohm a side to a
 * common node TOP, itself 190 ohm below VDD, so the output high level sits
 * VDD - 0.8 mA x 190 ohm = VDD - 0.15 V and the low level about 0.4 V under it (R6: the
 * LO buffer's pair and the next latch's data pair see inputs below VDD).
-* IB is a bias voltage: the gate of the 25 uA diode (nfet_01v8 W=4 L=0.5) in pqm_lo_div2.
+* IB is a bias voltage: the gate of the IB diode (nfet_01v8 fingers W=4 L=0.5 at 24.5 uA) in pqm_lo_div2.
 .subckt pqm_cml_latch VDD VSS D DB CK CKB Q QB IB
 * loads: 500 ohm a side gives 0.8 mA x 500 = 0.4 V pk-pk a side; w=4 for matching (one
 * pair of unit resistors, 0.0206/sqrt(w l) about 0.5% sigma)
@@ -26,7 +26,7 @@ XMR2 QB Q SR VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd
 * L0.15 row gm/ID=10, V_ov 0.13 V) steers the full 0.8 mA with the 0.4 V clock swing
 XMC1 SD CK T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMC2 SR CKB T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* tail: 32 fingers of the IB diode (W=4 L=0.5 at 25 uA), 0.8 mA; 6.25 uA/um (gmid nfet_01v8
+* tail: 32 fingers of the IB diode's unit (W=4 L=0.5 at 24.5 uA), 0.8 mA; 6.25 uA/um (gmid nfet_01v8
 * L0.5 row gm/ID=12, V_ov 0.13 V): saturated from V_DS about 0.2 V
 XMT T IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 .ends pqm_cml_latch

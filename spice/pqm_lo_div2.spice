@@ -1,6 +1,6 @@
 * pqm_lo_div2: the LO path. 1.76 GHz clock -> pqm_ckbuf -> two pqm_cml_latch in a
 * divide-by-two loop -> two pqm_lobuf -> LOIP/LOIN, LOQP/LOQN at 880 MHz in quadrature.
-* IB is the diode that receives 25 uA from pqm_bias (nfet_01v8 W=4 L=0.5); the children
+* IB is the diode that receives 98 uA from pqm_bias (nfet_01v8 W=16 L=0.5); the children
 * mirror its gate voltage with the same L.
 *
 * Which LO leads: LOQ LEADS LOI BY 90 DEGREES.
@@ -11,9 +11,12 @@
 * alone, not from the initial state or the clock polarity. By the architecture's naming
 * (iq_phase_deg = +90 for a tone above the LO) the core multiplies I by LOI and Q by LOQ.
 .subckt pqm_lo_div2 VDD VSS CKP CKN LOIP LOIN LOQP LOQN IB
-* bias diode: receives 25 uA; W=4 L=0.5 at 6.25 uA/um (gmid nfet_01v8 L0.5 row gm/ID=12,
-* V_GS about 0.76 V at tt); the unit finger of every tail in the children
-XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias diode: receives 98 uA; W=16 L=0.5 in 4 fingers at 6.1 uA/um (gmid nfet_01v8 L0.5 row gm/ID=12,
+* V_GS about 0.76 V at tt); its 4 um finger at 24.5 uA is the unit of every tail in the
+* children. Four fingers, not the first circuit's one: the 2 mA LO-buffer tails copy 4 times
+* the area, so the LO low level's spread between samples halves (design-review F7: 38 mV,
+* 1 sigma, at ss_cold from one 4 um diode)
+XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCK VDD VSS CKP CKN CKBP CKBN IB pqm_ckbuf
 XLQ VDD VSS LIN LIP CKBP CKBN LQP LQN IB pqm_cml_latch
 XLI VDD VSS LQP LQN CKBN CKBP LIP LIN IB pqm_cml_latch

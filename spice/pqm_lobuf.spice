@@ -15,6 +15,6 @@ XRL2 VDD OUTN VSS sky130_fd_pr__res_high_po w=4 l=3.5
 * steers the 2 mA with the latch's 0.4 V pk-pk a side
 XM1 OUTN INP T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM2 OUTP INN T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* tail: 80 fingers of the IB diode, 2 mA (gmid nfet_01v8 L0.5 row gm/ID=12)
+* tail: 80 fingers of the IB diode's 4 um unit, 2 mA (gmid nfet_01v8 L0.5 row gm/ID=12)
 XMT T IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=320 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
 .ends pqm_lobuf

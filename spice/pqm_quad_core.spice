@@ -7,13 +7,20 @@
 *
 * Switch wiring (Gilbert): LOxP high connects SxP to xP and SxN to xN; LOxN high crosses them.
 .subckt pqm_quad_core VDD VSS XP XN LOIP LOIN LOQP LOQN IP IN QP QN
-* Splitting resistors: 40 ohm (generic poly, 48 ohm/sq, w 10 um, l 8.3 um), I RS = 0.08 V
-* at the full 2 mA, inside the 0.1 V that the steering margin allows (architecture, Bixer);
-* area 83 um^2 for about 1.3 % (1 sigma) mismatch, a small share of the I/Q gain budget.
-XRSIP XP SIP sky130_fd_pr__res_generic_po w=10 l=8.3
-XRSQP XP SQP sky130_fd_pr__res_generic_po w=10 l=8.3
-XRSIN XN SIN sky130_fd_pr__res_generic_po w=10 l=8.3
-XRSQN XN SQN sky130_fd_pr__res_generic_po w=10 l=8.3
+* Splitting resistors RS: 40 ohm in silicon, heads counted (design-review M1). Body: generic
+* poly, 48 ohm/sq, w 10 um, l 7.3 um = 35 ohm. Heads: two rows of 29 licons each end
+* (58 in parallel, 145 ohm each at tt, up to 243 ohm at res high): 2.5 to 4.2 ohm a head,
+* 5 to 8.4 ohm for both. The kit's res_generic_po model has no head resistance and no
+* mismatch draw, so the simulations see the 35 ohm body alone: RS reads up to 13 ohm low
+* there, which only widens the steering margin (I RS 0.07 V in simulation, 0.08 to 0.09 V
+* in silicon, inside the 0.1 V that the margin allows; architecture, Bixer). Unmodelled
+* mismatch, budgeted by hand: 73 um^2 of body, about 1.3 % (1 sigma) with the heads; 1 %
+* of RS moves the I/Q split about 0.4 %, 0.03 dB, so 1.3 % costs 0.05 dB of the 0.2 dB
+* three-sigma I/Q gain budget (architecture, I/Q accuracy).
+XRSIP XP SIP sky130_fd_pr__res_generic_po w=10 l=7.3
+XRSQP XP SQP sky130_fd_pr__res_generic_po w=10 l=7.3
+XRSIN XN SIN sky130_fd_pr__res_generic_po w=10 l=7.3
+XRSQN XN SQN sky130_fd_pr__res_generic_po w=10 l=7.3
 * Switches: nfet_01v8 L 0.15, W 80 um in 8 fingers: 25 uA/um at the full 2 mA, gmid
 * nfet_01v8 L0.15 row gm/ID=10 (28 uA/um, V_ov 0.13 V), so V_ov,on + I RS = 0.21 V < V_sw/2
 * = 0.3 V (the Bixer's steering margin); 1 mA (the even split) is row gm/ID=14. Gate about
@@ -27,33 +34,27 @@ XMQ1 QP LOQP SQP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd
 XMQ2 QN LOQN SQP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMQ3 QN LOQP SQN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMQ4 QP LOQN SQN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* Loads: RL about 250 ohm a side, 1 mA each; four 1 kohm stripes of high_po 5.73 um wide
-* (325 ohm/sq, L 16.6 um) in parallel: body area 380 um^2 and four heads give about 0.13 %
-* (1 sigma) mismatch, against the 0.4 % that IIP2 allows at ss_cold (architecture, IIP2).
-XRLIP1 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLIP2 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLIP3 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLIP4 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLIN1 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLIN2 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLIN3 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLIN4 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQP1 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQP2 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQP3 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQP4 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQN1 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQN2 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQN3 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-XRLQN4 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=16.6
-* wire loads, estimate (removed once the core is drawn and extracted): source nodes 15 fF,
-* outputs 30 fF
-CWSIP SIP VSS 15f
-CWSIN SIN VSS 15f
-CWSQP SQP VSS 15f
-CWSQN SQN VSS 15f
-CWIP IP VSS 30f
-CWIN IN VSS 30f
-CWQP QP VSS 30f
-CWQN QN VSS 30f
+* Loads: RL 320 ohm a side, 1 mA each (design-review F2: 250 ohm left the high-range gain
+* 20.98 dB at ff, 85 C, 1.62 V; 320 ohm raises RL par R1 from 227 to 284 ohm, +1.9 dB; the
+* extra 70 mV of drop leaves the switches above 0.5 V of V_DS at ff_hot and lowers the IF
+* amplifier's VG by about 60 mV, toward its input pair's headroom, F1). Four 1.28 kohm
+* stripes of high_po 5.73 um wide (325 ohm/sq, L 21.5 um, 59 ohm of heads) in parallel:
+* body area 490 um^2 and four heads give about 0.12 % (1 sigma) mismatch, against the
+* 0.4 % that IIP2 allows at ss_cold (architecture, IIP2).
+XRLIP1 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLIP2 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLIP3 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLIP4 VDD IP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLIN1 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLIN2 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLIN3 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLIN4 VDD IN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQP1 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQP2 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQP3 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQP4 VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQN1 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQN2 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQN3 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
+XRLQN4 VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=21.5
 .ends pqm_quad_core

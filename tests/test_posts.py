@@ -83,13 +83,25 @@ def test_ssb_post_known_imbalance(tmp_path):
     assert figures["ssb_db"] == pytest.approx(m.ssb_db(g, 87.0), abs=0.01)
     assert figures["iq_phase_deg"] == pytest.approx(87.0, abs=0.02)
     assert figures["iq_gain_db"] == pytest.approx(0.3, abs=0.001)
+    # the weaker output is I at 0.1 V: 20 log10(0.1 / (0.0126491 / 2)) = 23.979 dB
+    assert figures["gain_high_db"] == pytest.approx(23.979, abs=0.01)
+
+
+def test_ssb_post_gain_is_the_weaker_in_both_orders(tmp_path):
+    t = np.arange(0, 300.01e-9, 50e-12)
+    for a_i, a_q in ((0.1, 0.05), (0.05, 0.1)):
+        write(tmp_path / "ssb_out.txt", t, tone(t, a_i, 0), tone(t, a_q, -90.0))
+        code, figures = run_post("ssb_post.py", tmp_path)
+        assert code == 0
+        # 0.05 V against half of 0.0126491 V: 17.959 dB, whichever output is weaker
+        assert figures["gain_high_db"] == pytest.approx(17.959, abs=0.01)
 
 
 def test_p1db_post_known_compression(tmp_path):
-    t = np.arange(0, 1550.01e-9, 50e-12)
-    levels = [-40, -24, -20, -16, -12, -8]
-    gains = [22.5, 22.5, 22.4, 22.0, 21.5, 19.0]   # 1 dB down at -12 dBm exactly
-    starts = [0, 300e-9, 550e-9, 800e-9, 1050e-9, 1300e-9, 1e9]
+    t = np.arange(0, 1050.01e-9, 50e-12)
+    levels = [-40, -20, -16, -12]
+    gains = [22.5, 22.4, 22.0, 21.5]   # 1 dB down at -12 dBm exactly
+    starts = [0, 300e-9, 550e-9, 800e-9, 1e9]
     a = np.zeros_like(t)
     for k, level in enumerate(levels):
         inside = (t >= starts[k]) & (t < starts[k + 1])
@@ -121,8 +133,8 @@ def test_lo_leak_post_known_power_and_its_checks(tmp_path):
 
 def startup_record(tmp_path, name, final, tau=0.2e-6, start=1e-6):
     t = np.linspace(0, 150e-6, 30001)
-    i_gm = final * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
-    write(tmp_path / f"startup_{name}.txt", t, i_gm, 5 * i_gm, 4 * i_gm)
+    i_ifi = final * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
+    write(tmp_path / f"startup_{name}.txt", t, i_ifi, 5 * i_ifi, 4 * i_ifi)
 
 
 def test_startup_post_known_settling_in_both_orders(tmp_path):
@@ -144,3 +156,25 @@ def test_startup_post_fails_a_dead_reference(tmp_path):
     startup_record(tmp_path, "slow", 2e-9)   # stuck at leakage
     code, figures = run_post("startup_post.py", tmp_path)
     assert code != 0 and "settle_us" not in figures
+
+
+def test_core_iq_post_known_imbalance_in_both_signs(tmp_path):
+    t = np.arange(0, 300.01e-9, 20e-12)
+    # Q 0.3 dB above I and 87 deg behind, then Q 0.3 dB below and 93 deg behind: the same
+    # magnitudes either way
+    for g_db, lag in ((0.3, 87.0), (-0.3, 93.0)):
+        g = 10 ** (g_db / 20)
+        write(tmp_path / "core_iq_out.txt", t, tone(t, 0.02, 0), tone(t, 0.02 * g, -lag))
+        code, figures = run_post("core_iq_post.py", tmp_path)
+        assert code == 0
+        assert figures["iq_gain_err_db"] == pytest.approx(0.3, abs=0.001)
+        assert figures["iq_phase_err_deg"] == pytest.approx(3.0, abs=0.02)
+        assert figures["ssb_db"] == pytest.approx(m.ssb_db(g, lag), abs=0.01)
+
+
+def test_core_iq_post_fails_on_missing_or_garbled_record(tmp_path):
+    code, figures = run_post("core_iq_post.py", tmp_path)
+    assert code != 0 and not figures
+    (tmp_path / "core_iq_out.txt").write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    code, figures = run_post("core_iq_post.py", tmp_path)
+    assert code != 0 and not figures
