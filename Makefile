@@ -32,7 +32,7 @@ layout:
 	$(PYTHON) layout/pqm_quad_core.py build/gds/pqm_quad_core.gds
 
 extract: layout
-	signoff extract signoff/pqm_quad_core.toml pqm_quad_core
+	signoff extract -D merged= signoff/pqm_quad_core.toml pqm_quad_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/pqm_quad_core.spice build/extracted/pqm_quad_core_merged.spice
 
 signoff: extract

@@ -177,7 +177,10 @@ sharing their source strips, dummy fingers at the row ends; the LO bundle runs o
 through the channel between the rows, shielded by grounded lines, each line the same length
 with the same crossings (its extracted wiring capacitance 35.7 to 36.7 fF a line). East: the
 sixteen RL units in two rows in common-centroid order (A B C D D C B A over its mirror,
-dummies at the ends) under a metal-4 VDD plate; IP, IN, QP and QN leave east.
+dummies at the ends) under a metal-4 VDD plate; IP, IN, QP and QN leave east. The
+outputs' wiring capacitance differs with the order of the drain tracks (IP 101, IN 116,
+QP 117, QN 107 fF, each net's capacitors summed from `make extract`): at most 16 fF against the
+18.7 pF pole capacitor, which core_iq_gain_balance shows costs under 0.01 dB.
 
 ## Simulation time (design-review R9)
 
