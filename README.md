@@ -30,7 +30,9 @@ Every row of the locked limits (`signoff/ponquadmixer.limits.toml`), from the ru
 and `signoff/pqm_quad_core.toml`) on the tree of commit 37b2cc3, 2026-12-19, 8 cores; its
 figures are in `build/signoff/ponquadmixer/spec/values.csv`. The run was made on that
 tree before two block benches that no row reads (`pole.sp`, `lo_div2.sp`) had their bias
-stand-ins corrected; the later commits change only documents. **Extracted** means: the
+stand-ins corrected; the later commits change documents and how `make extract` calls
+Magic (the same netlist). The clean-clone CI run of commit 1163dbb gave the same
+figures, every one (its values.csv compared line by line). **Extracted** means: the
 drawn core's extracted netlist (Magic, wiring capacitance, its fingers merged: `make
 extract`) with every other block as its schematic (hand-written netlists; the Gm-to-core
 route keeps an estimated 20 fF a side). signoff's own table labels these rows "schematic",
@@ -206,8 +208,11 @@ The whole IP simulates at about 4 CPU minutes a simulated microsecond here (chai
 145 s for 0.6 us); the extracted core's merged netlist runs as fast as the schematic
 (supply bench, 92 s against 90 s, doc/failures.rst 14). The whole sign-off run took about
 20 minutes of wall time (17.6 min for the rows, 2 min for the fault, 0.5 min for the drawn
-core) and about 138 CPU minutes (136 for the rows) on 8 cores. p1db was cut from six levels to four to hold CI's
-time.
+core) and about 138 CPU minutes (136 for the rows) on 8 cores. p1db was cut from six
+levels to four to hold CI's time. The whole CI, `bash .ci/run` on a clean clone of commit
+1163dbb with an empty HOME and only `shared/` beside it, took 23 min 40 s on 8 cores (pip,
+31 tests, the drawn core's build and extraction, both sign-off runs with their faults):
+SIGNOFF OPEN on the IP with the figures above, SIGNOFF PASS on the core.
 
 ## Layout of the repository
 
