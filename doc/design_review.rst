@@ -174,7 +174,8 @@ its schematic, at the five locked corners and at 1.62 and 1.98 V where a row run
      - moderate
      - pqm_bias gives 392 uA to a replica of four of the main devices' 5 um fingers; the
        bias core at L 2 (doc/failures.rst 11).
-     - gmbias bench in 30 samples (``make gm-mc``); ssb prints each sample's gain_high_db.
+     - gmbias bench in 30 samples (``make gm-mc``, schematic pqm_bias and pqm_gm); ssb
+       prints each sample's gain_high_db (extracted core).
      - Gm current 4.1 % (ss_cold) and 3.8 % (sf_cold), 1 sigma; gain_high_db over the 60
        ssb samples: 24.38 to 24.84 dB, sigma 0.13 dB (ss_cold) and 0.12 dB (sf_cold).
    * - F4

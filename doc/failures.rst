@@ -194,3 +194,26 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   times the gate area for 3 nV/rtHz) and larger switches, both beyond the noise row's worth
   as a stretch.
 :Status: unmet at ss_hot and ff_hot; the best figures stand on signoff/pending.
+
+16. make extract failed in the first clean-clone CI run
+-------------------------------------------------------
+:Seen: ``bash .ci/run`` on a clean clone of the first commit with the drawn core stopped at
+  ``make extract``: "extracted of pqm_quad_core: there is no file
+  build/extracted/pqm_quad_core_merged.spice". The working tree had passed, because that
+  file was already there.
+:Cause: the core's configuration named the merged netlist as its extraction, and
+  ``signoff extract`` refuses a configuration whose extraction is missing, though the
+  merged file is made from that very extraction.
+:Fix: the configuration names the merged netlist through a variable (``extracted =
+  "$merged"``), and ``make extract`` runs Magic's extraction with ``-D merged=``, which takes
+  the key away. The next clean-clone CI run passed (README, Simulation time).
+
+17. Two block benches kept the old bias stand-ins
+-------------------------------------------------
+:Seen: after IB_LO went from 25 to 98 uA (design-review F7), the lo_div2 block bench read an
+  LO swing of 5 mV at tt: its ideal 25 uA stand-in starved the divider's new 16 um diode. The
+  pole bench ended IB_LO in a 30 kohm resistor, which the new current drove to 2.9 V.
+:Cause: both benches stand in for pqm_bias with values written for the first circuit's
+  currents; no row reads either bench, so the sign-off run did not show it.
+:Fix: lo_div2 feeds 98 uA, and the pole bench ends IB_LO in a copy of the divider's diode;
+  lo_div2 then reads 0.737 V of LO swing and 0.0002 deg of quadrature error at tt.
