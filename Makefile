@@ -12,12 +12,28 @@
 #   make blocks  the block benches (LO path, IF amplifier) at tt
 #   make leak-mc the LO leakage in 8 mismatch samples at ss_cold, extracted core (a longer run,
 #                not part of check)
+#   make iip2-check  the model's IIP2 against a two-tone chain transient in 4 mismatch samples
+#                at ss_cold, both ranges, I and Q (benches/iip2_check.py --record; build/iip2_check)
+#   make iip2-mc the model's IIP2 over 200 mismatch samples at ss_cold: yield, worst and
+#                doc/iip2_hist.png (doc/iip2_mc.py; about 25 minutes on 8 cores)
+#   make bb-gain the model's gain against baseband frequency, doc/bb_gain.png (doc/bb_gain.py)
+#   make clock-sweep  I/Q phase and gain error against the clock's duty and swing at tt
+#                (doc/clock_sweep.py: build/clock_sweep/iq_vs_clock.csv, doc/iq_vs_clock.png;
+#                9 runs, about 6 minutes on 2 cores; not part of check)
+#   make pin-sweep    high-range gain against input power with the 1 dB point at tt
+#                (doc/pin_sweep.py: build/pin_sweep/*.csv, doc/gain_vs_pin.png; 8 runs, about
+#                6 minutes on 2 cores; not part of check)
+#   make crossed the crossed corners (corners/crossed.toml: process, supply, temperature and
+#                res/cap crossed beyond the locked corners): each block's bench and the whole
+#                chain once at each crossing, two runs at a time, then corners/collect.py's
+#                table (build/crossed/figures.md), even when a row misses. Not part of check;
+#                about 30 minutes of wall time.
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim check test signoff tables plots corners leak-mc gm-mc blocks layout extract
+.PHONY: setup sim check test signoff tables plots corners leak-mc gm-mc blocks layout extract clock-sweep pin-sweep iip2-check iip2-mc bb-gain crossed
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -65,3 +81,27 @@ gm-mc:
 
 blocks:
 	signoff sim signoff/ponquadmixer.toml lo_div2 ifamp pole --corner tt
+
+clock-sweep: extract
+	$(PYTHON) doc/clock_sweep.py
+
+pin-sweep: extract
+	$(PYTHON) doc/pin_sweep.py
+
+iip2-check: extract
+	signoff sim signoff/ponquadmixer.toml iip2_mc --corner ss_cold --samples 4 -j 4 --out build/iip2_check
+
+iip2-mc: extract
+	$(PYTHON) doc/iip2_mc.py
+
+bb-gain: extract
+	$(PYTHON) doc/bb_gain.py
+
+CROSSED := corners/crossed.toml
+
+crossed: extract
+	-signoff sim $(CROSSED) lo_div2 gmbias pole stab -j 2 --out build/signoff/crossed.blocks1
+	-signoff sim $(CROSSED) ifamp startup supply -j 2 --out build/signoff/crossed.blocks2
+	-signoff sim $(CROSSED) chain -j 2 --out build/signoff/crossed.chain
+	$(PYTHON) corners/collect.py build/crossed/figures.md
+

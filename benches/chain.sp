@@ -45,7 +45,7 @@ let zin = v(rp1,rn1)/((v(srp)-v(rp1))/100)
 let s11 = (zin-200)/(zin+200)
 let s11_db = db(mag(s11))
 print s11_db
-tran 50p 600n 0 10p
+tran 50p 600n 0 25p
 * LO swing at the quad gates, smallest pk-pk of the four lines, one side
 meas tran hip max v(xdut.loip) from=250n to=300n
 meas tran lip min v(xdut.loip) from=250n to=300n

@@ -31,7 +31,7 @@ Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 .control
 set num_threads=1
-tran 50p 1050n 0 10p
+tran 50p 1050n 0 25p
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)
 linearize vi vq

@@ -21,7 +21,7 @@ Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 .control
 set num_threads=1
-tran 50p 300n 0 10p
+tran 50p 300n 0 25p
 meas tran hip max v(xdut.loip) from=250n to=300n
 meas tran lip min v(xdut.loip) from=250n to=300n
 meas tran hin max v(xdut.loin) from=250n to=300n

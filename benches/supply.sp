@@ -18,7 +18,7 @@ Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
 .save i(vdd)
 .control
 set num_threads=1
-tran 50p 400n 0 10p
+tran 50p 400n 0 25p
 meas tran ihigh avg i(vdd) from=100n to=200n
 meas tran ilow avg i(vdd) from=300n to=400n
 let idd_high_ma = -1000*ihigh

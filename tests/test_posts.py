@@ -178,3 +178,60 @@ def test_core_iq_post_fails_on_missing_or_garbled_record(tmp_path):
     (tmp_path / "core_iq_out.txt").write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
     code, figures = run_post("core_iq_post.py", tmp_path)
     assert code != 0 and not figures
+
+
+def test_clock_sweep_post_known_errors_in_both_signs(tmp_path):
+    t = np.arange(0, 300.01e-9, 50e-12)
+    # Q 0.4 dB above I and 84 deg behind (phase error -6), then 0.4 dB below and 96 deg behind
+    for g_db, lag in ((0.4, 84.0), (-0.4, 96.0)):
+        write(tmp_path / "clock_sweep_out.txt", t, tone(t, 0.1, 0), tone(t, 0.1 * 10 ** (g_db / 20), -lag))
+        code, figures = run_post("clock_sweep_post.py", tmp_path)
+        assert code == 0
+        assert figures["iq_phase_err_deg"] == pytest.approx(lag - 90.0, abs=0.02)
+        assert figures["iq_gain_db"] == pytest.approx(g_db, abs=0.001)
+        assert figures["ssb_db"] == pytest.approx(m.ssb_db(10 ** (g_db / 20), lag), abs=0.01)
+
+
+def test_clock_sweep_post_fails_on_missing_or_garbled_record(tmp_path):
+    code, figures = run_post("clock_sweep_post.py", tmp_path)
+    assert code != 0 and not figures
+    (tmp_path / "clock_sweep_out.txt").write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    code, figures = run_post("clock_sweep_post.py", tmp_path)
+    assert code != 0 and not figures
+    # a record that stops before the window's end
+    t = np.arange(0, 200e-9, 50e-12)
+    write(tmp_path / "clock_sweep_out.txt", t, tone(t, 0.1, 0), tone(t, 0.1, -90))
+    code, figures = run_post("clock_sweep_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def pin_record(tmp_path, p_dbm, gain_i, gain_q, p_deck=None):
+    t = np.arange(0, 300.01e-9, 50e-12)
+    v_emf = m.emf_for_dbm(p_dbm)
+    level = np.full_like(t, p_dbm if p_deck is None else p_deck)
+    write(tmp_path / "pin_sweep_out.txt", t, tone(t, v_emf / 2 * 10 ** (gain_i / 20), 0),
+          tone(t, v_emf / 2 * 10 ** (gain_q / 20), -90), np.full_like(t, v_emf), level)
+
+
+def test_pin_sweep_post_known_gain_and_level(tmp_path):
+    pin_record(tmp_path, -17.5, 23.0, 22.4)
+    code, figures = run_post("pin_sweep_post.py", tmp_path)
+    assert code == 0
+    assert figures["pin_dbm"] == pytest.approx(-17.5, abs=0.001)
+    assert figures["gain_high_db"] == pytest.approx(22.4, abs=0.01)   # Q, the weaker
+    assert figures["gain_i_db"] == pytest.approx(23.0, abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(22.4, abs=0.01)
+
+
+def test_pin_sweep_post_fails_on_a_wrong_level_or_a_missing_record(tmp_path):
+    code, figures = run_post("pin_sweep_post.py", tmp_path)
+    assert code != 0 and not figures
+    # the deck's pin_dbm and its EMF disagree (a factor of 2 in the EMF is 6 dB)
+    pin_record(tmp_path, -20.0, 23.0, 23.0, p_deck=-26.0206)
+    code, figures = run_post("pin_sweep_post.py", tmp_path)
+    assert code != 0 and not figures
+    # three traces, not four
+    t = np.arange(0, 300.01e-9, 50e-12)
+    write(tmp_path / "pin_sweep_out.txt", t, tone(t, 0.1, 0), tone(t, 0.1, -90), np.full_like(t, 0.1))
+    code, figures = run_post("pin_sweep_post.py", tmp_path)
+    assert code != 0 and not figures

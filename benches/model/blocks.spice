@@ -1,0 +1,27 @@
+* The IP's blocks for the model's block runs, instantiated in pqm_top's order (coils, bias,
+* Gm, LO path, core, pole capacitors; the two IF amplifiers follow in the run that holds
+* them). ngspice draws each device's mismatch in this order, so a run that stops before the
+* IF amplifiers gives every earlier device the same draw as the run that holds them
+* (model/blockruns.py checks it on each sample: the LO levels and the Gm currents of both
+* runs' operating points must agree).
+* Bench parts: the RF source with no EMF (benches/inc/rf_tone.spice: 2 x 100 ohm, AC-coupled,
+* AC 1 V differential for the input network's transfer), the bench clock
+* (benches/inc/clock.spice), and 0 V ammeters VMXP/VMXN between the Gm's drains and the
+* core: i(vmxp) is the current drawn from the node XP by the Gm's P drain.
+.param vemf = 0
+.param frf = 885e6
+Vdd vdd 0 {vdd}
+.include @@root@@/benches/inc/rf_tone.spice
+.include @@root@@/benches/inc/clock.spice
+XLGP rfp gp pqm_coil L=22n
+XLGN rfn gn pqm_coil L=22n
+XLSP sp 0 pqm_coil L=5.4n
+XLSN sn 0 pqm_coil L=5.4n
+XBIAS vdd 0 ib_gm ib_lo ib_ifi ib_ifq pqm_bias
+XGM vdd 0 gp gn sp sn gxp gxn ib_gm pqm_gm
+VMXP xp gxp 0
+VMXN xn gxn 0
+XLO vdd 0 ckp ckn loip loin loqp loqn ib_lo pqm_lo_div2
+XCORE vdd 0 xp xn loip loin loqp loqn ip in qp qn pqm_quad_core
+XPCI ip in 0 pqm_polecap
+XPCQ qp qn 0 pqm_polecap

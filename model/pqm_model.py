@@ -1,0 +1,160 @@
+"""ponquadmixer's model: conversion gain, I/Q imbalance, IM2 from mismatch and noise.
+
+The equations of architecture.md, section Model; the parameters come from block runs of
+the same corner and sample (model/blockruns.py). Symbols and conventions:
+
+  v_gs      the Gm's differential gate-source voltage (V)
+  H         v_gs per volt of half the source's differential EMF, at the tone (V/V)
+  g1        i_XP = -i_XN = g1 v_gs                      (A/V)
+  b2        i_XP + i_XN = 2 b2 v_gs^2                   (A/V^2)
+  c2        i_XP - i_XN = 2 c2 v_gs^2                   (A/V^2)
+  T_conv    differential output (V) per differential drain current at f_LO + f_IF (ohm)
+  T_cd      differential output per common-mode drain current at the IM2 frequency (ohm)
+  T_dd      differential output per differential drain current at the IM2 frequency (ohm)
+
+Every current is per drain, drawn from the node as the drain current is; a differential
+test draws +i from XP and -i from XN, a common-mode one +i from both; every transfer is per
+that per-drain current. Each output (I, Q) and each range (high, low) has its own T.
+
+Gain: the tone's output over half the EMF is H g1 T_conv.
+IM2: two tones of v_gs amplitude A make a difference product of per-drain current b2 A^2
+(common mode) and c2 A^2 (differential), so the output holds |T_cd b2 + T_dd c2| A^2
+against the tone's g1 |T_conv| A. They meet at A_IIP2 = g1 |T_conv| / |T_cd b2 + T_dd c2|,
+an EMF of 2 A_IIP2 / |H|, an available power of (2 A_IIP2 / |H|)^2 / (8 x 200 ohm).
+I/Q: g = |T_conv,Q| / |T_conv,I|, phase = arg T_conv,I - arg T_conv,Q; sideband
+suppression from g and the phase less 90 degrees (pqm/measure.py, ssb_db).
+Noise: F = (N_source + sum of the others) / N_source, each an output density (V^2/Hz).
+Left out, and so not in any figure here: the switches' self-mixing, the switches' and the
+IF amplifiers' own IM2, the core's output conductance against the swing of the mixer
+outputs, and (noise) the switches' noise and the LO's.
+"""
+
+import cmath
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from pqm import measure  # noqa: E402
+
+R_SOURCE_OHM = 200.0
+
+
+class ModelError(Exception):
+    """Parameters that can't give a figure."""
+
+
+def _positive(name, value):
+    if not (value > 0) or not math.isfinite(value):
+        raise ModelError(f"{name} = {value}: not a positive number")
+
+
+def gain_db(h, g1_a_per_v, t_conv_ohm):
+    """Conversion gain (dB): 20 log10(|H| g1 |T_conv|)."""
+    _positive("|H|", abs(h))
+    _positive("g1", g1_a_per_v)
+    _positive("|T_conv|", abs(t_conv_ohm))
+    return 20 * math.log10(abs(h) * g1_a_per_v * abs(t_conv_ohm))
+
+
+def iip2_vgs_v(g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm):
+    """A_IIP2 (V of v_gs per tone) = g1 |T_conv| / |T_cd b2 + T_dd c2|."""
+    _positive("g1", g1_a_per_v)
+    _positive("|T_conv|", abs(t_conv_ohm))
+    im2_ohm_per_v2 = abs(t_cd_ohm * b2_a_per_v2 + t_dd_ohm * c2_a_per_v2)
+    if not im2_ohm_per_v2 > 0 or not math.isfinite(im2_ohm_per_v2):
+        raise ModelError(f"|T_cd b2 + T_dd c2| = {im2_ohm_per_v2}: no IM2 to meet")
+    return g1_a_per_v * abs(t_conv_ohm) / im2_ohm_per_v2
+
+
+def available_dbm(vgs_amplitude_v, h):
+    """Available power (dBm) of the tone that makes v_gs of this amplitude: EMF 2 A / |H|."""
+    _positive("|H|", abs(h))
+    emf_v = 2 * vgs_amplitude_v / abs(h)
+    return measure.pin_dbm(emf_v, R_SOURCE_OHM)
+
+
+def iip2_dbm(h, g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm):
+    """Input IP2 (dBm, available) of one output in one range."""
+    return available_dbm(iip2_vgs_v(g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm,
+                                     c2_a_per_v2, t_dd_ohm), h)
+
+
+def iq_imbalance(t_conv_i_ohm, t_conv_q_ohm):
+    """(g, iq_phase_deg): g = |T_Q| / |T_I|, phase(I) - phase(Q) wrapped to (-180, 180]."""
+    _positive("|T_conv,I|", abs(t_conv_i_ohm))
+    _positive("|T_conv,Q|", abs(t_conv_q_ohm))
+    phase = math.degrees(cmath.phase(t_conv_i_ohm) - cmath.phase(t_conv_q_ohm))
+    return abs(t_conv_q_ohm) / abs(t_conv_i_ohm), measure.wrap_deg(phase)
+
+
+def ssb_db(t_conv_i_ohm, t_conv_q_ohm):
+    """Sideband suppression (dB) from the I and Q conversion transfers."""
+    g, phase = iq_imbalance(t_conv_i_ohm, t_conv_q_ohm)
+    return measure.ssb_db(g, phase)
+
+
+def noise_figure_db(source_v2_per_hz, others_v2_per_hz):
+    """F = (N_source + sum N_other) / N_source, in dB; each an output density."""
+    _positive("the source's noise", source_v2_per_hz)
+    others = list(others_v2_per_hz)
+    if any(not (n >= 0) or not math.isfinite(n) for n in others):
+        raise ModelError(f"a noise density that is negative or not finite: {others}")
+    return 10 * math.log10((source_v2_per_hz + sum(others)) / source_v2_per_hz)
+
+
+K_BOLTZMANN = 1.380649e-23   # J/K
+T0_K = 290.0                  # the noise figure's source temperature
+
+
+def front_end_factor(s_v_per_v2, n_total_a2, temp_c):
+    """F of the input network and Gm alone, at the Gm's drains: their density n_total (the
+    source's 200 ohm at the corner's temperature among them) against the source's own share,
+    the source taken at T0: 4 k T 200 |s|^2, s the drain current per volt of EMF."""
+    _positive("|s|^2", s_v_per_v2)
+    source_sim = 4 * K_BOLTZMANN * (temp_c + 273.15) * R_SOURCE_OHM * s_v_per_v2
+    source_t0 = 4 * K_BOLTZMANN * T0_K * R_SOURCE_OHM * s_v_per_v2
+    if not n_total_a2 >= source_sim * 0.999:
+        raise ModelError(f"the front end's noise {n_total_a2:.4g} is below its source's {source_sim:.4g}")
+    return (n_total_a2 - source_sim + source_t0) / source_t0
+
+
+def nf_dsb_db(gain_v_per_v, f_front_end, n_baseband_v2):
+    """DSB noise figure (dB): the source's output density at both sidebands,
+    N_src = 2 x 4 k T0 200 (G/2)^2 with G the voltage gain from half the EMF, times the front
+    end's F, plus the baseband sources' output density, over N_src."""
+    _positive("G", gain_v_per_v)
+    n_source = 2 * 4 * K_BOLTZMANN * T0_K * R_SOURCE_OHM * (gain_v_per_v / 2) ** 2
+    return noise_figure_db(n_source, [(f_front_end - 1) * n_source, n_baseband_v2])
+
+
+def lowest(figures):
+    """(key, value) of the lowest figure of a dict: iip2 over I, Q and both ranges (S2)."""
+    if not figures:
+        raise ModelError("no figures to pick the lowest of")
+    key = min(figures, key=lambda k: figures[k])
+    return key, figures[key]
+
+
+def figures(params):
+    """The model's figures of one sample from its block parameters (model/blockruns.py).
+
+    Returns a dict: gain_<range>_<out>_db, iip2_<out>_<range>_dbm, ssb_<range>_db,
+    iq_gain_<range>_db, iq_phase_<range>_deg, and the lowest IIP2 and weaker gain."""
+    h, g1, b2, c2 = params["h"], params["g1"], params["b2"], params["c2"]
+    t = params["t"]
+    out = {}
+    for rng in ("high", "low"):
+        conv = dict(zip("IQ", t[("conv", rng)]))
+        cd = dict(zip("IQ", t[("cd", rng)]))
+        dd = dict(zip("IQ", t[("dd", rng)]))
+        for o in "IQ":
+            out[f"gain_{rng}_{o.lower()}_db"] = gain_db(h, g1, conv[o])
+            out[f"iip2_{o.lower()}_{rng}_dbm"] = iip2_dbm(h, g1, conv[o], b2, cd[o], c2, dd[o])
+        g, phase = iq_imbalance(conv["I"], conv["Q"])
+        out[f"iq_gain_{rng}_db"] = 20 * math.log10(g)
+        out[f"iq_phase_{rng}_deg"] = phase
+        out[f"ssb_{rng}_db"] = measure.ssb_db(g, phase)
+        out[f"gain_{rng}_db"] = min(out[f"gain_{rng}_i_db"], out[f"gain_{rng}_q_db"])
+    _, out["iip2_dbm"] = lowest({k: v for k, v in out.items() if k.startswith("iip2_")})
+    return out
