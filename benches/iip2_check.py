@@ -13,7 +13,7 @@ never in the product), high range, I output.
   both sides read the same definition.
 With --record (make iip2-check: mismatch samples, no bench imbalance) the same comparison
 runs on the sample's own mismatch, both ranges (HG low from 500 ns, a second window 600 to
-1000 ns), tones of -25 dBm, I and Q; it prints each output's and range's two figures.
+1000 ns), tones of -35 dBm, I and Q; it prints each output's and range's two figures.
 
 Prints iip2_tr_dbm, iip2_model_dbm and iip2_diff_db (model less transistors; the project's
 row iip2_check holds it within 2 dB), the tones' and the product's output amplitudes, and
@@ -31,16 +31,16 @@ from model import blockruns, pqm_model  # noqa: E402
 from pqm import measure  # noqa: E402
 
 DECK = blockruns.ROOT / "benches" / "iip2_check.sp"
-# the record's changes to the deck: no bench imbalance, -25 dBm tones, both ranges
+# the record's changes to the deck: no bench imbalance, -35 dBm tones, both ranges
 RECORD_EDITS = {
-    ".param vemf = 0.0400000": ".param vemf = 0.0711312",
+    ".param vemf = 0.0400000": ".param vemf = 0.0224937",
     "RSHT vdd xdut.ip 15.68k": "* (the record: no bench imbalance, the sample's mismatch alone)",
     "Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top":
         "Vhg hg 0 pwl(0 {vdd} 500n {vdd} 500.1n 0)\n"
         "Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top",
     "tran 50p 500n 0 25p": "tran 50p 1000n 0 25p",
 }
-RECORD_P_TONE_DBM = -25.0
+RECORD_P_TONE_DBM = -35.0
 RECORD_WINDOWS = {"high": (100e-9, 500e-9), "low": (600e-9, 1000e-9)}
 SHUNT = "* the stated test imbalance (bench only): RL at IP shunted 2 %\nRSHT vdd ip 15.68k"
 P_TONE_DBM = -30.0

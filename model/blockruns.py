@@ -24,10 +24,13 @@ Conventions (architecture.md, Model): a current "at a drain" is drawn from that 
 Gm's drain current is (i(VMXP) > 0 draws from XP). A differential test draws +i from XP and
 -i from XN; a common-mode test draws +i from both. Every transfer is per that per-drain
 current. g1: i_XP = -i_XN = g1 v_gs; b2: i_XP + i_XN = 2 b2 v_gs^2; c2: i_XP - i_XN =
-2 c2 v_gs^2, v_gs the differential gate-source voltage. The sweep's currents are taken as
-the drains' short-circuit currents: the drain current less g_ds times the drain's own move,
-since the switching run's test currents already divide with the Gm's output conductance
-(design-review M2); the v_gs x v_ds term stays in.
+2 c2 v_gs^2, v_gs the differential gate-source voltage. The sweep's currents are the drain
+currents with the drains on the core, as the chain has them (the v_gs x v_ds term counts);
+the switching run's test currents divide with the Gm's output impedance at the tone, where
+Ls degenerates it (design-review M2). Taking the sweep's currents as short-circuit currents
+instead (less the DC g_ds times the drain's move) counted the DC output conductance a
+second time: the gain read 0.45 to 1.09 dB higher, 1.23 dB over the chain at ff_hot
+(doc/failures.rst, 22).
 """
 
 import math
@@ -290,12 +293,13 @@ def phasor(t, y, freq, t0, t1):
 # ---------------------------------------------------------------- the Gm's sweep
 
 
-def gm_coefficients(igd, sweep, gds_p, gds_n):
-    """(g1, b2, c2) in A/V, A/V^2, A/V^2 from the DC sweep, as the drains' short-circuit currents.
+def gm_coefficients(igd, sweep):
+    """(g1, b2, c2) in A/V, A/V^2, A/V^2 from the DC sweep of the Gm with its drains on the core.
 
-    igd: the sweep's gate current; sweep: v_gs, i_XP, i_XN, v_XP, v_XN at each point. The
-    operating point is the point with no gate current."""
-    vgs, ixp, ixn, vxp, vxn = (np.asarray(a, float) for a in sweep)
+    igd: the sweep's gate current; sweep: v_gs, i_XP, i_XN at each point (the drain
+    currents as the sweep records them, the drains moving as in the chain). The operating
+    point is the point with no gate current."""
+    vgs, ixp, ixn = (np.asarray(a, float) for a in sweep[:3])
     if vgs.size < 9:
         raise BlockRunError("the Gm's sweep has fewer than 9 points")
     k0 = int(np.argmin(np.abs(igd)))
@@ -304,11 +308,9 @@ def gm_coefficients(igd, sweep, gds_p, gds_n):
     u = vgs - vgs[k0]
     if np.any(np.diff(u) <= 0):
         raise BlockRunError("the Gm's sweep: v_gs does not rise with the gate current")
-    inp = ixp - gds_p * (vxp - vxp[k0])
-    inn = ixn - gds_n * (vxn - vxn[k0])
-    total = np.polyfit(u, inp + inn, 4)
-    diff = np.polyfit(u, inp - inn, 4)
-    for name, fit, data in (("sum", total, inp + inn), ("difference", diff, inp - inn)):
+    total = np.polyfit(u, ixp + ixn, 4)
+    diff = np.polyfit(u, ixp - ixn, 4)
+    for name, fit, data in (("sum", total, ixp + ixn), ("difference", diff, ixp - ixn)):
         residual = np.max(np.abs(np.polyval(fit, u) - data))
         if residual > 1e-3 * np.max(np.abs(data - data[k0])) + 1e-9:
             raise BlockRunError(f"the Gm's sweep: the {name} of the currents fits poorly ({residual:.3g} A)")
@@ -360,7 +362,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
     params = {"marks": avg}
     params["h"] = complex(avg["h_re"], avg["h_im"]) / 0.5
     igd, sweep = read_columns(folder / "avg_sweep.txt", 5)
-    params["g1"], params["b2"], params["c2"] = gm_coefficients(igd, sweep, avg["gds_p"], avg["gds_n"])
+    params["g1"], params["b2"], params["c2"] = gm_coefficients(igd, sweep)
     m = {}
     for r, name in enumerate(RANGES):
         for port in PORTS:

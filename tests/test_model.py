@@ -145,27 +145,24 @@ def test_test_phasor_matches_the_source_it_describes():
 
 
 def test_gm_coefficients_from_a_known_sweep():
-    # i_XP = I0 + g1 u + (b2 + c2) u^2, i_XN = I0 - g1 u + (b2 - c2) u^2 as short-circuit
-    # currents; the drains move as v = V0 - Z i and the sweep records the drain currents
-    # less g_ds times that move, which gm_coefficients must undo
-    g1, b2, c2, i0, gds, z = 0.012, 0.017, 0.0004, 2e-3, 1.3e-3, 70.0
+    # i_XP = I0 + g1 u + (b2 + c2) u^2 + e u^3, i_XN = I0 - g1 u + (b2 - c2) u^2 - e u^3 about
+    # an operating point at u = 0.001 V of v_gs; a third-order term must not leak into b2
+    g1, b2, c2, i0, e = 0.012, 0.017, 0.0004, 2e-3, 0.05
     u = np.linspace(-0.05, 0.05, 25)
-    isc_p = i0 + g1 * u + (b2 + c2) * u ** 2
-    isc_n = i0 - g1 * u + (b2 - c2) * u ** 2
-    # i = isc + gds v, v = V0 - Z i (with V0 absorbed): i = (isc + gds V0) / (1 + gds Z)
-    v0 = 0.75
-    ip = (isc_p + gds * v0) / (1 + gds * z)
-    i_n = (isc_n + gds * v0) / (1 + gds * z)
-    vp, vn = v0 - z * ip, v0 - z * i_n
+    ip = i0 + g1 * u + (b2 + c2) * u ** 2 + e * u ** 3
+    i_n = i0 - g1 * u + (b2 - c2) * u ** 2 - e * u ** 3
     igd = np.linspace(-1.2e-6, 1.2e-6, 25)
-    found = br.gm_coefficients(igd, (u + 0.001, ip, i_n, vp, vn), gds, gds)
-    assert found[0] == pytest.approx(g1, rel=1e-3)
-    assert found[1] == pytest.approx(b2, rel=1e-3)
-    assert found[2] == pytest.approx(c2, rel=1e-2)
+    found = br.gm_coefficients(igd, (u + 0.001, ip, i_n))
+    assert found[0] == pytest.approx(g1, rel=1e-6)
+    assert found[1] == pytest.approx(b2, rel=1e-6)
+    assert found[2] == pytest.approx(c2, rel=1e-4)
+    # the two drains swapped: g1 turns negative, which fails; b2 stays, c2 turns over
     with pytest.raises(br.BlockRunError):
-        br.gm_coefficients(igd[:5], (u[:5], ip[:5], i_n[:5], vp[:5], vn[:5]), gds, gds)
+        br.gm_coefficients(igd, (u, i_n, ip))
     with pytest.raises(br.BlockRunError):
-        br.gm_coefficients(igd + 0.5e-7, (u, ip, i_n, vp, vn), gds, gds)   # no point at zero
+        br.gm_coefficients(igd[:5], (u[:5], ip[:5], i_n[:5]))
+    with pytest.raises(br.BlockRunError):
+        br.gm_coefficients(igd + 0.5e-7, (u, ip, i_n))   # no point at zero
 
 
 def test_block_run_output_missing_or_garbled_fails(tmp_path):
