@@ -137,18 +137,24 @@ its schematic, at the five locked corners and at 1.62 and 1.98 V where a row run
      - IIP2 had no stated gain range; the low range is the worse one (R2/R1 mismatch
        converts common-mode IM2 with weight m/(1+k)).
      - serious
-     - iip2_dbm is to be the lowest over I and Q and over both gain ranges, with the range
-       switches' mismatch included.
-     - iip2 row (model bench).
-     - Not built yet: the rule is in the iip2 row's pending reason.
+     - iip2_dbm is the lowest over I and Q and over both gain ranges; the low range's
+       transfers come from the same sample's IF amplifiers with their range switches
+       (model/blockruns.py, the load network's .ac in both ranges).
+     - iip2 row (model bench, 30 samples at each of ss_cold and sf_cold).
+     - Met: 41.62 dBm at worst at ss_cold and 42.46 dBm at sf_cold (sample 28 at both; CI run
+       of bdee15e; limit 40); the low range is the lower one in the worst samples, by about
+       1 dB (doc/failures.rst 20).
    * - S3
      - Block runs in separate decks with one seed repeat the same deviates, so RL and R1
        errors can cancel falsely, and I and Q get identical IF mismatch.
      - serious
-     - Each sample's mismatch parameters come from one deck holding the core and both IF
-       amplifiers (the ssb bench already draws every device of the IP in one deck).
-     - iip2 row (model bench); ssb row.
-     - Not built yet for iip2 (pending, with the rule); the ssb bench draws from one deck.
+     - Each sample's parameters come from one deck of every block in pqm_top's order; its
+       switching run stops before the IF amplifiers, pqm_top's last instances, so every
+       other device keeps its draw, and each sample checks that both runs read the same
+       bias diodes (benches/model/blocks.spice, model/blockruns.py).
+     - iip2 row; ssb row.
+     - Both runs of every sample agreed on the diodes (a sample that does not fails its
+       run); I and Q read different IIP2 in every sample (iip2 bench's four figures).
    * - F1
      - sf (slow nfet, fast pfet), 1.62 V, -20 C: the IF input pair kept 3 mV of
        V_DS - V_DSAT; the step read 14.02 dB and the I/Q gain spread doubled.
@@ -228,10 +234,53 @@ its schematic, at the five locked corners and at 1.62 and 1.98 V where a row run
      - LVS sizes (signoff/pqm_quad_core.toml); the core's row core_iq_gain_balance.
      - LVS matches 28 devices and 12 ports; core_iq_gain_balance 0.005 to 0.006 dB at tt,
        ss_cold and ff_hot (limit 0.05, extracted core, ideal quadrature LO).
-   * - M2 to M5
-     - The model's traps (its Gm output impedance, the IM2 conventions, test tones at once,
-       the second circuit fault).
-     - serious to moderate
-     - Come with the model.
-     - model_agreement and iip2 rows; the model's tests; the second circuit fault.
-     - Not built yet (signoff/pending).
+   * - M2
+     - A model that takes g1 with the drains held and T_conv from test currents without the
+       Gm sees none of the Gm's output impedance: its gain reads 0.8 to 1.7 dB high.
+     - serious
+     - The switching run keeps pqm_gm biased on XP/XN, its gates quiet behind the input
+       network, so every test current divides with the Gm's output impedance at the tone;
+       the Gm's DC sweep runs with the drains on the core, its drain currents taken as they
+       are (model/blockruns.py). Taking them as short-circuit currents counted the DC
+       output conductance twice and failed the row at ff_hot (doc/failures.rst 22).
+     - model_agreement at every corner (model bench against benches/ssb.sp's chain transient).
+     - gain_err_db -0.38 to -0.07 dB over the five corners (CI run of bdee15e). The first
+       version, with the sweep's currents taken as short-circuit currents, read 0.10 to
+       1.23 dB and failed at ff_hot (doc/failures.rst 22).
+   * - M3
+     - Per-drain b2 with a per-sum T_cd (or the reverse) halves the IM2: a 35 dBm sample
+       prints 41 and passes.
+     - serious
+     - Conventions stated in model/pqm_model.py and model/blockruns.py; hand-number tests
+       (tests/test_model.py: a known IM2 coefficient, a b2 taken per the sum reads 6 dB
+       low, the RL-mismatch case of the first circuit worked by hand, 53.1 dBm at 0.3 % and
+       39.8 dBm at 1.4 %); the gating two-tone run with RL at IP shunted 2 % by a bench
+       resistor (benches/iip2_check.py).
+     - the model's tests; the project's own row iip2_check (tt, within 2 dB).
+     - iip2_check -0.55 dB at tt (model 34.63, transistors 35.19 dBm; CI run of bdee15e);
+       the model's 13 tests pass.
+   * - M4
+     - Three test tones at once on a 5 MHz grid put T_cd and T_dd at 10 to 20 MHz, past the
+       15 MHz pole: 1.1 to 4 dB optimistic for IM2 at 5 MHz.
+     - moderate
+     - The switching run applies each test current alone in its own slot, at the frequency
+       where the model uses it (the tone at f_LO + 5 MHz, T_cd and T_dd at the IM2's 5 MHz;
+       iip2_check's tones at f_LO + 7.5 and 12.5 MHz), and reads each over a whole period of
+       its frequency; the load network's .ac is taken at the same frequencies.
+     - model tests (tests/test_model.py: the window's rejection of the LO and its
+       sidebands, the test phasor); iip2_check.
+     - iip2_check within 2 dB (above); both ranges and outputs in the record
+       (``make iip2-check``, doc/datasheet.rst).
+   * - M5
+     - The plan had one circuit fault; the specification asks for two, one moving a figure
+       of the model.
+     - serious
+     - tests/faults/gm_cap_to_drain.patch: pqm_gm (schematic) with its gate-source
+       capacitors tied to the drains, a one-letter slip on each line. By hand (the patch's
+       comment) about 5 dB of gain is lost, which takes the worst corner's 22.75 dB under the
+       20 dB limit; the model's transconductor has no gate-to-drain path, so its gain and the
+       chain's part.
+     - signoff's faults check: model_agreement must fail.
+     - Caught (CI run of bdee15e: faults 2 of 2 on the IP): with the slip the chain read
+       18.81 to 20.35 dB over the corners, under 20 dB at ss_cold, ss_hot and sf_cold, and
+       the model parted from it by -7.9 to -9.7 dB.

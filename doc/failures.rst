@@ -217,3 +217,101 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   currents; no row reads either bench, so the sign-off run did not show it.
 :Fix: lo_div2 feeds 98 uA, and the pole bench ends IB_LO in a copy of the divider's diode;
   lo_div2 then reads 0.737 V of LO swing and 0.0002 deg of quadrature error at tt.
+
+18. The model's first LO-averaged operating point starved the Gm
+----------------------------------------------------------------
+:Seen: the model's first block runs held the four LO lines at the mean of their levels
+  (every switch half on), as an LO-averaged operating point. At tt the Gm's drains sat at
+  0.50 V and it ran 1.75 mA a side; g1 read 10.8 mS and the model's gain 22.9 dB against the
+  chain's 24.6 dB.
+:Cause: with both switches of a pair half on, each carries a quarter of the side current at
+  the LO's mean gate level, about 0.37 V under the high level; the source nodes, and with
+  them the Gm's drains, sit about 0.25 V lower than between the LO's crossings, where the
+  chain's drains spend most of the period, and the Gm leaves saturation.
+:Fix: the averaged run freezes the LO in one of its switched states (the divider's latch
+  outputs held 0.4 V apart about their own common mode, benches/model/avg.sp). A Gilbert
+  quad then carries each side's current to one output, so the outputs carry their LO-average
+  and the drains sit at their level between crossings (0.75 V, 2.06 mA a side at tt). The
+  model bench then read the gain 0.54 dB above the chain at tt.
+
+19. A frozen switched state coupled the Q outputs into the I output
+-------------------------------------------------------------------
+:Seen: in the switched state of entry 18, the transfer from a current into QP to the I
+  output was 7.7 % of that from IP; the model's I and Q gains differed by 0.38 dB, where the
+  chain's differ by 0.006 dB.
+:Cause: a current into a Q output reaches the X nodes through the conducting Q switch and
+  comes out of the I output through the conducting I switch, a static path. With the LO
+  running, the two commutations are in quadrature and the path averages out.
+:Fix: the load network's transfers (M) are taken with the four LO lines pulled low (every
+  switch off) and the switches' DC replaced by ideal sinks of the same current at each
+  output, so the IF amplifiers keep their operating point (the outputs read the switched
+  state's 1.45964 V to the last digit at tt). The coupling fell to 0.02 %, the I and Q gains
+  to 0.008 dB apart. What this leaves out, the core's output conductance against the
+  outputs' swing (about 3 % of RL's conductance, some 0.3 dB), is named in the model.
+
+20. IIP2 met its limit with little margin, then missed it by one sample
+-----------------------------------------------------------------------
+:Seen: the iip2 bench over the row's 60 samples: 40.20 dBm at worst at ss_cold (sample 28,
+  the Q output, low range) and 41.28 dBm at sf_cold (sample 28 again), against 40 dBm. Once
+  the Gm's sweep was mended (entry 22), the same sample read 39.84 dBm at ss_cold: the row
+  missed in one sample of 60.
+:Cause: the block runs put most of it on the switches: for the common-mode test, the
+  core's short-circuit output currents at IP and IN differ by 0.2 to 0.5 % (for the
+  differential part, 2 to 4 times what RL's 0.12 % mismatch gives through the loads). A
+  switch's threshold offset shifts its pair's crossing in time, so the common-mode current's
+  share between the two outputs moves from one half by about delta_Vt / (pi A_LO), A_LO the
+  LO's differential amplitude: 2 mV against 0.74 V gives about 0.1 % a pair. The low range
+  adds the feedback resistors' conversion (S2), about 1 dB in the worst samples.
+:Attempt 1: the LO buffers' loads from 385 to 455 ohm (about 18 % more swing), at ss_cold on
+  the row's first 12 samples: every sample 0.4 to 0.7 dB higher.
+:Attempt 2: their tails from 2 to 2.4 mA, the same samples: 0.4 to 0.7 dB higher.
+:Attempt 3: R1 and R2b of pqm_iffb at twice the width and length (four times the area, the
+  same values), for the low range's conversion: the row's first 28 samples at ss_cold, worst
+  40.47 dBm (sample 28), 0.6 dB up. Not kept: it gains less than attempts 1 and 2, and the
+  feedback network's new parasitics at the OTA's inputs would need the stability rows again.
+:Fix: attempts 1 and 2 together (pqm_lobuf: 455 ohm loads, 2.4 mA tails, 0.8 mA more from
+  the supply): the same 28 samples at ss_cold read 41.62 dBm at worst (sample 28), 1.8 dB
+  up; in the CI run of bdee15e the row's 60 samples read 41.62 dBm at worst at ss_cold and
+  42.46 dBm at sf_cold (sample 28 at both). The lever with more weight is the
+  switches' area in the drawn core (twice the gate area, about 3 dB), which means redrawing
+  and re-extracting the core. ``make iip2-mc`` (200 samples at ss_cold, the tree of
+  bdee15e): 199 of 200 at 40 dBm or more, the worst 39.03 dBm (sample 115, outside the row's
+  30), median 49.8 dBm.
+
+21. The chain's own IIP2 in the high range is set by a product the model leaves out
+-----------------------------------------------------------------------------------
+:Seen: ``make iip2-check`` (benches/iip2_check.py --record: 4 mismatch samples at ss_cold,
+  extracted core, no bench imbalance, two tones of -35 dBm at f_LO + 7.5 and 12.5 MHz, tree
+  of bdee15e): the transistors read the high range's IIP2 at 22.5 to 46.4 dBm, 16 to 44 dB
+  under the model's figure for the same sample; in the low range the two sides are within
+  -7 to +14 dB, on products of 0.2 to 5 uV. A first record, before the LO buffers' change
+  (entry 20), read the high range at 23.3 to 44.9 dBm with -35 dBm tones and 19.6 to
+  40.2 dBm with -25 dBm tones, and the low range's I output within 3 dB of the model.
+:Cause: the mixer outputs carry the same signals in both ranges (R1 to the IF amplifier's
+  virtual ground), and the high range's product follows the IF amplifier's output swing
+  (0.15 V a tone at -35 dBm, 0.47 V at -25 dBm): the IF amplifier's own second-order product
+  of its two baseband tones, made by its mismatch, which the model leaves out
+  (model/pqm_model.py). It rose by 6 to 11 dB for 10 dB of input, not 20, so part of it is of
+  higher order near the output's swing. A fit with a drift term reads the same products, so
+  it is not the window's settling. The iip2 row is the model's figure, as the specification
+  defines it, and is met.
+:Status: open, on signoff/pending. Not yet addressed: which of the OTA's devices make the
+  product (its input pair, its second stage or its common-mode feedback), why the low
+  range's agreement loosened with the larger LO swing, and a fix.
+
+22. The model read the gain 1.23 dB high at ff_hot
+--------------------------------------------------
+:Seen: the first sign-off run with the model: gain_err_db 0.55 (tt), 0.17 (ss_cold), 0.10
+  (ss_hot), 1.23 (ff_hot) and 0.44 dB (sf_cold); model_agreement failed at ff_hot, and so
+  the second circuit fault, planted on that row, could catch nothing.
+:Cause: the Gm's DC sweep took its currents as short-circuit currents, the drain current
+  less the DC g_ds times the drain's move, on the reasoning that the switching run's test
+  currents already divide with the Gm's output conductance (design-review M2). That
+  correction was 0.66, 0.50, 0.45, 1.09 and 0.72 dB at the five corners, each close to the
+  error; at the tone the Gm's output impedance is far higher than 1/g_ds (Ls degenerates
+  it), so the test currents divide much less than the DC conductance says, and the DC
+  conductance was counted a second time.
+:Fix: the sweep's currents are the drain currents with the drains on the core, as the
+  architecture has them (model/blockruns.py, gm_coefficients); the gain then reads -0.35 to
+  +0.14 dB against the chain by the same runs, and -0.38 to -0.07 dB in the CI run of
+  bdee15e, with the LO buffers of entry 20.

@@ -32,7 +32,7 @@ SAMPLE = re.compile(r"_sample_(\d+)$")
 
 def simulate(samples, cores):
     records.signoff_sim("iip2", "--corner", CORNER, "--samples", str(samples), "-j", str(cores),
-                        "--out", str(OUT / "runs"))
+                        "--out", str(OUT / "runs"), row_may_miss=True)
 
 
 def collect():
@@ -49,6 +49,8 @@ def collect():
         rows[int(match.group(1))] = found
     if not rows:
         raise SystemExit("no sample ran: run without --from-runs first")
+    if sorted(rows) != list(range(1, len(rows) + 1)):
+        raise SystemExit(f"samples missing: found {sorted(rows)[:5]}... of {len(rows)}")
     return rows
 
 

@@ -4,7 +4,9 @@ The locked corners (signoff/ponquadmixer.limits.toml) are left as they are. This
 configuration adds twelve crossings that the specification's ranges allow (process ss, ff,
 fs; 1.62 or 1.98 V; -20 or 85 C; the kit's res/cap low or high, the two together) and runs
 each block's bench and the whole chain once at each, on the extracted core, no mismatch,
-seed 1. It is not under signoff/, so make check does not run it. Names: process, h (85 C)
+seed 1. The figures below were made on the tree before the LO buffers were changed for
+IIP2 (pqm_lobuf then 385 ohm and 2 mA, now 455 ohm and 2.4 mA: doc/failures.rst 20); they
+were not run again since. It is not under signoff/, so make check does not run it. Names: process, h (85 C)
 or c (-20 C), supply, res/cap l or h.
 
 | crossing | process | vdd V | temp C | res/cap |
