@@ -198,12 +198,13 @@ bdee15e).
 
 The I and Q outputs over one 5 MHz period, and the Bixer's four branch currents of the Gm's
 P side over two LO periods, with the LO lines: a quad carries almost nothing at its own
-crossing (tt, ``make plots``, benches/bixer_plot.sp, schematic).
+crossing (tt, ``make plots`` on the tree of bdee15e, benches/bixer_plot.sp, schematic).
 
 .. image:: iq_outputs.png
 .. image:: bixer_currents.png
 
-The drawn core (120.88 x 76.40 um, 9235 um^2; ``make plots``, layout/plot_core.py):
+The drawn core (120.88 x 76.40 um, 9235 um^2; ``make plots``, layout/plot_core.py, the GDS
+built from commit bdee15e's script):
 
 .. image:: pqm_quad_core_layout.png
 

@@ -216,7 +216,8 @@ deliberate test bug:
 
 ## Plots
 
-Made by `make plots`: `doc/plots.py` runs `benches/bixer_plot.sp` at tt on the
+Made by `make plots` on the tree of bdee15e (2026-12-20): `doc/plots.py` runs
+`benches/bixer_plot.sp` at tt on the
 **schematic** (it reads the switch currents by device name, which the extracted core
 renumbers), and `layout/plot_core.py` draws the built GDS.
 
