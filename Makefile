@@ -14,8 +14,9 @@
 #                not part of check)
 #   make iip2-check  the model's IIP2 against a two-tone chain transient in 4 mismatch samples
 #                at ss_cold, both ranges, I and Q (benches/iip2_check.py --record; build/iip2_check)
-#   make iip2-mc the model's IIP2 over 200 mismatch samples at ss_cold: yield, worst and
-#                doc/iip2_hist.png (doc/iip2_mc.py; about 25 minutes on 8 cores)
+#   make iip2-mc the model's IIP2 over 200 mismatch samples at ss_cold and at sf_cold: yield,
+#                worst and doc/iip2_hist_CORNER.png (doc/iip2_mc.py; about 25 minutes a corner
+#                on 8 cores)
 #   make bb-gain the model's gain against baseband frequency, doc/bb_gain.png (doc/bb_gain.py)
 #   make clock-sweep  I/Q phase and gain error against the clock's duty and swing at tt
 #                (doc/clock_sweep.py: build/clock_sweep/iq_vs_clock.csv, doc/iq_vs_clock.png;
@@ -92,7 +93,8 @@ iip2-check: extract
 	signoff sim signoff/ponquadmixer.toml iip2_mc --corner ss_cold --samples 4 -j 4 --out build/iip2_check
 
 iip2-mc: extract
-	$(PYTHON) doc/iip2_mc.py
+	$(PYTHON) doc/iip2_mc.py --corner ss_cold
+	$(PYTHON) doc/iip2_mc.py --corner sf_cold
 
 bb-gain: extract
 	$(PYTHON) doc/bb_gain.py
