@@ -12,8 +12,9 @@
 #   make blocks  the block benches (LO path, IF amplifier) at tt
 #   make leak-mc the LO leakage in 8 mismatch samples at ss_cold, extracted core (a longer run,
 #                not part of check)
-#   make iip2-check  the model's IIP2 against a two-tone chain transient in 4 mismatch samples
-#                at ss_cold, both ranges, I and Q (benches/iip2_check.py --record; build/iip2_check)
+#   make iip2-check  the gate bench (iip2_gate): the model's IIP2 against a two-tone chain
+#                transient in 8 mismatch samples at ss_cold, both ranges, I and Q
+#                (benches/iip2_check.py --gate; build/iip2_check)
 #   make iip2-mc the model's IIP2 over 200 mismatch samples at ss_cold: yield, worst and
 #                doc/iip2_hist.png (doc/iip2_mc.py; about 25 minutes on 8 cores)
 #   make bb-gain the model's gain against baseband frequency, doc/bb_gain.png (doc/bb_gain.py)
@@ -89,7 +90,7 @@ pin-sweep: extract
 	$(PYTHON) doc/pin_sweep.py
 
 iip2-check: extract
-	signoff sim signoff/ponquadmixer.toml iip2_mc --corner ss_cold --samples 4 -j 4 --out build/iip2_check
+	signoff sim signoff/ponquadmixer.toml iip2_gate --corner ss_cold --samples 8 -j 4 --out build/iip2_check
 
 iip2-mc: extract
 	$(PYTHON) doc/iip2_mc.py

@@ -1,24 +1,32 @@
-"""iip2_check: the model's IIP2 against the transistors', for a stated test imbalance.
+"""iip2_check: the model's IIP2 against the transistors', for a stated test imbalance, and
+the gate on mismatch samples.
 
-A command bench at one corner (design-review M3). Both sides see the same circuit: the
+Default (the project's row iip2_check, at one corner): both sides see the same circuit, the
 whole IP with RL at IP shunted 2 % by a bench resistor (RSHT, 15.68 kohm from VDD to IP;
-never in the product), high range, I output.
+never in the product), high range, I output. A convention slip in the model (IM2 halved
+or doubled) reads 6 dB.
 - Transistors: benches/iip2_check.sp, two tones of -30 dBm each at f_LO + 7.5 and
   f_LO + 12.5 MHz; IIP2 = P + 20 log10(A_tone / A_IM2) (pqm/measure.py, iip2_dbm), with
   A_tone the geometric mean of the two tones' outputs (7.5 and 12.5 MHz) and A_IM2 the
   difference product's (5 MHz).
 - Model: the block runs of model/blockruns.py with the same shunt, the conversion tests at
-  the two tones' frequencies and the IM2 tests at 5 MHz, each alone; IIP2 from
-  model/pqm_model.py with |T_conv| the geometric mean of the two tones' transfers, so that
-  both sides read the same definition.
-With --record (make iip2-check: mismatch samples, no bench imbalance) the same comparison
-runs on the sample's own mismatch, both ranges (HG low from 500 ns, a second window 600 to
-1000 ns), tones of -35 dBm, I and Q; it prints each output's and range's two figures.
+  the two tones' frequencies and the IM2 tests at 5 MHz, each alone, and the IF amplifiers'
+  run driven by the two conversion tests' J; IIP2 from model/pqm_model.py with |T_conv| the
+  geometric mean of the two tones' transfers, so that both sides read the same definition.
+Prints iip2_tr_dbm, iip2_model_dbm and iip2_diff_db (model less transistors; the row holds
+it within 2 dB), the tones' and the product's output amplitudes, the model's figure without
+the IF amplifier's product (iip2_model_fe_dbm) and for the low range (iip2_model_low_dbm),
+for the record.
 
-Prints iip2_tr_dbm, iip2_model_dbm and iip2_diff_db (model less transistors; the project's
-row iip2_check holds it within 2 dB), the tones' and the product's output amplitudes, and
-the model's figure for the low range (iip2_model_low_dbm, for the record). Exits non-zero
-when a run or a fit fails.
+With --gate (the bench iip2_gate: mismatch samples, no bench imbalance): the same
+comparison on the sample's own mismatch, both ranges (HG low from 500 ns, a second window
+600 to 1000 ns), tones of -35 dBm, I and Q. Prints each output's and range's two figures
+(gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, and the model's without the IF
+amplifier's product, gate_<out>_<range>_model_fe_dbm), and iip2_gate_tr_dbm (the
+transistors' lowest over I, Q and both ranges), iip2_gate_model_dbm (the model's lowest) and
+iip2_gate_diff_db (the model's lowest less the transistors' lowest).
+
+Exits non-zero when a run or a fit fails.
 """
 
 import math
@@ -31,20 +39,20 @@ from model import blockruns, pqm_model  # noqa: E402
 from pqm import measure  # noqa: E402
 
 DECK = blockruns.ROOT / "benches" / "iip2_check.sp"
-# the record's changes to the deck: no bench imbalance, -35 dBm tones, both ranges
-RECORD_EDITS = {
+# the gate's changes to the deck: no bench imbalance, -35 dBm tones, both ranges
+GATE_EDITS = {
     ".param vemf = 0.0400000": ".param vemf = 0.0224937",
-    "RSHT vdd xdut.ip 15.68k": "* (the record: no bench imbalance, the sample's mismatch alone)",
+    "RSHT vdd xdut.ip 15.68k": "* (the gate: no bench imbalance, the sample's mismatch alone)",
     "Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top":
         "Vhg hg 0 pwl(0 {vdd} 500n {vdd} 500.1n 0)\n"
         "Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top",
     "tran 50p 500n 0 25p": "tran 50p 1000n 0 25p",
 }
-RECORD_P_TONE_DBM = -35.0
-RECORD_WINDOWS = {"high": (100e-9, 500e-9), "low": (600e-9, 1000e-9)}
+GATE_P_TONE_DBM = blockruns.P_TONE_DBM     # -35 dBm, as the IF amplifiers' run
+GATE_WINDOWS = {"high": (100e-9, 500e-9), "low": (600e-9, 1000e-9)}
 SHUNT = "* the stated test imbalance (bench only): RL at IP shunted 2 %\nRSHT vdd ip 15.68k"
 P_TONE_DBM = -30.0
-F1, F2 = 7.5e6, 12.5e6          # the tones' outputs; the difference product at 5 MHz
+F1, F2 = blockruns.F_B, blockruns.F_A   # the tones' outputs, 7.5 and 12.5 MHz; the product at 5 MHz
 WINDOW = (100e-9, 500e-9)       # a whole period of 2.5 MHz
 
 
@@ -57,15 +65,15 @@ def edited(text, edits):
     return text
 
 
-def transistor_iip2(folder, header, netlist, record=False):
+def transistor_iip2(folder, header, netlist, gate=False):
     """{(output, range): (IIP2 dBm, tone amplitude, IM2 amplitude)} from the two-tone chain."""
     path = pathlib.Path(folder) / "iip2_check_chain.sp"
     text = blockruns.bench_deck(DECK, header, netlist)
-    path.write_text(edited(text, RECORD_EDITS) if record else text)
+    path.write_text(edited(text, GATE_EDITS) if gate else text)
     blockruns.run_ngspice(path, folder, marks=False)
     t, outputs = measure.read_wrdata(os.path.join(folder, "iip2_check_out.txt"), 2)
-    windows = RECORD_WINDOWS if record else {"high": WINDOW}
-    p_tone = RECORD_P_TONE_DBM if record else P_TONE_DBM
+    windows = GATE_WINDOWS if gate else {"high": WINDOW}
+    p_tone = GATE_P_TONE_DBM if gate else P_TONE_DBM
     found = {}
     for rng, window in windows.items():
         for name, y in zip("iq", outputs):
@@ -76,35 +84,46 @@ def transistor_iip2(folder, header, netlist, record=False):
 
 
 def model_iip2(folder, header, netlist, extra):
-    """{(output, range): IIP2 dBm} from the block runs, the check's definition."""
+    """{(output, range): (IIP2 dBm, IIP2 dBm without the IF amplifier's product)} from the
+    block runs, the check's definition: |T_conv| the geometric mean of the two tones'
+    transfers, the IF amplifiers' run driven by each tone's own J (conv2 at 12.5 MHz is
+    tone a, conv1 at 7.5 MHz tone b), so that T_a and T_b are the conversion tests' own."""
     tests = [("conv1", blockruns.F_LO + F1, 20e-6), ("conv2", blockruns.F_LO + F2, 20e-6),
              ("dd", F2 - F1, 50e-6), ("cd", F2 - F1, 100e-6)]
     params = blockruns.run_sample(pathlib.Path(folder) / "model", header, netlist,
-                                  tests=tests, extra=extra)
-    t = params["t"]
+                                  tests=tests, extra=extra, if_tones=("conv2", "conv1"))
+    t, h, g1, b2, c2 = params["t"], params["h"], params["g1"], params["b2"], params["c2"]
     out = {}
     for rng in ("high", "low"):
         for k, name in enumerate("iq"):
             conv = math.sqrt(abs(t[("conv1", rng)][k]) * abs(t[("conv2", rng)][k]))
-            out[(name, rng)] = pqm_model.iip2_dbm(params["h"], params["g1"], conv, params["b2"],
-                                                  t[("cd", rng)][k], params["c2"], t[("dd", rng)][k])
+            front_end = (h, g1, conv, b2, t[("cd", rng)][k], c2, t[("dd", rng)][k])
+            out[(name, rng)] = (
+                pqm_model.iip2_dbm(*front_end, params["k_if"][rng][k],
+                                   t[("conv2", rng)][k], t[("conv1", rng)][k]),
+                pqm_model.iip2_dbm(*front_end))
     return out
 
 
-def record(header, netlist, folder):
+def gate(header, netlist, folder):
     model = model_iip2(folder, header, netlist, extra="")
-    tr = transistor_iip2(folder, header, netlist, record=True)
+    tr = transistor_iip2(folder, header, netlist, gate=True)
     for (name, rng), (p, _, im2) in sorted(tr.items()):
-        print(f"rec_{name}_{rng}_im2_out_v = {im2:.4e}")
-        print(f"rec_{name}_{rng}_tr_dbm = {p:.2f}")
-        print(f"rec_{name}_{rng}_model_dbm = {model[(name, rng)]:.2f}")
-        print(f"rec_{name}_{rng}_diff_db = {model[(name, rng)] - p:.2f}")
+        print(f"gate_{name}_{rng}_im2_out_v = {im2:.4e}")
+        print(f"gate_{name}_{rng}_tr_dbm = {p:.2f}")
+        print(f"gate_{name}_{rng}_model_dbm = {model[(name, rng)][0]:.2f}")
+        print(f"gate_{name}_{rng}_model_fe_dbm = {model[(name, rng)][1]:.2f}")
+    _, tr_low = pqm_model.lowest({key: v[0] for key, v in tr.items()})
+    _, model_low = pqm_model.lowest({key: v[0] for key, v in model.items()})
+    print(f"iip2_gate_tr_dbm = {tr_low:.2f}")
+    print(f"iip2_gate_model_dbm = {model_low:.2f}")
+    print(f"iip2_gate_diff_db = {model_low - tr_low:.2f}")
 
 
 def main():
     header, netlist, folder = blockruns.signoff_env()
-    if sys.argv[1:] == ["--record"]:
-        record(header, netlist, folder)
+    if sys.argv[1:] == ["--gate"]:
+        gate(header, netlist, folder)
         return
     if sys.argv[1:]:
         raise blockruns.BlockRunError(f"unknown arguments {sys.argv[1:]}")
@@ -113,9 +132,10 @@ def main():
     print(f"iip2_tone_out_v = {a_tone:.5f}")
     print(f"iip2_im2_out_v = {a_im2:.4e}")
     print(f"iip2_tr_dbm = {tr:.2f}")
-    print(f"iip2_model_dbm = {model['high']:.2f}")
-    print(f"iip2_model_low_dbm = {model['low']:.2f}")
-    print(f"iip2_diff_db = {model['high'] - tr:.2f}")
+    print(f"iip2_model_dbm = {model['high'][0]:.2f}")
+    print(f"iip2_model_fe_dbm = {model['high'][1]:.2f}")
+    print(f"iip2_model_low_dbm = {model['low'][0]:.2f}")
+    print(f"iip2_diff_db = {model['high'][0] - tr:.2f}")
 
 
 if __name__ == "__main__":

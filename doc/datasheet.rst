@@ -264,9 +264,9 @@ Against the transistors:
 - Gating (row iip2_check, tt): the whole chain in a two-tone transient with RL at IP
   shunted 2 % by a bench resistor, against the model with the same shunt: the model reads 34.63 dBm and the transistors 35.19 dBm (a 0.28 V tone output, a
   0.155 mV difference product): -0.55 dB, within the row's 2 dB (CI, bdee15e).
-- Recorded (``make iip2-check``: benches/iip2_check.py --record, 4 samples at ss_cold,
-  extracted core, the sample's own mismatch and no bench imbalance, tones of -25 dBm each at
-  f_LO + 7.5 and 12.5 MHz, both ranges):
+- Recorded before the model held the IF amplifiers' product (``make iip2-check`` as it then
+  was, 4 samples at ss_cold, extracted core, the sample's own mismatch and no bench
+  imbalance, tones of -35 dBm each at f_LO + 7.5 and 12.5 MHz, both ranges):
 
   ======  ======  ==========================  ==========================
   sample  output  high range: transistors /   low range: transistors /
@@ -297,6 +297,24 @@ Against the transistors:
   rises faster than second order near the output's swing. The specification's IIP2 is the
   model's, and is met; the chain's own high-range figure is this record's, 22.5 to
   46.4 dBm, and is open on signoff/pending (doc/failures.rst 21).
+
+- With the IF amplifiers' product in the model (the gate bench iip2_gate, benches/iip2_check.py
+  --gate, the same tone plan; its rows iip2_gate_transistors and iip2_gate_model run it on
+  4 samples at ss_cold, ``make iip2-check`` on 8), samples 1 and 2, transistors / model
+  (dBm):
+
+  ======  ======  ==========================  ==========================
+  sample  output  high range                  low range
+  ======  ======  ==========================  ==========================
+  1       I       23.12 / 23.25               39.09 / 40.60
+  1       Q       46.41 / 44.54               69.15 / 45.51
+  2       I       32.99 / 32.95               60.12 / 52.82
+  2       Q       32.09 / 33.33               50.36 / 43.16
+  ======  ======  ==========================  ==========================
+
+  The lowest of each sample, 23.12 / 23.25 and 32.09 / 32.95 dBm: 0.13 and 0.86 dB apart
+  (iip2_gate_model, within 3 dB). The low range's Q output, on chain products under 1.4 uV,
+  still parts by 7 to 24 dB, far above the limit on both sides.
 
 LO leakage and its spread
 -------------------------

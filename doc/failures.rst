@@ -295,9 +295,24 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   higher order near the output's swing. A fit with a drift term reads the same products, so
   it is not the window's settling. The iip2 row is the model's figure, as the specification
   defines it, and is met.
-:Status: open, on signoff/pending. Not yet addressed: which of the OTA's devices make the
-  product (its input pair, its second stage or its common-mode feedback), why the low
-  range's agreement loosened with the larger LO swing, and a fix.
+:Model: the model now holds the IF amplifiers' own product (model/blockruns.py, a third run
+  of the averaged deck: two baseband tones pushed into the mixer outputs as the core drives
+  them, through RL, R1 and the pole capacitor, giving k_if; model/pqm_model.py adds
+  k_if g1^2 T_a conj(T_b) to the front end's product with its phase). The gate bench
+  (iip2_gate, benches/iip2_check.py --gate) runs the two-tone chain beside it on each
+  sample's own mismatch: at ss_cold, samples 1 and 2, the transistors' lowest reads 23.12
+  and 32.09 dBm and the model's 23.25 and 32.95 dBm (0.13 and 0.86 dB apart); the high
+  range's I output reads 23.12 against 23.25 and 32.99 against 32.95 dBm. The iip2 row, the
+  model's, misses with it: 26.05 and 35.80 dBm in its first two samples. The conversion
+  tests read at 7.5 and 12.5 MHz took a window of 200 ns, a period and a half, which let the
+  outputs' DC current into their J as common mode (1.4 to 3.2 times the differential part);
+  M's common-mode rejection hid it from T_conv, but the IF amplifier turns common mode at its
+  inputs into a differential product, and the model read 9 to 18 dB low until each test's
+  window held whole periods of its output (400 ns there).
+:Status: open, on signoff/pending (spec:iip2, spec:iip2_gate_transistors). Not yet
+  addressed in this tree: which of the OTA's devices make the product (its input pair, its
+  second stage or its common-mode feedback), why the low range's agreement loosened with the
+  larger LO swing, and a fix.
 
 22. The model read the gain 1.23 dB high at ff_hot
 --------------------------------------------------

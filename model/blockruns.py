@@ -1,6 +1,6 @@
 """Block runs that feed the model (model/pqm_model.py), one sample at one corner.
 
-Two ngspice runs of the same deck of blocks (benches/model/blocks.spice, pqm_top's order),
+Three ngspice runs of the same deck of blocks (benches/model/blocks.spice, pqm_top's order),
 through $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaf cells; the
 drawn core extracted):
 
@@ -16,18 +16,28 @@ drawn core extracted):
    the frequency where the model uses it; the current that the core drives into each held
    output is its short-circuit output current J.
 
+3. The IF amplifiers' run (benches/model/avg.sp again, its transient part): the averaged
+   run's deck in M's state (the switches off, their DC in the sinks, the bench clock held
+   still), with two baseband tones pushed into the four mixer outputs, each as the core
+   drives it at the test level: i_p = J_p g1 A at F_A and F_B, J_p from the switching run,
+   A = |H| EMF / 2 the v_gs amplitude of a tone of P_TONE_DBM. The source impedance that
+   the IF amplifiers see is the chain's (RL, R1, the pole capacitors). High range, then
+   low; each output's tones Y_a, Y_b and difference product P (at F_A - F_B) over one
+   window give k_if = P / (Y_a conj(Y_b)) (1/V), the IF amplifier's own second-order
+   product per pair of output tones, with its phase.
+
 The IF amplifiers' part is then M (an .ac at the LO-averaged operating point): a test's
 output is sum_p M[p] J[p]. The model bench holds this against a chain transient (the row
 model_agreement) and iip2_check against a two-tone chain transient.
 
-Conventions (architecture.md, Model): a current "at a drain" is drawn from that node, as the
+Conventions: a current "at a drain" is drawn from that node, as the
 Gm's drain current is (i(VMXP) > 0 draws from XP). A differential test draws +i from XP and
 -i from XN; a common-mode test draws +i from both. Every transfer is per that per-drain
 current. g1: i_XP = -i_XN = g1 v_gs; b2: i_XP + i_XN = 2 b2 v_gs^2; c2: i_XP - i_XN =
 2 c2 v_gs^2, v_gs the differential gate-source voltage. The sweep's currents are the drain
 currents with the drains on the core, as the chain has them (the v_gs x v_ds term counts);
 the switching run's test currents divide with the Gm's output impedance at the tone, where
-Ls degenerates it (design-review M2). Taking the sweep's currents as short-circuit currents
+Ls degenerates it. Taking the sweep's currents as short-circuit currents
 instead (less the DC g_ds times the drain's move) counted the DC output conductance a
 second time: the gain read 0.45 to 1.09 dB higher, 1.23 dB over the chain at ff_hot
 (doc/failures.rst, 22).
@@ -51,11 +61,22 @@ F_M = (5e6, 7.5e6, 10e6, 12.5e6)   # the .ac points of M (ac lin 4 5e6 12.5e6)
 PORTS = ("ip", "in", "qp", "qn")
 RANGES = ("high", "low")
 WINDOW = 200e-9       # one f_IF period: a whole number of LO periods and of each sideband
+                      # (tests read at 7.5 or 12.5 MHz take two: window_for)
 SLOT_GAP = 10e-9      # the core's short-circuit current settles in a few ns
 FIRST_SETTLE = 30e-9  # the divider's start from .ic and the Gm's gate bias
 SWEEP_A = 1.2e-6      # gate sweep current: 42 kohm between the gates, about +-50 mV of v_gs
 SWEEP_STEP = 0.1e-6
 TIMEOUT_S = 900
+# The IF amplifiers' own IM2 (the third run): two baseband tones at the row's test level
+F_A, F_B = 12.5e6, 7.5e6   # the tones' outputs (f_LO + 12.5 and f_LO + 7.5 MHz at the input);
+                           # their difference product at F_A - F_B = 5 MHz. All three are in F_M.
+P_TONE_DBM = -35.0         # each tone's available power at the input: the test level of the rows
+IM2_STEP = 0.5e-9          # no RF in this run, 25 MHz at most: at tt without mismatch (products
+                           # 100 dB under the tones) 0.25 ns read k_if within 2 %, 1 ns 13 % off
+IM2_SETTLE = 100e-9        # from the operating point: the 15 MHz pole and the amplifiers' loops
+IM2_WINDOW = 400e-9        # one period of 2.5 MHz: whole periods of 5, 7.5 and 12.5 MHz and of
+                           # every product of the two tones up to the third order
+IM2_TONE_TOL = 0.1         # the run's output tones against g1 A T (the drive's check): 0.8 dB
 
 
 class BlockRunError(Exception):
@@ -239,13 +260,31 @@ echo "mb bb_n2 $&bb_n2"
 """
 
 
+def output_frequency(name, freq):
+    """The frequency at which a test's output current is read: the conversion tests' baseband
+    (f - f_LO), the baseband tests' own."""
+    return abs(freq - F_LO) if name.startswith("conv") else freq
+
+
+def window_for(f_out):
+    """The shortest whole number of WINDOWs (each a whole number of LO periods) that holds a
+    whole number of periods of f_out: 200 ns at 5 MHz, 400 ns at 7.5 and 12.5 MHz. A window
+    of a fraction of a period would let the outputs' DC current, about a thousand times the
+    test's, into the phasor."""
+    for n in range(1, 9):
+        cycles = f_out * n * WINDOW
+        if abs(cycles - round(cycles)) < 1e-6 and round(cycles) > 0:
+            return n * WINDOW
+    raise BlockRunError(f"no window of up to 8 x {WINDOW:.3g} s holds whole periods of {f_out:.6g} Hz")
+
+
 def slots(tests):
     """Start, window and end times of each test, in order: [(name, f, amp, t0, w0, t1), ...]."""
     out, t = [], 0.0
     for k, (name, freq, amp) in enumerate(tests):
         settle = FIRST_SETTLE if k == 0 else SLOT_GAP
         w0 = t + settle
-        t1 = w0 + WINDOW
+        t1 = w0 + window_for(output_frequency(name, freq))
         out.append((name, freq, amp, t, w0, t1))
         t = t1
     return out
@@ -322,28 +361,166 @@ def gm_coefficients(igd, sweep):
     return g1, b2, c2
 
 
+# ---------------------------------------------------------------- the IF amplifiers' own IM2
+
+
+def im2_sources():
+    """The third run's tone sources: two a mixer output (tones a and b), silent (amplitude 0)
+    until the run's control lines set them, so that every operating point before its
+    transient is the averaged run's."""
+    lines = []
+    for port in PORTS:
+        for tone, freq in (("a", F_A), ("b", F_B)):
+            lines.append(f"IIM{port.upper()}{tone.upper()} 0 {port} dc 0 sin(0 0 {freq:.6g} 0 0 0)")
+    return "\n".join(lines)
+
+
+def im2_control(currents, prefix):
+    """The third run's transients. currents: {(port, tone): phasor (A)} pushed into each mixer
+    output (i = Re(c e^{j w t})). A SIN source of amplitude |c| and phase arg c + 90 degrees
+    is |c| sin(w t + arg c + pi/2) = Re(c e^{j w t})."""
+    tstop = IM2_SETTLE + IM2_WINDOW
+    lines = ["* the IF amplifiers' own IM2: M's state (switches off, DC in the sinks), the bench",
+             "* clock held at its level of time zero (no edges: the time step is the tones' own),",
+             "* two tones pushed into the mixer outputs; high range, then low, each transient from",
+             "* its own operating point",
+             "alter @vckp[pulse] = [ 0.6 0.6 0 40p 40p 1 2 ]",
+             "alter @vckn[pulse] = [ 0.6 0.6 0 40p 40p 1 2 ]"]
+    for port in PORTS:
+        for tone, freq in (("a", F_A), ("b", F_B)):
+            c = complex(currents[(port, tone)])
+            phase = math.degrees(math.atan2(c.imag, c.real)) + 90.0
+            lines.append(f"alter @iim{port}{tone}[sin] = [ 0 {abs(c):.9g} {freq:.9g} 0 0 {phase:.9g} ]")
+    for r, _ in enumerate(RANGES):
+        if r == 1:
+            lines.append("alter vhg dc = 0")
+        lines += [f"tran {IM2_STEP:.6g} {tstop:.9g} 0 {IM2_STEP:.6g}",
+                  "let yi = v(ioutp) - v(ioutn)",
+                  "let yq = v(qoutp) - v(qoutn)",
+                  "linearize yi yq",
+                  f"wrdata {prefix}_r{r}.txt yi yq"]
+    return "\n".join(lines)
+
+
+def k_if(t, y, t0, t1):
+    """(k_if, Y_a, Y_b, P) of one output over [t0, t1]: the tones' phasors Y_a (F_A) and Y_b
+    (F_B), the difference product's P (F_A - F_B), and k_if = P / (Y_a conj(Y_b)) in 1/V.
+    A memoryless y = x + a2 x^2 gives k_if = a2: x^2 holds Xa Xb cos((w_a - w_b) t + phi_a -
+    phi_b) for tones Xa cos(w_a t + phi_a) and Xb cos(w_b t + phi_b)."""
+    ya = phasor(t, y, F_A, t0, t1)
+    yb = phasor(t, y, F_B, t0, t1)
+    p = phasor(t, y, F_A - F_B, t0, t1)
+    if not (abs(ya) > 0 and abs(yb) > 0):
+        raise BlockRunError("the IF amplifiers' run: an output without its tones")
+    return complex(p / (ya * np.conj(yb))), complex(ya), complex(yb), complex(p)
+
+
+def im2_transfers(m, j_a, j_b):
+    """{("if_a", range): (T_I, T_Q), ("if_b", range): ...}: the conversion transfers at the two
+    tones' outputs, sum_p M[p](f) J[p], with M at F_A and F_B and J_a, J_b the switching run's
+    J for the tones (per differential drain current)."""
+    ka, kb = (int(np.argmin(np.abs(np.array(F_M) - f))) for f in (F_A, F_B))
+    if abs(F_M[ka] - F_A) > 1.0 or abs(F_M[kb] - F_B) > 1.0:
+        raise BlockRunError(f"M has no point at {F_A:.4g} or {F_B:.4g} Hz")
+    out = {}
+    for rng in RANGES:
+        for name, k, j in (("if_a", ka, j_a), ("if_b", kb, j_b)):
+            out[(name, rng)] = tuple(complex(sum(m[(rng, p)][o][k] * j[n] for n, p in enumerate(PORTS)))
+                                     for o in range(2))
+    return out
+
+
 # ---------------------------------------------------------------- one sample
 
 
-def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_sweep=False):
-    """Both runs of one sample in `folder`; returns the block parameters as a dict.
+def avg_deck(blocks, extra, prefix, **parts):
+    """benches/model/avg.sp filled; parts: the optional sections (noise_rf, noise_bb, m_runs,
+    m_sweep, im2_sources, if_im2), each empty unless given, and gm_sweep (True unless given)."""
+    values = {"root": ROOT, "blocks": blocks, "prefix": prefix, "extra": extra,
+              "isweep_a": -SWEEP_A, "isweep_b": SWEEP_A, "isweep_step": SWEEP_STEP,
+              "gm_sweep": 1 if parts.pop("gm_sweep", True) else 0}
+    for key in ("noise_rf", "noise_bb", "m_runs", "m_sweep", "im2_sources", "if_im2"):
+        values[key] = parts.pop(key, "")
+    if parts:
+        raise BlockRunError(f"avg.sp has no section {sorted(parts)}")
+    return fill(BENCH / "avg.sp", values)
+
+
+def same_draw(first, second, what, keys=("static_ib_gm", "static_ib_lo"), tol_v=1e-6):
+    """Two runs of the deck must draw alike: the levels they both print (by default the bias
+    diodes' voltages at the first operating point, within 1 uV) agree."""
+    for key in keys:
+        a, b = first[key], second[key]
+        if abs(a - b) > tol_v:
+            raise BlockRunError(f"{what} drew differently: {key} {a:.7g} against {b:.7g} V")
+
+
+def if_im2_run(folder, header, netlist, blocks, extra, avg, params, tones):
+    """The IF amplifiers' run (the third): {range: (k_I, k_Q)} and the run's phasors.
+
+    tones: the switching run's tests whose J drives tone a (F_A) and tone b (F_B)."""
+    from model import pqm_model
+    j_a, j_b = (params["t"][(name, "j")] for name in tones)
+    a_vgs = pqm_model.vgs_amplitude_v(P_TONE_DBM, params["h"])
+    currents = {}
+    for n, port in enumerate(PORTS):
+        currents[(port, "a")] = j_a[n] * params["g1"] * a_vgs
+        currents[(port, "b")] = j_b[n] * params["g1"] * a_vgs
+    path = pathlib.Path(folder) / "model_im2.sp"
+    path.write_text(deck("model: the IF amplifiers' run", header, netlist, avg_deck(
+        blocks, extra, "im2", gm_sweep=False, im2_sources=im2_sources(),
+        if_im2=im2_control(currents, "im2"))))
+    marks = run_ngspice(path, folder)
+    same_draw(avg, marks, "the averaged run and the IF amplifiers' run")
+    # the IF amplifiers' draw shows in M's operating point: the mixer outputs sit on R1 into
+    # the amplifiers' inputs, and the amplifiers' bias comes from pqm_bias; this operating
+    # point follows other analyses than the averaged run's, so within 0.1 mV
+    same_draw(avg, marks, "the averaged run and the IF amplifiers' run",
+              ("v_ib_ifi", "v_ib_ifq", "m_v_ip", "m_v_in", "m_v_qp", "m_v_qn"), tol_v=1e-4)
+    k, run = {}, {}
+    t0, t1 = IM2_SETTLE, IM2_SETTLE + IM2_WINDOW
+    for r, rng in enumerate(RANGES):
+        t, outputs = read_columns(pathlib.Path(folder) / f"im2_r{r}.txt", 2)
+        found = [k_if(t, y, t0, t1) for y in outputs]
+        for o, (_, ya, yb, _) in zip(range(2), found):
+            for name, y in (("if_a", ya), ("if_b", yb)):
+                expected = params["g1"] * a_vgs * params["t"][(name, rng)][o]
+                if abs(abs(y) / abs(expected) - 1) > IM2_TONE_TOL:
+                    raise BlockRunError(
+                        f"the IF amplifiers' run, {rng} range, {'IQ'[o]} output: a tone of "
+                        f"{abs(y):.4g} V against {abs(expected):.4g} V from g1 A T")
+        k[rng] = tuple(f[0] for f in found)
+        run[rng] = found
+    return k, {"a_vgs": a_vgs, "phasors": run}
+
+
+def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_sweep=False,
+               if_tones=("conv", "conv")):
+    """The runs of one sample in `folder`; returns the block parameters as a dict.
 
     tests: [(name, freq, amplitude), ...] for the switching run, names beginning with conv,
     dd or cd; by default the tone at f_LO + f_IF and the IM2 tests at f_IF. extra: lines
-    added to both decks (a bench's stated imbalance). noise: also the noise runs of the
+    added to every deck (a bench's stated imbalance). noise: also the noise runs of the
     model bench (NOISE_RF, NOISE_BB). m_sweep: also M across 0.1 to 100 MHz (M_SWEEP), in
-    params["bb"] = {range: (f, M_dm)}."""
+    params["bb"] = {range: (f, M_dm)}. if_tones: the conversion tests whose J drives the IF
+    amplifiers' run at F_A and F_B (by default the one conv test for both, the single-tone
+    form: J at f_LO + 5 MHz carried to 12.5 and 7.5 MHz through M, which holds both);
+    params["k_if"] = {range: (k_I, k_Q)} and params["t"][("if_a" | "if_b", range)] the
+    transfers at the tones. None: no IF amplifiers' run (no IIP2 figures then)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if tests is None:
         tests = [("conv", F_LO + F_IF, 20e-6), ("dd", F_IF, 50e-6), ("cd", F_IF, 100e-6)]
+    if if_tones is not None:
+        names = [name for name, _, _ in tests]
+        if len(if_tones) != 2 or any(not n.startswith("conv") or n not in names for n in if_tones):
+            raise BlockRunError(f"if_tones {if_tones}: two conversion tests of {names}")
     blocks = fill(BENCH / "blocks.spice", {"root": ROOT})
     avg_path = folder / "model_avg.sp"
-    avg_path.write_text(deck("model: averaged run", header, netlist, fill(BENCH / "avg.sp", {
-        "root": ROOT, "blocks": blocks, "prefix": "avg", "extra": extra,
-        "noise_rf": NOISE_RF if noise else "", "noise_bb": NOISE_BB if noise else "",
-        "m_runs": m_runs("avg"), "m_sweep": M_SWEEP if m_sweep else "",
-        "isweep_a": -SWEEP_A, "isweep_b": SWEEP_A, "isweep_step": SWEEP_STEP})))
+    avg_path.write_text(deck("model: averaged run", header, netlist, avg_deck(
+        blocks, extra, "avg", noise_rf=NOISE_RF if noise else "",
+        noise_bb=NOISE_BB if noise else "", m_runs=m_runs("avg"),
+        m_sweep=M_SWEEP if m_sweep else "")))
     avg = run_ngspice(avg_path, folder)
 
     plan = slots(tests)
@@ -354,10 +531,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
         **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
         "v_ib_ifi": f"{avg['v_ib_ifi']:.9g}", "v_ib_ifq": f"{avg['v_ib_ifq']:.9g}"})))
     tran = run_ngspice(tran_path, folder)
-    for key in ("ib_gm", "ib_lo"):
-        a, b = avg[f"static_{key}"], tran[f"static_{key}"]
-        if abs(a - b) > 1e-6:
-            raise BlockRunError(f"the two runs drew differently: v({key}) {a:.7g} against {b:.7g} V")
+    same_draw(avg, tran, "the averaged and switching runs")
 
     params = {"marks": avg}
     params["h"] = complex(avg["h_re"], avg["h_im"]) / 0.5
@@ -375,7 +549,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
     t, currents = read_columns(folder / "tran_tran.txt", 4)
     transfers = {}
     for name, freq, amp, _, w0, t1 in plan:
-        f_out = abs(freq - F_LO) if name.startswith("conv") else freq
+        f_out = output_frequency(name, freq)
         k = int(np.argmin(np.abs(np.array(F_M) - f_out)))
         if abs(F_M[k] - f_out) > 1.0:
             raise BlockRunError(f"test {name}: no M at {f_out:.4g} Hz")
@@ -393,6 +567,10 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
             f, (y,) = read_columns(folder / f"avg_bb_{rng}.txt", 1, complex_values=True)
             params["bb"][rng] = (f, y)
     params["lo"] = {k: avg[k] for k in ("lo_i_hi", "lo_i_lo", "lo_q_hi", "lo_q_lo")}
+    if if_tones is not None:
+        params["t"].update(im2_transfers(m, *(transfers[(name, "j")] for name in if_tones)))
+        params["k_if"], params["if_run"] = if_im2_run(folder, header, netlist, blocks, extra,
+                                                      avg, params, if_tones)
     return params
 
 

@@ -1,7 +1,7 @@
 """ponquadmixer's model: conversion gain, I/Q imbalance, IM2 from mismatch and noise.
 
-The equations of architecture.md, section Model; the parameters come from block runs of
-the same corner and sample (model/blockruns.py). Symbols and conventions:
+The model's equations; the parameters come from block runs of the same corner and sample
+(model/blockruns.py). Symbols and conventions:
 
   v_gs      the Gm's differential gate-source voltage (V)
   H         v_gs per volt of half the source's differential EMF, at the tone (V/V)
@@ -11,6 +11,10 @@ the same corner and sample (model/blockruns.py). Symbols and conventions:
   T_conv    differential output (V) per differential drain current at f_LO + f_IF (ohm)
   T_cd      differential output per common-mode drain current at the IM2 frequency (ohm)
   T_dd      differential output per differential drain current at the IM2 frequency (ohm)
+  T_a, T_b  T_conv at the two tones' outputs (12.5 and 7.5 MHz; their product at 5 MHz)
+  k_if      the IF amplifier's own difference product at its output per pair of output
+            tones: P = k_if Y_a conj(Y_b), with Y_a, Y_b, P the phasors of the tones and of
+            the product at the output (1/V, complex), the amplifier driven as in the chain
 
 Every current is per drain, drawn from the node as the drain current is; a differential
 test draws +i from XP and -i from XN, a common-mode one +i from both; every transfer is per
@@ -18,15 +22,21 @@ that per-drain current. Each output (I, Q) and each range (high, low) has its ow
 
 Gain: the tone's output over half the EMF is H g1 T_conv.
 IM2: two tones of v_gs amplitude A make a difference product of per-drain current b2 A^2
-(common mode) and c2 A^2 (differential), so the output holds |T_cd b2 + T_dd c2| A^2
-against the tone's g1 |T_conv| A. They meet at A_IIP2 = g1 |T_conv| / |T_cd b2 + T_dd c2|,
+(common mode) and c2 A^2 (differential); the IF amplifier turns its output tones,
+g1 A T_a and g1 A T_b, into a product k_if g1^2 A^2 T_a conj(T_b). All three carry the
+tones' phase difference, so they add as phasors, and the output holds
+  A^2 |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|
+against the tone's g1 |T_conv| A. They meet at
+  A_IIP2 = g1 |T_conv| / |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|,
 an EMF of 2 A_IIP2 / |H|, an available power of (2 A_IIP2 / |H|)^2 / (8 x 200 ohm).
+In the iip2 row's single-tone form, T_conv is at 5 MHz and T_a, T_b are M at 12.5 and
+7.5 MHz applied to the same J (model/blockruns.py: M holds 5, 7.5, 10 and 12.5 MHz).
 I/Q: g = |T_conv,Q| / |T_conv,I|, phase = arg T_conv,I - arg T_conv,Q; sideband
 suppression from g and the phase less 90 degrees (pqm/measure.py, ssb_db).
 Noise: F = (N_source + sum of the others) / N_source, each an output density (V^2/Hz).
-Left out, and so not in any figure here: the switches' self-mixing, the switches' and the
-IF amplifiers' own IM2, the core's output conductance against the swing of the mixer
-outputs, and (noise) the switches' noise and the LO's.
+Left out, and so not in any figure here: the switches' self-mixing, the switches' own IM2,
+the core's output conductance against the swing of the mixer outputs, and (noise) the
+switches' noise and the LO's.
 """
 
 import cmath
@@ -57,14 +67,25 @@ def gain_db(h, g1_a_per_v, t_conv_ohm):
     return 20 * math.log10(abs(h) * g1_a_per_v * abs(t_conv_ohm))
 
 
-def iip2_vgs_v(g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm):
-    """A_IIP2 (V of v_gs per tone) = g1 |T_conv| / |T_cd b2 + T_dd c2|."""
+def im2_per_v(g1_a_per_v, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm,
+              k_if_per_v=0.0, t_a_ohm=0.0, t_b_ohm=0.0):
+    """The output's difference product per squared v_gs tone amplitude (1/V, complex):
+    T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)."""
+    return (t_cd_ohm * b2_a_per_v2 + t_dd_ohm * c2_a_per_v2
+            + k_if_per_v * g1_a_per_v ** 2 * t_a_ohm * complex(t_b_ohm).conjugate())
+
+
+def iip2_vgs_v(g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm,
+               k_if_per_v=0.0, t_a_ohm=0.0, t_b_ohm=0.0):
+    """A_IIP2 (V of v_gs per tone) = g1 |T_conv| / |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|;
+    without k_if (0), the front end's product alone."""
     _positive("g1", g1_a_per_v)
     _positive("|T_conv|", abs(t_conv_ohm))
-    im2_ohm_per_v2 = abs(t_cd_ohm * b2_a_per_v2 + t_dd_ohm * c2_a_per_v2)
-    if not im2_ohm_per_v2 > 0 or not math.isfinite(im2_ohm_per_v2):
-        raise ModelError(f"|T_cd b2 + T_dd c2| = {im2_ohm_per_v2}: no IM2 to meet")
-    return g1_a_per_v * abs(t_conv_ohm) / im2_ohm_per_v2
+    im2 = abs(im2_per_v(g1_a_per_v, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm,
+                        k_if_per_v, t_a_ohm, t_b_ohm))
+    if not im2 > 0 or not math.isfinite(im2):
+        raise ModelError(f"|T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)| = {im2}: no IM2 to meet")
+    return g1_a_per_v * abs(t_conv_ohm) / im2
 
 
 def available_dbm(vgs_amplitude_v, h):
@@ -74,10 +95,18 @@ def available_dbm(vgs_amplitude_v, h):
     return measure.pin_dbm(emf_v, R_SOURCE_OHM)
 
 
-def iip2_dbm(h, g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm):
+def vgs_amplitude_v(p_dbm, h):
+    """A (V): the v_gs amplitude of a tone of available power P: |H| EMF / 2, with the EMF's
+    peak sqrt(8 x 200 ohm x P)."""
+    _positive("|H|", abs(h))
+    return abs(h) * math.sqrt(8 * R_SOURCE_OHM * 1e-3 * 10 ** (p_dbm / 10)) / 2
+
+
+def iip2_dbm(h, g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd_ohm,
+             k_if_per_v=0.0, t_a_ohm=0.0, t_b_ohm=0.0):
     """Input IP2 (dBm, available) of one output in one range."""
     return available_dbm(iip2_vgs_v(g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm,
-                                     c2_a_per_v2, t_dd_ohm), h)
+                                     c2_a_per_v2, t_dd_ohm, k_if_per_v, t_a_ohm, t_b_ohm), h)
 
 
 def iq_imbalance(t_conv_i_ohm, t_conv_q_ohm):
@@ -139,22 +168,34 @@ def lowest(figures):
 def figures(params):
     """The model's figures of one sample from its block parameters (model/blockruns.py).
 
-    Returns a dict: gain_<range>_<out>_db, iip2_<out>_<range>_dbm, ssb_<range>_db,
-    iq_gain_<range>_db, iq_phase_<range>_deg, and the lowest IIP2 and weaker gain."""
+    Returns a dict: gain_<range>_<out>_db, iip2_<out>_<range>_dbm (with the IF amplifier's
+    product), iip2_fe_<out>_<range>_dbm (the front end's alone), k_if_<out>_<range>_per_v
+    (|k_if|), ssb_<range>_db, iq_gain_<range>_db, iq_phase_<range>_deg, and the lowest IIP2
+    (iip2_dbm, with the IF term) and weaker gain. The IF amplifiers' run must be in params."""
     h, g1, b2, c2 = params["h"], params["g1"], params["b2"], params["c2"]
     t = params["t"]
-    out = {}
+    if "k_if" not in params:
+        raise ModelError("no IF amplifiers' run: its k_if is part of every IIP2")
+    out, with_if = {}, {}
     for rng in ("high", "low"):
         conv = dict(zip("IQ", t[("conv", rng)]))
         cd = dict(zip("IQ", t[("cd", rng)]))
         dd = dict(zip("IQ", t[("dd", rng)]))
+        t_a = dict(zip("IQ", t[("if_a", rng)]))
+        t_b = dict(zip("IQ", t[("if_b", rng)]))
+        k_if = dict(zip("IQ", params["k_if"][rng]))
         for o in "IQ":
-            out[f"gain_{rng}_{o.lower()}_db"] = gain_db(h, g1, conv[o])
-            out[f"iip2_{o.lower()}_{rng}_dbm"] = iip2_dbm(h, g1, conv[o], b2, cd[o], c2, dd[o])
+            lo = o.lower()
+            out[f"gain_{rng}_{lo}_db"] = gain_db(h, g1, conv[o])
+            with_if[f"iip2_{lo}_{rng}_dbm"] = iip2_dbm(h, g1, conv[o], b2, cd[o], c2, dd[o],
+                                                       k_if[o], t_a[o], t_b[o])
+            out[f"iip2_fe_{lo}_{rng}_dbm"] = iip2_dbm(h, g1, conv[o], b2, cd[o], c2, dd[o])
+            out[f"k_if_{lo}_{rng}_per_v"] = abs(k_if[o])
         g, phase = iq_imbalance(conv["I"], conv["Q"])
         out[f"iq_gain_{rng}_db"] = 20 * math.log10(g)
         out[f"iq_phase_{rng}_deg"] = phase
         out[f"ssb_{rng}_db"] = measure.ssb_db(g, phase)
         out[f"gain_{rng}_db"] = min(out[f"gain_{rng}_i_db"], out[f"gain_{rng}_q_db"])
-    _, out["iip2_dbm"] = lowest({k: v for k, v in out.items() if k.startswith("iip2_")})
+    out.update(with_if)
+    _, out["iip2_dbm"] = lowest(with_if)
     return out

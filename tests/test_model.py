@@ -40,7 +40,7 @@ def test_iip2_adds_the_two_paths_as_phasors():
 
 
 def rl_mismatch_case(delta):
-    """The first circuit with an RL mismatch delta, worked by hand (architecture.md, Model):
+    """The first circuit with an RL mismatch delta, worked by hand:
     RL 250 ohm, R1 2.5 kohm to an ideal virtual ground, R2 = 6.31 R1, a square LO, RS equal.
     Per-drain differential current i: each quad side carries i/2, the commutation's
     fundamental (4/pi)/2 puts i/pi on IP and -i/pi on IN, so
@@ -194,3 +194,168 @@ def test_fill_fails_on_a_placeholder_left_open(tmp_path):
     assert br.fill(template, {"r": "1k", "c": "1p"}) == "R1 a b 1k\nC1 a b 1p\n"
     with pytest.raises(br.BlockRunError):
         br.fill(template, {"r": "1k"})
+
+
+# ---------------------------------------------------------------- the IF amplifier's own IM2
+
+
+def test_iip2_with_a_known_if_amplifier_coefficient():
+    # The front end's product alone: g1 = 10 mS, |T_conv| = 1000 ohm, b2 = 20 mA/V^2,
+    # T_cd = 0.5 ohm, no c2, H = 1: A_IIP2 = 1000 V, 63.98 dBm (as above).
+    # The IF amplifier's alone: k_if = 1e-4 /V, T_a = T_b = 1000 ohm:
+    #   k_if g1^2 T_a conj(T_b) = 1e-4 x 1e-4 x 1e6 = 0.01 /V, as T_cd b2 = 0.01 /V: also 63.98 dBm.
+    # A k_if of 1e-3 /V: 0.1 /V, A_IIP2 = 10 / 0.1 = 100 V; EMF 200 V; P = 200^2 / 1600 =
+    # 25 W = 43.98 dBm.
+    alone = pm.iip2_dbm(1.0, 0.01, 1000.0, 0.0, 0.0, 0.0, 0.0, 1e-3, 1000.0, 1000.0)
+    assert alone == pytest.approx(10 * math.log10(25 / 1e-3), abs=0.1)
+    assert alone == pytest.approx(43.98, abs=0.1)
+    # the term is the product of the output tones, g1 T_a and g1 T_b: g1 doubled with T_conv,
+    # T_a and T_b halved leaves every output tone, so the figure stays; g1 doubled with T_a
+    # and T_b kept makes the term 4 times larger: A_IIP2 / 4, 12.04 dB lower
+    assert pm.iip2_dbm(1.0, 0.02, 500.0, 0.0, 0.0, 0.0, 0.0, 1e-3, 500.0, 500.0) == \
+        pytest.approx(alone, abs=0.01)
+    assert pm.iip2_dbm(1.0, 0.02, 500.0, 0.0, 0.0, 0.0, 0.0, 1e-3, 1000.0, 1000.0) == \
+        pytest.approx(alone - 12.04, abs=0.1)
+    # without k_if the call is the front end's alone, and with neither there is no figure
+    fe = pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0)
+    assert pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0, 0.0, 1000.0, 1000.0) == fe
+    with pytest.raises(pm.ModelError):
+        pm.iip2_dbm(1.0, 0.01, 1000.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1000.0, 1000.0)
+
+
+def test_if_term_adds_in_phase_and_cancels_in_antiphase():
+    # front end 0.01 /V (T_cd b2 = 0.5 x 0.02); IF term 0.01 /V when k_if = 1e-4 and
+    # T_a = T_b = 1000 ohm: in phase they add (twice the product, 6.02 dB lower than the front
+    # end's alone); k_if = -1e-4 cancels it (no IM2 left: no figure); half the antiphase
+    # (-0.5e-4) leaves half the product: 6.02 dB higher.
+    fe = pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0)
+    add = pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0, 1e-4, 1000.0, 1000.0)
+    assert add == pytest.approx(fe - 6.02, abs=0.1)
+    with pytest.raises(pm.ModelError):
+        pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0, -1e-4, 1000.0, 1000.0)
+    half = pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0, -0.5e-4, 1000.0, 1000.0)
+    assert half == pytest.approx(fe + 6.02, abs=0.1)
+    # the phase of T_a conj(T_b) counts: T_b's phase turns the term; T_a = 1000 j and
+    # T_b = 1000 j give T_a conj(T_b) = 1e6 (in phase, adds), while a conjugate slip
+    # (T_a T_b = -1e6) would cancel it
+    assert pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0, 1e-4, 1000j, 1000j) == \
+        pytest.approx(fe - 6.02, abs=0.1)
+    # in quadrature (k_if = 1e-4 j): sqrt 2, 3.01 dB lower
+    assert pm.iip2_dbm(1.0, 0.01, 1000.0, 0.02, 0.5, 0.0, 0.0, 1e-4j, 1000.0, 1000.0) == \
+        pytest.approx(fe - 3.01, abs=0.1)
+
+
+def test_vgs_amplitude_of_a_test_tone():
+    # -35 dBm: EMF pk = sqrt(1600 x 10^-6.5) = 22.49 mV; with |H| = 2, A = 2 x 22.49 / 2
+    assert pm.vgs_amplitude_v(-35.0, 2.0j) == pytest.approx(0.0224937, rel=1e-5)
+    # and back: the tone of that amplitude is -35 dBm available
+    assert pm.available_dbm(pm.vgs_amplitude_v(-35.0, 2.0j), 2.0j) == pytest.approx(-35.0, abs=1e-9)
+
+
+def if_waveform(k, ya, yb, t):
+    """Two output tones and their product as the model defines it:
+    y = Re(Ya e^{j w_a t}) + Re(Yb e^{j w_b t}) + Re(k Ya conj(Yb) e^{j (w_a - w_b) t})."""
+    wa, wb = 2 * np.pi * br.F_A, 2 * np.pi * br.F_B
+    return (np.real(ya * np.exp(1j * wa * t)) + np.real(yb * np.exp(1j * wb * t))
+            + np.real(k * ya * np.conj(yb) * np.exp(1j * (wa - wb) * t)))
+
+
+def test_k_if_from_a_synthetic_waveform():
+    # a product 80 dB under the tones, on a uniform grid as the run writes it (linearize),
+    # with an offset: k recovered to 1 %, phase to 0.01 rad
+    t = np.arange(0, 500e-9 + 1e-15, br.IM2_STEP)
+    k = 2e-4 * np.exp(0.9j)
+    ya, yb = 0.15 * np.exp(0.3j), 0.12 * np.exp(-1.1j)
+    y = 0.02 + if_waveform(k, ya, yb, t)
+    found, fya, fyb, p = br.k_if(t, y, br.IM2_SETTLE, br.IM2_SETTLE + br.IM2_WINDOW)
+    assert abs(found) == pytest.approx(abs(k), rel=0.01)
+    assert cmath.phase(found) == pytest.approx(0.9, abs=0.01)
+    assert fya == pytest.approx(ya, rel=1e-6) and fyb == pytest.approx(yb, rel=1e-6)
+    # a factor of 2, a swapped sign or a conjugate slip each reads far off
+    for wrong in (2 * k, -k, np.conj(k)):
+        other = br.k_if(t, 0.02 + if_waveform(wrong, ya, yb, t), br.IM2_SETTLE,
+                        br.IM2_SETTLE + br.IM2_WINDOW)[0]
+        assert abs(other - k) > 0.5 * abs(k)
+    # a memoryless square law y = x + a2 x^2 gives k_if = a2 (tones of any phase)
+    wa, wb = 2 * np.pi * br.F_A, 2 * np.pi * br.F_B
+    x = 0.1 * np.cos(wa * t + 0.4) + 0.08 * np.cos(wb * t - 2.0)
+    a2 = -3e-3
+    sq = br.k_if(t, x + a2 * x ** 2, br.IM2_SETTLE, br.IM2_SETTLE + br.IM2_WINDOW)[0]
+    assert sq == pytest.approx(a2, abs=1e-3 * abs(a2))
+    # an output without its tones can't give k_if
+    with pytest.raises(br.BlockRunError):
+        br.k_if(t, np.zeros_like(t), br.IM2_SETTLE, br.IM2_SETTLE + br.IM2_WINDOW)
+
+
+def test_im2_control_drives_the_phasors_it_is_given():
+    # each source's SIN line is Re(c e^{j w t}): |c| sin(w t + arg c + 90 deg)
+    currents = {(p, tone): (1e-4 * (n + 1)) * cmath.exp(1j * 0.5 * n) * (1 if tone == "a" else 1j)
+                for n, p in enumerate(br.PORTS) for tone in "ab"}
+    text = br.im2_control(currents, "im2")
+    for (port, tone), c in currents.items():
+        line = next(x for x in text.splitlines() if x.startswith(f"alter @iim{port}{tone}[sin]"))
+        words = line.split("[", 2)[2].strip(" ]").split()
+        amp, freq, phase = float(words[1]), float(words[2]), math.radians(float(words[5]))
+        t = np.linspace(0, 1e-7, 11)
+        assert freq == (br.F_A if tone == "a" else br.F_B)
+        assert np.allclose(amp * np.sin(2 * np.pi * freq * t + phase),
+                           np.real(c * np.exp(2j * np.pi * freq * t)), atol=1e-12)
+    # both ranges: high (as the deck starts), then HG low
+    assert text.count("tran ") == 2 and text.index("alter vhg dc = 0") > text.index("tran ")
+
+
+def test_im2_transfers_take_m_at_the_tones():
+    # M of 1 on IP and -1 on IN at every frequency but 12.5 MHz (2) and 7.5 MHz (3), Q zero:
+    # T_a = 2 (J_ip - J_in), T_b = 3 (J_ip - J_in)
+    ones = np.ones(len(br.F_M), complex)
+    scale = ones.copy()
+    scale[br.F_M.index(br.F_A)] = 2
+    scale[br.F_M.index(br.F_B)] = 3
+    m = {}
+    for rng in br.RANGES:
+        m[(rng, "ip")] = (scale, 0 * ones)
+        m[(rng, "in")] = (-scale, 0 * ones)
+        m[(rng, "qp")] = (0 * ones, 0 * ones)
+        m[(rng, "qn")] = (0 * ones, 0 * ones)
+    j = [0.3, -0.3, 0.3j, -0.3j]
+    t = br.im2_transfers(m, j, j)
+    assert t[("if_a", "high")][0] == pytest.approx(2 * 0.6)
+    assert t[("if_b", "low")][0] == pytest.approx(3 * 0.6)
+    assert t[("if_a", "high")][1] == 0
+
+
+def test_if_run_output_missing_or_garbled_fails(tmp_path):
+    # the figures need the IF amplifiers' run; a run file that is missing or garbled fails
+    params = {"h": 1.0, "g1": 0.01, "b2": 0.02, "c2": 0.0,
+              "t": {(kind, rng): (1000.0, 1000.0) for kind in ("conv", "cd", "dd", "if_a", "if_b")
+                    for rng in br.RANGES}}
+    with pytest.raises(pm.ModelError):
+        pm.figures(params)
+    params["k_if"] = {rng: (1e-4, 0.0) for rng in br.RANGES}
+    fig = pm.figures(params)
+    assert fig["iip2_dbm"] < fig["iip2_fe_i_high_dbm"]
+    assert fig["iip2_q_high_dbm"] == fig["iip2_fe_q_high_dbm"]
+    with pytest.raises(br.BlockRunError):
+        br.read_columns(tmp_path / "im2_r0.txt", 2)
+    short = tmp_path / "im2_r1.txt"
+    short.write_text("0 0.1 0 0.2\n5e-10 0.1\n")
+    with pytest.raises(br.BlockRunError):
+        br.read_columns(short, 2)
+    # a run that stopped before its window: the phasor's window lies outside it
+    t = np.arange(0, 300e-9, br.IM2_STEP)
+    with pytest.raises(br.BlockRunError):
+        br.k_if(t, np.cos(2 * np.pi * br.F_A * t), br.IM2_SETTLE, br.IM2_SETTLE + br.IM2_WINDOW)
+
+
+def test_each_test_window_holds_whole_periods_of_its_output():
+    # 5 MHz: one 200 ns window; 7.5 and 12.5 MHz (the two-tone tests): 400 ns, 3 and 5 periods
+    plan = br.slots([("conv1", br.F_LO + 7.5e6, 2e-5), ("conv", br.F_LO + 5e6, 2e-5),
+                     ("conv2", br.F_LO + 12.5e6, 2e-5), ("cd", 5e6, 1e-4)])
+    windows = {name: t1 - w0 for name, _, _, _, w0, t1 in plan}
+    assert windows == pytest.approx({"conv1": 400e-9, "conv": 200e-9, "conv2": 400e-9, "cd": 200e-9})
+    # a DC current a thousand times the test's is rejected by such a window
+    t = np.linspace(0, 400e-9, 8001)
+    y = 1e-3 + 1e-6 * np.cos(2 * np.pi * 7.5e6 * t)
+    assert abs(br.phasor(t, y, 7.5e6, 0, 400e-9)) == pytest.approx(1e-6, rel=1e-3)
+    with pytest.raises(br.BlockRunError):
+        br.window_for(7.3e6)

@@ -1,7 +1,11 @@
 * Block runs at the LO-averaged operating point, the whole IP in one deck (every device its
-* own draw, S3): the input network's transfer H, the Gm's DC sweep (g1, b2, c2), the
+* own draw): the input network's transfer H, the Gm's DC sweep (g1, b2, c2), the
 * transfers from each mixer output to the IF outputs in both ranges (M), and, for the model
-* bench, the noise of the front end and of the loads and IF amplifiers.
+* bench, the noise of the front end and of the loads and IF amplifiers. A second run of
+* this deck (the IF amplifiers' run, model/blockruns.py) leaves out the sweep, M and the
+* noise and, in M's state, pushes two baseband tones into the mixer outputs in a transient:
+* each IF amplifier's own second-order product, driven through the chain's source
+* impedance (RL, R1, the pole capacitors), in both ranges.
 * The LO is frozen in one of its switched states: the divider's latch outputs are held
 * 0.4 V apart about their own common mode (VHxx/RHxx, through 1 mohm; open, 1 Tohm, for a
 * first operating point that reads that common mode), so the LO buffers drive their real high
@@ -51,6 +55,9 @@ IPQN 0 qn dc 0 ac 0
 * the Gm's differential drain current for the front end's noise: v(ndm) = (i_XP - i_XN)/2
 HDA nda 0 vmxp 0.5
 HDM ndm nda vmxn -0.5
+* the IF amplifiers' two baseband tones (the third run only; none in the others): each tone's
+* current pushed into each mixer output as the core drives it at the test level
+@@im2_sources@@
 .control
 set num_threads=1
 option sparse
@@ -113,7 +120,9 @@ echo "mb h_im $&h_im"
 @@noise_rf@@
 alter vrfp acmag = 0
 alter vrfn acmag = 0
-* g1, b2, c2: the differential gate voltage swept with the drains loaded by the core
+* g1, b2, c2: the differential gate voltage swept with the drains loaded by the core (not in
+* the IF amplifiers' run, which takes them from this one)
+if @@gm_sweep@@
 dc igd @@isweep_a@@ @@isweep_b@@ @@isweep_step@@
 let vgsd = v(gp) - v(sp) - v(gn) + v(sn)
 let ixp = i(vmxp)
@@ -121,6 +130,7 @@ let ixn = i(vmxn)
 let vxp = v(xp)
 let vxn = v(xn)
 wrdata @@prefix@@_sweep.txt vgsd ixp ixn vxp vxn
+end
 * M: each mixer output's test current to the I and Q outputs, both ranges
 * M: the load network alone (RL, the pole capacitors, the IF amplifiers at their running
 * operating point). The switches are turned off and their DC replaced by the sinks, so that
@@ -141,6 +151,7 @@ echo "mb m_v_in $&v(in)"
 echo "mb m_v_qp $&v(qp)"
 echo "mb m_v_qn $&v(qn)"
 @@m_runs@@
+@@if_im2@@
 @@m_sweep@@
 @@noise_bb@@
 echo "mb done 1"

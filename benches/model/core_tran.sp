@@ -11,7 +11,8 @@
 *   dd:   differential, at f_IF
 *   cd:   common mode, +i from both, at f_IF
 * Each test is on for its own slot; its window is the slot's last 200 ns (one f_IF period,
-* a whole number of LO periods), after 10 ns (30 ns for the first, from the operating point).
+* a whole number of LO periods), or 400 ns for a test read at 7.5 or 12.5 MHz (whole
+* periods of those too), after 10 ns (30 ns for the first, from the operating point).
 @@blocks@@
 @@extra@@
 VHIP ip 0 dc @@v_ip@@

@@ -117,21 +117,23 @@ Notes on what these figures are:
   (doc/failures.rst, 15; the LO buffers' larger swing since took 0.7 dB off at each
   corner); the best figures stand on `signoff/pending`.
 - **IIP2** is the model's, as the specification defines it (the iip2 bench, below): in
-  each sample, the lowest of the I and Q outputs in both ranges. The transistors' own
-  two-tone record (`make iip2-check`, doc/datasheet.rst) reads the high range 16 to 44 dB
-  under the model, 22.5 to 46.4 dBm: the IF amplifier's own second-order product, which the
-  model leaves out, sets it there (doc/failures.rst 21, open on `signoff/pending`).
+  each sample, the lowest of the I and Q outputs in both ranges. The table's figures are
+  from before the model held the IF amplifiers' own second-order product; with it, the
+  first two samples at ss_cold read 26.05 and 35.80 dBm, and the gate (iip2_gate, the
+  two-tone chain on each sample's own mismatch) reads the transistors' lowest at 23.12 and
+  32.09 dBm against the model's 23.25 and 32.95 dBm (doc/failures.rst 21, open on
+  `signoff/pending`).
 - **model_agreement and iip2_check** hold the model against transistor runs: the first on
   the high-range gain at every corner, the second on IIP2 with a stated 2 % imbalance of one
   load (a bench resistor), at tt.
 
 ## The model
 
-`model/pqm_model.py` is the model: conversion gain, I/Q imbalance, IM2 from mismatch and
-noise, written as architecture.md's equations with their symbols and units in the names.
-`model/blockruns.py` makes the parameters from block runs of the same corner and sample,
-through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, from one deck of every block in pqm_top's
-order (`benches/model/blocks.spice`), in two ngspice runs:
+`model/pqm_model.py` is the model: conversion gain, I/Q imbalance, IM2 from mismatch (the
+front end's and the IF amplifiers' own) and noise, written as equations with their symbols
+and units in the names. `model/blockruns.py` makes the parameters from block runs of the
+same corner and sample, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, from one deck of
+every block in pqm_top's order (`benches/model/blocks.spice`), in three ngspice runs:
 
 - **averaged run** (`benches/model/avg.sp`): the whole IP with the LO frozen in one of its
   switched states (the divider's latch outputs held apart), so that the Gm's drains sit at
@@ -150,21 +152,37 @@ order (`benches/model/blocks.spice`), in two ngspice runs:
   amplifiers, pqm_top's last instances, are left out of this run, so every other device
   keeps its draw; both runs print the bias diodes' voltages, and a sample whose runs differ
   fails.
+- **IF amplifiers' run** (`benches/model/avg.sp` again, in M's state: switches off, their DC
+  in the sinks, the bench clock held still): a transient in which two baseband tones, at
+  12.5 and 7.5 MHz, are pushed into the four mixer outputs with the amplitude and phase
+  that the core gives them at the rows' test level, two tones of -35 dBm (per output,
+  J g1 A, J from the switching run). The IF amplifiers see the chain's source impedance
+  (RL, R1, the pole capacitors). High range, then low, each over one 400 ns window after
+  100 ns: each output's tones Y_a, Y_b and 5 MHz product P give k_if = P / (Y_a conj(Y_b)),
+  the IF amplifier's own second-order product with its phase. The model adds it to the
+  front end's product at the output, A^2 |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|. With
+  no RF in it the run takes a 0.5 ns step, about 4 to 7 s; its operating point must match
+  the averaged run's (the mixer outputs, the IF amplifiers' bias) or the sample fails.
 
-Four command benches use it: `model` (gain_err_db, the model's high-range gain less a
+Five command benches use it: `model` (gain_err_db, the model's high-range gain less a
 chain transient's, `benches/ssb.sp` at the same corner; beside it the model's gain in both
 ranges, SSB, I/Q errors and DSB noise figure), `iip2` (each sample's iip2_dbm, the lowest
-of I and Q in both ranges, and the four values), `iip2_check` (the model's IIP2 against a
-two-tone chain transient for a stated test imbalance, RL at IP shunted 2 % by a bench
-resistor; the project's own row iip2_check holds them within 2 dB), and `model_bb` (the
-gain against baseband frequency, for the record). Each exits non-zero when a run or a fit
-fails. What the model leaves out is named in its docstring: the switches' self-mixing, the
-switches' and the IF amplifiers' own IM2, the core's output conductance against the
-outputs' swing, and, for noise, the switches' and the LO's noise. `tests/test_model.py`
-holds its known-answer tests (an IIP2 from a known IM2 coefficient, the first circuit's RL
-mismatch worked by hand, SSB from a known gain and phase error, noise densities that add
-to a known figure, the window's rejection of the LO, the Gm sweep's fit, and garbled or
-missing run outputs, which must fail).
+of I and Q in both ranges with the IF amplifiers' product, and beside it each output's and
+range's figure with and without that product and |k_if|), `iip2_check` (the model's IIP2
+against a two-tone chain transient for a stated test imbalance, RL at IP shunted 2 % by a
+bench resistor; the project's own row iip2_check holds them within 2 dB), `iip2_gate` (the
+same two-tone comparison on each sample's own mismatch, no shunt, both ranges, I and Q, 4
+samples at ss_cold: the project's own rows iip2_gate_transistors, the transistors' lowest
+at least 40 dBm, and iip2_gate_model, the model's lowest within 3 dB of it) and `model_bb`
+(the gain against baseband frequency, for the record). Each exits non-zero when a run or a
+fit fails. What the model leaves out is named in its docstring: the switches' self-mixing,
+the switches' own IM2, the core's output conductance against the outputs' swing, and, for
+noise, the switches' and the LO's noise. `tests/test_model.py` holds its known-answer tests
+(an IIP2 from a known IM2 coefficient, the first circuit's RL mismatch worked by hand, an
+IIP2 from a known IF amplifier coefficient, the two products adding in phase and cancelling
+in antiphase, k_if from a synthetic waveform, SSB from a known gain and phase error, noise
+densities that add to a known figure, the window's rejection of the LO, the Gm sweep's fit,
+and garbled or missing run outputs, which must fail).
 
 ## The two commands
 
@@ -258,8 +276,9 @@ PNG is in `doc/`:
 - `make iip2-mc`: IIP2 over 200 mismatch samples at ss_cold, from the model
   (doc/iip2_mc.py): yield and worst, `doc/iip2_hist.png`. On the tree of bdee15e: 199 of 200
   at 40 dBm or more, the worst 39.03 dBm (sample 115), median 49.8 dBm.
-- `make iip2-check`: the model against the transistors' two-tone chain on 4 mismatch samples
-  at ss_cold, both ranges, I and Q (benches/iip2_check.py --record).
+- `make iip2-check`: the gate bench (iip2_gate), the model against the transistors'
+  two-tone chain on 8 mismatch samples at ss_cold, both ranges, I and Q
+  (benches/iip2_check.py --gate; the rows run it on 4).
 - `make bb-gain`: the model's gain against baseband frequency at tt, ss_cold and ff_hot
   (doc/bb_gain.py, `doc/bb_gain.png`).
 - `make pin-sweep`: the high-range gain against input power with its 1 dB point at tt
@@ -284,6 +303,8 @@ time step of 25 ps (10 ps before): the same figures to 0.01 dB at tt (ssb: 24.59
 | p1db (1.05 us, four levels) | 5 | 163 to 199 | 911 |
 | ssb (0.3 us) | 60 samples | 45 to 55 | 2997 |
 | iip2 (the model's two block runs of a sample) | 60 samples | 41 to 53 | 2852 |
+| iip2, with the IF amplifiers' run (a third block run, 4 to 7 s), measured apart: ss_cold, 2 samples at once | 2 samples | 46 | |
+| iip2_gate (the model's three block runs and a 1 us two-tone chain transient), measured apart: ss_cold, 2 samples at once | 4 samples in the rows | 240 to 245 | about 980 |
 | model (block runs, noise runs and a 0.3 us chain transient) | 5 | 80 to 110 | 473 |
 | iip2_check (block runs and a 0.5 us two-tone chain transient) | 1 | 132 | 132 |
 | lo_leak (0.35 us from a supply ramp) | 5 | 72 to 81 | 385 |
