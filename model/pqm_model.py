@@ -30,7 +30,11 @@ against the tone's g1 |T_conv| A. They meet at
   A_IIP2 = g1 |T_conv| / |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|,
 an EMF of 2 A_IIP2 / |H|, an available power of (2 A_IIP2 / |H|)^2 / (8 x 200 ohm).
 In the iip2 row's single-tone form, T_conv is at 5 MHz and T_a, T_b are M at 12.5 and
-7.5 MHz applied to the same J (model/blockruns.py: M holds 5, 7.5, 10 and 12.5 MHz).
+7.5 MHz applied to the same J, the conversion test's at f_LO + 5 MHz (model/blockruns.py:
+M holds 5, 7.5, 10 and 12.5 MHz); in the two-tone checks' form, T_a and T_b are the
+conversion tests' own at f_LO + 12.5 and 7.5 MHz. k_if is read at the rows' test level, two
+tones of -35 dBm: a part of the amplifier's product of higher order is in it at that level
+only.
 I/Q: g = |T_conv,Q| / |T_conv,I|, phase = arg T_conv,I - arg T_conv,Q; sideband
 suppression from g and the phase less 90 degrees (pqm/measure.py, ssb_db).
 Noise: F = (N_source + sum of the others) / N_source, each an output density (V^2/Hz).

@@ -122,7 +122,8 @@ Notes on what these figures are:
   first two samples at ss_cold read 26.05 and 35.80 dBm, and the gate (iip2_gate, the
   two-tone chain on each sample's own mismatch) reads the transistors' lowest at 23.12 and
   32.09 dBm against the model's 23.25 and 32.95 dBm (doc/failures.rst 21, open on
-  `signoff/pending`).
+  `signoff/pending`). iip2_check then reads -0.26 dB at tt (model 34.93, transistors
+  35.19 dBm).
 - **model_agreement and iip2_check** hold the model against transistor runs: the first on
   the high-range gain at every corner, the second on IIP2 with a stated 2 % imbalance of one
   load (a bench resistor), at tt.
@@ -303,10 +304,11 @@ time step of 25 ps (10 ps before): the same figures to 0.01 dB at tt (ssb: 24.59
 | p1db (1.05 us, four levels) | 5 | 163 to 199 | 911 |
 | ssb (0.3 us) | 60 samples | 45 to 55 | 2997 |
 | iip2 (the model's two block runs of a sample) | 60 samples | 41 to 53 | 2852 |
-| iip2, with the IF amplifiers' run (a third block run, 4 to 7 s), measured apart: ss_cold, 2 samples at once | 2 samples | 46 | |
+| iip2, with the IF amplifiers' run (a third block run, 4 to 7 s), measured apart: ss_cold, 2 samples at once, two tries | 2 samples | 46 to 55 | |
 | iip2_gate (the model's three block runs and a 1 us two-tone chain transient), measured apart: ss_cold, 2 samples at once | 4 samples in the rows | 240 to 245 | about 980 |
 | model (block runs, noise runs and a 0.3 us chain transient) | 5 | 80 to 110 | 473 |
 | iip2_check (block runs and a 0.5 us two-tone chain transient) | 1 | 132 | 132 |
+| iip2_check, with the IF amplifiers' run and 400 ns windows for its tests at 7.5 and 12.5 MHz, measured apart at tt beside one other run | 1 | 177 | 177 |
 | lo_leak (0.35 us from a supply ramp) | 5 | 72 to 81 | 385 |
 | supply (0.4 us) | 1 | 75 | 75 |
 | noise (an LO run, then .noise at 16 phases) | 5 | 142 to 152 | 733 |
