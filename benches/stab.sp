@@ -33,7 +33,7 @@ ISN mn 0 1m
 XPC mp mn 0 pqm_polecap
 
 * OTA: its non-inverting input takes the N side's VG (inverting block, see pqm_ifamp)
-XOTA vdd 0 vgn vgp ap an bp bn ib pqm_ota
+XOTA vdd 0 vgn vgp ap an bp bn hg ib pqm_ota
 XFB vdd 0 mp mn vgp vgn bp bn hg pqm_iffb
 
 * Tian probes: series voltage a -> b, shunt current into a

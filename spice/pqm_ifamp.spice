@@ -4,8 +4,8 @@
 * OTA's inverting input INN, so the block is inverting: OUTP - OUTN = -(R2/R1)(INP - INN).
 * Ports: VDD VSS INP INN OUTP OUTN HG IB.
 .subckt pqm_ifamp VDD VSS INP INN OUTP OUTN HG IB
-* the OTA: its inputs take the feedback network's VG nodes (VGP to INN, inverting), its sense pins tie to its outputs
-XOTA VDD VSS VGN VGP OUTP OUTN OUTP OUTN IB pqm_ota
+* the OTA: its inputs take the feedback network's VG nodes (VGP to INN, inverting), its sense pins tie to its outputs, HG switches its compensation
+XOTA VDD VSS VGN VGP OUTP OUTN OUTP OUTN HG IB pqm_ota
 * R1, R2 and the range switch with its inverter
 XFB VDD VSS INP INN VGP VGN OUTP OUTN HG pqm_iffb
 .ends pqm_ifamp
