@@ -24,7 +24,7 @@ XRC1 D1 PG VSS sky130_fd_pr__res_high_po w=1 l=91.2 $ 30 kohm: stage-1 CM sense,
 XRC2 D2 PG VSS sky130_fd_pr__res_high_po w=1 l=91.2 $ matched to XRC1
 
 * stage 2
-XM5 OUTP D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ 1.5 times the load (same lvt L 0.5 fingers, a mirror): 345..375 uA, gm 3.6 mS, sets the second pole
+XM5 OUTP D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ 1.5 times the load (same lvt L 0.5 fingers, a mirror): about 350 uA at tt, gm 3.6 mS, sets the second pole
 XM6 OUTN D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ matched to XM5
 XM7 OUTP NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ sink, 9 units of XMND: XM5's current plus the feedback DC, gm/ID 11 row of nfet_01v8 L0.35
 XM8 OUTN NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ matched to XM7
@@ -38,9 +38,9 @@ XRZ2 ZN D2 VSS sky130_fd_pr__res_high_po w=1 l=9 $ matched to XRZ1
 * Miller compensation, switched in for the low range (HG low)
 XCS1 OUTP ZSP sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ about 3.5 pF: with XCC1, 4.7 pF for the low range's feedback factor
 XCS2 OUTN ZSN sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ matched to XCS1
-XRZS1 ZSP YSP VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ the branch's nulling resistor, about 1.5 kohm, with the switch's 0.2..0.5 kohm in series
+XRZS1 ZSP YSP VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ the branch's nulling resistor, about 1.5 kohm, with the switch's resistance in series
 XRZS2 ZSN YSN VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ matched to XRZS1
-XSW1 YSP HG D1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ range switch at the D1 end (gate on HG, on in the low range): 0.21 kohm at tt, VSG is V(D1); off, it leaves D1 only its junction
+XSW1 YSP HG D1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ range switch at the D1 end (gate on HG, on in the low range): 0.21 kohm at tt, 0.53 at ss_cold, 1.0 at sf_cold (1.62 V); off, it leaves D1 only its junction
 XSW2 YSN HG D2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to XSW1
 
 * CMFB
