@@ -19,8 +19,9 @@ the IF amplifier's product (iip2_model_fe_dbm) and for the low range (iip2_model
 for the record.
 
 With --gate (the bench iip2_gate: mismatch samples, no bench imbalance): the same
-comparison on the sample's own mismatch, both ranges (HG low from 500 ns, a second window
-600 to 1000 ns), tones of -35 dBm, I and Q. Prints each output's and range's two figures
+comparison on the sample's own mismatch, both ranges (the high range's window 300 to
+700 ns, HG low from 700 ns, the low range's window 900 to 1300 ns: 300 and 200 ns to
+settle, for the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
 (gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, and the model's without the IF
 amplifier's product, gate_<out>_<range>_model_fe_dbm), and iip2_gate_tr_dbm (the
 transistors' lowest over I, Q and both ranges), iip2_gate_model_dbm (the model's lowest) and
@@ -44,12 +45,12 @@ GATE_EDITS = {
     ".param vemf = 0.0400000": ".param vemf = 0.0224937",
     "RSHT vdd xdut.ip 15.68k": "* (the gate: no bench imbalance, the sample's mismatch alone)",
     "Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top":
-        "Vhg hg 0 pwl(0 {vdd} 500n {vdd} 500.1n 0)\n"
+        "Vhg hg 0 pwl(0 {vdd} 700n {vdd} 700.1n 0)\n"
         "Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top",
-    "tran 50p 500n 0 25p": "tran 50p 1000n 0 25p",
+    "tran 50p 500n 0 25p": "tran 50p 1300n 0 25p",
 }
 GATE_P_TONE_DBM = blockruns.P_TONE_DBM     # -35 dBm, as the IF amplifiers' run
-GATE_WINDOWS = {"high": (100e-9, 500e-9), "low": (600e-9, 1000e-9)}
+GATE_WINDOWS = {"high": (300e-9, 700e-9), "low": (900e-9, 1300e-9)}
 SHUNT = "* the stated test imbalance (bench only): RL at IP shunted 2 %\nRSHT vdd ip 15.68k"
 P_TONE_DBM = -30.0
 F1, F2 = blockruns.F_B, blockruns.F_A   # the tones' outputs, 7.5 and 12.5 MHz; the product at 5 MHz

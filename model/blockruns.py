@@ -73,7 +73,9 @@ F_A, F_B = 12.5e6, 7.5e6   # the tones' outputs (f_LO + 12.5 and f_LO + 7.5 MHz 
 P_TONE_DBM = -35.0         # each tone's available power at the input: the test level of the rows
 IM2_STEP = 0.5e-9          # no RF in this run, 25 MHz at most: at tt without mismatch (products
                            # 100 dB under the tones) 0.25 ns read k_if within 2 %, 1 ns 13 % off
-IM2_SETTLE = 100e-9        # from the operating point: the 15 MHz pole and the amplifiers' loops
+IM2_SETTLE = 300e-9        # from the operating point: the 15 MHz pole and the amplifiers' loops
+                           # (100 ns read a low range's product up to 21 dB high, 300 and 500 ns
+                           # the same to 0.1 dB)
 IM2_WINDOW = 400e-9        # one period of 2.5 MHz: whole periods of 5, 7.5 and 12.5 MHz and of
                            # every product of the two tones up to the third order
 IM2_TONE_TOL = 0.1         # the run's output tones against g1 A T (the drive's check): 0.8 dB
