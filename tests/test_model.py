@@ -263,7 +263,7 @@ def if_waveform(k, ya, yb, t):
 def test_k_if_from_a_synthetic_waveform():
     # a product 80 dB under the tones, on a uniform grid as the run writes it (linearize),
     # with an offset: k recovered to 1 %, phase to 0.01 rad
-    t = np.arange(0, 500e-9 + 1e-15, br.IM2_STEP)
+    t = np.arange(0, br.IM2_SETTLE + br.IM2_WINDOW + 1e-15, br.IM2_STEP)
     k = 2e-4 * np.exp(0.9j)
     ya, yb = 0.15 * np.exp(0.3j), 0.12 * np.exp(-1.1j)
     y = 0.02 + if_waveform(k, ya, yb, t)
