@@ -77,19 +77,21 @@ def pin(text, level, x0, y0, x1, y1):
 
 
 # ---------------------------------------------------------------------------------------------
-# Switch array: 2 rows x 4 blocks. A block is one half of a source-sharing pair, 8 fingers of
-# 10 um, interdigitated A A B B B B A A around shared source strips (S DA S DB S DB S DA S), so
-# both switches of the pair have one centroid inside the block. Row 2 is row 1 turned 180 degrees
+# Switch array: 2 rows x 4 blocks. A block is one half of a source-sharing pair, 16 fingers of
+# 10 um, interdigitated A A B B B B A A A A B B B B A A around shared source strips
+# (S DA S DB S DB S DA S DA S DB S DB S DA S), so both switches of the pair have one centroid
+# inside the block. Row 2 is row 1 turned 180 degrees
 # about the origin, so each pair's two halves (SIP_a at row1 col0, SIP_b at row2 col3) and the I
 # and Q quads share the array's centre.
-W_F = 10000                      # finger width (W = 80 um in 8 fingers of 10 um)
+W_F = 10000                      # finger width (W = 160 um in 16 fingers of 10 um)
 PITCH = 480                      # gate 150 + 2 x 80 licon-to-gate (55 min) + 170 licon: the PCell's
-XS = [145 + k * PITCH for k in range(9)]          # strip centres in a block
-BLOCK_W = XS[-1] + 145                             # 4130: diffusion encloses licon by 60
-STRIPS = ["S", "DA", "S", "DB", "S", "DB", "S", "DA", "S"]
+NF = 16                                            # fingers a block, 8 of each switch
+STRIPS = ["S", "DA", "S", "DB", "S", "DB", "S", "DA"] * (NF // 8) + ["S"]
+XS = [145 + k * PITCH for k in range(NF + 1)]     # strip centres in a block
+BLOCK_W = XS[-1] + 145                             # 7970: diffusion encloses licon by 60
 DUMMY_W, DIFF_SP = 770, 270                        # one dummy finger on its own VSS island; difftap.3
 YD = 6000                                          # row 1 diffusion from YD to YD + 10 um
-ROW_W = 5 * DUMMY_W + 4 * BLOCK_W + 8 * DIFF_SP    # 22530
+ROW_W = 5 * DUMMY_W + 4 * BLOCK_W + 8 * DIFF_SP    # 37890
 X0 = -ROW_W // 2                                   # rows centred on the origin
 # Row 1 blocks (col 0..3): source net, A drain, B drain, A gate, B gate (the schematic's pairs)
 BLOCKS = [("SIP", "IP", "IN", "LOIP", "LOIN"),     # XMI1 (A) and XMI2 (B)
@@ -101,10 +103,11 @@ TRACKS = {"IP": (200, 1800), "IN": (2200, 3800), "QP": (4200, 5800), "QN": (6200
 # LO bundle on met3 in the channel, 0.5 um lines at 1 um pitch, grounded lines between I and Q
 # and outside (shielding), same x span for all four (equal length)
 LO_Y = {"VSS_T": 3000, "LOIP": 2000, "LOIN": 1000, "VSS_M": 0, "LOQP": -1000, "LOQN": -2000, "VSS_B": -3000}
-RING = (-13600, -26200, 13600, 26200)              # inner edge of the p-tap guard ring
+RX = ROW_W // 2 + 2335                             # the ring's inner edge, 2.3 um off the rows' ends
+RING = (-RX, -26200, RX, 26200)                    # inner edge of the p-tap guard ring
 RING_W = 410
-S_RISER = {"SIP": -22000, "SQP": -20000, "SQN": -18000, "SIN": -16000}   # met4, 1.6 um wide
-D_RISER = {"IP": 15000, "IN": 17000, "QP": 19000, "QN": 21000}           # met4, 1.6 um wide
+S_RISER = {n: -RX - 8400 + 2000 * i for i, n in enumerate(("SIP", "SQP", "SQN", "SIN"))}  # met4, 1.6 um
+D_RISER = {n: RX + 1400 + 2000 * i for i, n in enumerate(("IP", "IN", "QP", "QN"))}      # met4, 1.6 um
 N_LINE = [17800 + 2000 * c for c in range(4)]     # source lines above row 1 (staircase), 1.6 um
 
 
@@ -145,24 +148,24 @@ def block(bx, nets, rot, col):
         t0, t1 = TRACKS["S" if STRIPS[k] == "S" else net_of[STRIPS[k]]]
         for y in fill(y0 + t0 + 85, y0 + t1 - 85, 150, 170):
             box(CUT[2][0], bx + x - 75, y, bx + x + 75, y + 150, rot)
-    for k in range(8):                                   # gates, endcap 0.13 on the outer side
+    for k in range(NF):                                  # gates, endcap 0.13 on the outer side
         gx = bx + XS[k] + 165
         box(POLY, gx, y0 - 130, gx + 150, y0 + W_F + 130, rot)
-    # poly bars join the two gates around each drain strip (A: strips 1, 7; B: strips 3, 5)
-    for k in (1, 3, 5, 7):
+    # poly bars join the two gates around each drain strip (A: strips 1, 7, 9, 15; B: 3, 5, 11, 13)
+    for k in range(1, NF, 2):
         x = bx + XS[k]
         box(POLY, x - 315, y0 - 460, x + 315, y0 - 130, rot)
         for lx in (x - 255, x + 85):
             box(LICON, lx, y0 - 380, lx + 170, y0 - 210, rot)
         box(LI, x - 315, y0 - 460, x + 315, y0 - 130, rot)
-        ym = y0 - 1250 if k in (1, 7) else y0 - 1850     # gate line gA (A) or gB (B)
+        ym = y0 - 1250 if STRIPS[k] == "DA" else y0 - 1850   # gate line gA (A) or gB (B)
         box(LI, x - 85, ym - 165, x + 85, y0 - 130, rot)
         box(MCON, x - 85, ym - 85, x + 85, ym + 85, rot)
-    box(NPC, bx + XS[1] - 355, y0 - 480, bx + XS[7] + 355, y0 - 110, rot)
-    box(M[1], bx + XS[1] - 200, y0 - 1450, bx + XS[7] + 200, y0 - 1050, rot)     # gA
-    box(M[1], bx + XS[3] - 200, y0 - 2050, bx + XS[5] + 200, y0 - 1650, rot)     # gB
+    box(NPC, bx + XS[1] - 355, y0 - 480, bx + XS[-2] + 355, y0 - 110, rot)
+    box(M[1], bx + XS[1] - 200, y0 - 1450, bx + XS[-2] + 200, y0 - 1050, rot)    # gA
+    box(M[1], bx + XS[3] - 200, y0 - 2050, bx + XS[-4] + 200, y0 - 1650, rot)    # gB
     # met2 stubs from the gate lines to their LO lines (strip 1 for A, strip 3 for B; row 2 being
-    # turned, its stubs fall on strips 7 and 5 of the column and never meet row 1's)
+    # turned, its stubs fall on strips 15 and 13 of the column and never meet row 1's)
     for k, ym, lo in ((1, y0 - 1250, ga), (3, y0 - 1850, gb)):
         x = bx + XS[k]
         ly = LO_Y[lo] * (-1 if rot else 1)               # line's y in this block's frame
@@ -215,7 +218,7 @@ row(True)
 
 # LO bundle: four lines of one length from the block's east edge to the array's west end,
 # with grounded lines between the I and Q pairs and outside; the grounded ones go on to the ring.
-X_EAST = 87000
+X_EAST = RX + 73400
 for name, y in LO_Y.items():
     x0 = RING[0] - RING_W if name.startswith("VSS") else X0 - 700
     box(M[3], x0, y - 250, X_EAST, y + 250)
@@ -224,10 +227,12 @@ for name, y in LO_Y.items():
     else:
         pin(name, 3, X_EAST - 500, y - 250, X_EAST, y + 250)
 
-# p-tap guard ring to VSS around the array: the one substrate tie (VSS is the one ground)
+# p-tap guard ring to VSS around the array: the one substrate tie (VSS is the one ground), with a
+# bar across the channel under the grounded middle LO line that keeps every n-diffusion of the
+# wide rows within 15 um of a tap (LU.2)
 rx0, ry0, rx1, ry1 = RING
 for (a, b, c, d) in ((rx0 - RING_W, ry0 - RING_W, rx1 + RING_W, ry0), (rx0 - RING_W, ry1, rx1 + RING_W, ry1 + RING_W),
-                     (rx0 - RING_W, ry0, rx0, ry1), (rx1, ry0, rx1 + RING_W, ry1)):
+                     (rx0 - RING_W, ry0, rx0, ry1), (rx1, ry0, rx1 + RING_W, ry1), (rx0, -205, rx1, 205)):
     box(TAP, a, b, c, d)
     box(LI, a, b, c, d)
     box(M[1], a, b, c, d)
@@ -242,7 +247,7 @@ pin("VSS", 1, rx0 - RING_W, ry1, rx0 + 2000, ry1 + RING_W)
 # (SQP, SQN) share the column's centre; XP feeds the upper pair, XN the lower.
 RS_W, RS_L, GAP = 10000, 7300, 200           # GAP: body edge to the first licon column
 HEAD = GAP + 170 + 170 + 170 + 80            # two licon columns; poly encloses the outer one by 0.08
-RS_XE = -23500                               # east end of the poly (source heads)
+RS_XE = -RX - 9900                           # east end of the poly (source heads)
 RS_XB = RS_XE - HEAD - RS_L                  # body's west edge
 RS_ROWS = [("dummy", 26250), ("SIP", 15750), ("SQP", 5250), ("SQN", -5250), ("SIN", -15750), ("dummy", -26250)]
 
@@ -295,7 +300,7 @@ for name, (ya, yb) in (("XP", (5250, 15750)), ("XN", (-15750, -5250))):
 # common centroid: row 1  d IP IN QP QN QN QP IN IP d, row 2 (below) the mirror order.
 # Identical units, heads of 8 slot licons (0.19 x 2.0) as the kit's PCell; the VDD heads face
 # the LO bundle and sit under one met4 VDD plate that also shields the bundle from above.
-RL_W, RL_L, RL_PITCH, RL_X0 = 5730, 21500, 6210, 24000
+RL_W, RL_L, RL_PITCH, RL_X0 = 5730, 21500, 6210, RX + 10400
 RL_Y = 6000                                   # body from RL_Y to RL_Y + RL_L (row 1)
 ORDER = [["dummy", "IP", "IN", "QP", "QN", "QN", "QP", "IN", "IP", "dummy"],
          ["dummy", "QN", "QP", "IN", "IP", "IP", "IN", "QP", "QN", "dummy"]]
