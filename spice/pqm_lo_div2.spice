@@ -13,16 +13,16 @@
 .subckt pqm_lo_div2 VDD VSS CKP CKN LOIP LOIN LOQP LOQN IB
 * bias diode: receives 98 uA; W=16 L=0.5 in 4 fingers at 6.1 uA/um (gmid nfet_01v8 L0.5 row gm/ID=12,
 * V_GS about 0.76 V at tt); its 4 um finger at 24.5 uA is the unit of every tail in the
-* children. Four fingers, not the first circuit's one: the 2.4 mA LO-buffer tails copy 4 times
-* the area, so the LO low level's spread between samples halves (design-review F7: 38 mV,
-* 1 sigma, at ss_cold from one 4 um diode)
+* children. Four fingers: the LO-buffer tails copy 4 times the area of one, so the LO low
+* level's spread between samples is half that of a one-finger diode.
 XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCK VDD VSS CKP CKN CKBP CKBN IB pqm_ckbuf
 XLQ VDD VSS LIN LIP CKBP CKBN LQP LQN IB pqm_cml_latch
 XLI VDD VSS LQP LQN CKBN CKBP LIP LIN IB pqm_cml_latch
-* shared LO-buffer rail: d = 4.8 mA x 37.5 ohm = 0.18 V under VDD for both buffers, so the
-* I and Q lines share one high level (pqm_lobuf). Generic poly w 16 um (0.3 mA/um), l 12.45.
-XRSH VDD TOPLO sky130_fd_pr__res_generic_po w=16 l=12.45
+* shared LO-buffer rail: d = 5.9 mA x 15.5 ohm = 0.09 V under VDD for both buffers, so the
+* I and Q lines share one high level (pqm_lobuf); small, so the high level at 1.62 V leaves
+* the LO swing room. Generic poly w 20 um (0.29 mA/um), l 6.4.
+XRSH VDD TOPLO sky130_fd_pr__res_generic_po w=20 l=6.4
 XBI TOPLO VSS LIP LIN LOIP LOIN IB pqm_lobuf
 XBQ TOPLO VSS LQP LQN LOQP LOQN IB pqm_lobuf
 * wire load, estimate: about 100 um of routing on each internal line
