@@ -42,6 +42,8 @@ XRZS1 ZSP YSP VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ the branch's nulling res
 XRZS2 ZSN YSN VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ matched to XRZS1
 XSW1 YSP HG D1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ range switch at the D1 end (gate on HG, on in the low range): 0.21 kohm at tt, 0.53 at ss_cold, 1.0 at sf_cold (1.62 V); off, it leaves D1 only its junction
 XSW2 YSN HG D2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to XSW1
+XPK1 YSP HG OUTP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the switched-out branch on OUTP in the high range (gate on HG): the branch then carries no current, and YSP can't float up to the switch's well diode and rectify the output's swing
+XPK2 YSN HG OUTN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XPK1
 
 * CMFB
 XRS1 SNP VCS VSS sky130_fd_pr__res_high_po w=1 l=122 $ 40 kohm sense: 80 kohm across the outputs, small beside the 20 kohm load
