@@ -9,21 +9,26 @@ or doubled) reads 6 dB.
   f_LO + 12.5 MHz; IIP2 = P + 20 log10(A_tone / A_IM2) (pqm/measure.py, iip2_dbm), with
   A_tone the geometric mean of the two tones' outputs (7.5 and 12.5 MHz) and A_IM2 the
   difference product's (5 MHz).
-- Model: the block runs of model/blockruns.py with the same shunt, the conversion tests at
-  the two tones' frequencies and the IM2 tests at 5 MHz, each alone, and the IF amplifiers'
-  run driven by the two conversion tests' J; IIP2 from model/pqm_model.py with |T_conv| the
-  geometric mean of the two tones' transfers, so that both sides read the same definition.
+- Model: the block runs of model/blockruns.py with the same shunt: the front end's two-tone
+  run at the same tone plan and level (its held outputs' currents through M: each output's
+  tones and the front end's own product) and the IF amplifiers' run driven by those tones
+  (k_if); IIP2 from model/pqm_model.py's two-tone form, the tones' geometric mean against
+  the sum of the two products, so that both sides read the same definition. Beside it, for
+  the record, the quasi-static form of the front end's product (the Gm's DC sweep with
+  T_cd and T_dd at 5 MHz, |T_conv| the geometric mean of the conversion tests at the two
+  tones).
 Prints iip2_tr_dbm, iip2_model_dbm and iip2_diff_db (model less transistors; the row holds
 it within 2 dB), the tones' and the product's output amplitudes, the model's figure without
-the IF amplifier's product (iip2_model_fe_dbm) and for the low range (iip2_model_low_dbm),
-for the record.
+the IF amplifier's product (iip2_model_fe_dbm), the quasi-static form's
+(iip2_model_sweep_fe_dbm) and the low range's (iip2_model_low_dbm), for the record.
 
 With --gate (the bench iip2_gate: mismatch samples, no bench imbalance): the same
 comparison on the sample's own mismatch, both ranges (the high range's window 300 to
 700 ns, HG low from 700 ns, the low range's window 900 to 1300 ns: 300 and 200 ns to
 settle, for the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
-(gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, and the model's without the IF
-amplifier's product, gate_<out>_<range>_model_fe_dbm), and iip2_gate_tr_dbm (the
+(gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, the model's without the IF
+amplifier's product, gate_<out>_<range>_model_fe_dbm, and the quasi-static form's front end,
+gate_<out>_<range>_model_sweep_fe_dbm), and iip2_gate_tr_dbm (the
 transistors' lowest over I, Q and both ranges), iip2_gate_model_dbm (the model's lowest) and
 iip2_gate_diff_db (the model's lowest less the transistors' lowest).
 
@@ -84,36 +89,39 @@ def transistor_iip2(folder, header, netlist, gate=False):
     return found
 
 
-def model_iip2(folder, header, netlist, extra):
-    """{(output, range): (IIP2 dBm, IIP2 dBm without the IF amplifier's product)} from the
-    block runs, the check's definition: |T_conv| the geometric mean of the two tones'
-    transfers, the IF amplifiers' run driven by each tone's own J (conv2 at 12.5 MHz is
-    tone a, conv1 at 7.5 MHz tone b), so that T_a and T_b are the conversion tests' own."""
+def model_iip2(folder, header, netlist, extra, p_tone_dbm):
+    """{(output, range): (IIP2 dBm, the front end's alone, the quasi-static form's front end)}
+    from the block runs at the check's tone plan and level: the model's two-tone form (the
+    front end's two-tone run and the IF amplifiers' run), and, for the record, the
+    quasi-static form of the front end (the Gm's DC sweep, |T_conv| the geometric mean of
+    the two tones' conversion transfers, T_cd and T_dd at the product's 5 MHz)."""
     tests = [("conv1", blockruns.F_LO + F1, 20e-6), ("conv2", blockruns.F_LO + F2, 20e-6),
              ("dd", F2 - F1, 50e-6), ("cd", F2 - F1, 100e-6)]
     params = blockruns.run_sample(pathlib.Path(folder) / "model", header, netlist,
-                                  tests=tests, extra=extra, if_tones=("conv2", "conv1"))
+                                  tests=tests, extra=extra, p_tone_dbm=p_tone_dbm)
+    params["t"][("conv", "high")] = params["t"][("conv1", "high")]
+    params["t"][("conv", "low")] = params["t"][("conv1", "low")]
+    fig = pqm_model.figures(params)
     t, h, g1, b2, c2 = params["t"], params["h"], params["g1"], params["b2"], params["c2"]
     out = {}
     for rng in ("high", "low"):
         for k, name in enumerate("iq"):
             conv = math.sqrt(abs(t[("conv1", rng)][k]) * abs(t[("conv2", rng)][k]))
-            front_end = (h, g1, conv, b2, t[("cd", rng)][k], c2, t[("dd", rng)][k])
             out[(name, rng)] = (
-                pqm_model.iip2_dbm(*front_end, params["k_if"][rng][k],
-                                   t[("conv2", rng)][k], t[("conv1", rng)][k]),
-                pqm_model.iip2_dbm(*front_end))
+                fig[f"iip2_{name}_{rng}_dbm"], fig[f"iip2_fe_{name}_{rng}_dbm"],
+                pqm_model.iip2_dbm(h, g1, conv, b2, t[("cd", rng)][k], c2, t[("dd", rng)][k]))
     return out
 
 
 def gate(header, netlist, folder):
-    model = model_iip2(folder, header, netlist, extra="")
+    model = model_iip2(folder, header, netlist, "", GATE_P_TONE_DBM)
     tr = transistor_iip2(folder, header, netlist, gate=True)
     for (name, rng), (p, _, im2) in sorted(tr.items()):
         print(f"gate_{name}_{rng}_im2_out_v = {im2:.4e}")
         print(f"gate_{name}_{rng}_tr_dbm = {p:.2f}")
         print(f"gate_{name}_{rng}_model_dbm = {model[(name, rng)][0]:.2f}")
         print(f"gate_{name}_{rng}_model_fe_dbm = {model[(name, rng)][1]:.2f}")
+        print(f"gate_{name}_{rng}_model_sweep_fe_dbm = {model[(name, rng)][2]:.2f}")
     _, tr_low = pqm_model.lowest({key: v[0] for key, v in tr.items()})
     _, model_low = pqm_model.lowest({key: v[0] for key, v in model.items()})
     print(f"iip2_gate_tr_dbm = {tr_low:.2f}")
@@ -128,13 +136,15 @@ def main():
         return
     if sys.argv[1:]:
         raise blockruns.BlockRunError(f"unknown arguments {sys.argv[1:]}")
-    model = {rng: v for (name, rng), v in model_iip2(folder, header, netlist, SHUNT).items() if name == "i"}
+    model = {rng: v for (name, rng), v in model_iip2(folder, header, netlist, SHUNT, P_TONE_DBM).items()
+             if name == "i"}
     tr, a_tone, a_im2 = transistor_iip2(folder, header, netlist)[("i", "high")]
     print(f"iip2_tone_out_v = {a_tone:.5f}")
     print(f"iip2_im2_out_v = {a_im2:.4e}")
     print(f"iip2_tr_dbm = {tr:.2f}")
     print(f"iip2_model_dbm = {model['high'][0]:.2f}")
     print(f"iip2_model_fe_dbm = {model['high'][1]:.2f}")
+    print(f"iip2_model_sweep_fe_dbm = {model['high'][2]:.2f}")
     print(f"iip2_model_low_dbm = {model['low'][0]:.2f}")
     print(f"iip2_diff_db = {model['high'][0] - tr:.2f}")
 

@@ -22,8 +22,7 @@ from model import blockruns, pqm_model  # noqa: E402
 def main():
     header, netlist, folder = blockruns.signoff_env()
     params = blockruns.run_sample(folder, header, netlist,
-                                  tests=[("conv", blockruns.F_LO + blockruns.F_IF, 20e-6)], m_sweep=True,
-                                  if_tones=None)   # gain only: no IF amplifiers' run
+                                  tests=[("conv", blockruns.F_LO + blockruns.F_IF, 20e-6)], m_sweep=True)
     j = params["t"][("conv", "j")]
     j_dm = abs(j[0] - j[1]) / 2
     lines = ["# made by benches/model_bb.py: the model's I gain (dB) against baseband frequency",

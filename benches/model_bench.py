@@ -53,7 +53,6 @@ def main():
     print(f"model_iq_phase_deg = {fig['iq_phase_high_deg']:.3f}")
     print(f"model_nf_dsb_db = {nf:.2f}")
     print(f"model_nf_front_end_db = {10 * math.log10(f_fe):.2f}")
-    print(f"model_iip2_dbm = {fig['iip2_dbm']:.2f}")
     print(f"chain_gain_high_db = {chain:.3f}")
     print(f"gain_err_db = {fig['gain_high_db'] - chain:.3f}")
 

@@ -1,6 +1,6 @@
 """Block runs that feed the model (model/pqm_model.py), one sample at one corner.
 
-Three ngspice runs of the same deck of blocks (benches/model/blocks.spice, pqm_top's order),
+Up to four ngspice runs of the same deck of blocks (benches/model/blocks.spice, pqm_top's order),
 through $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaf cells; the
 drawn core extracted):
 
@@ -16,15 +16,21 @@ drawn core extracted):
    the frequency where the model uses it; the current that the core drives into each held
    output is its short-circuit output current J.
 
-3. The IF amplifiers' run (benches/model/avg.sp again, its transient part): the averaged
+3. The front end's two-tone run (benches/model/core_tran.sp again, no test currents): the
+   switching run's state (the LO running, the mixer outputs held) with two RF tones of the
+   test level from the 200 ohm source, at f_LO + F_A and f_LO + F_B. The core's
+   short-circuit output currents J_p at F_A, F_B and F_A - F_B, carried to the outputs
+   through M, give the tones Y_a, Y_b and the front end's own difference product P_fe at
+   each output in each range: the Gm at RF with its input network, the core and the LO, as
+   the chain has them.
+4. The IF amplifiers' run (benches/model/avg.sp again, its transient part): the averaged
    run's deck in M's state (the switches off, their DC in the sinks, the bench clock held
-   still), with two baseband tones pushed into the four mixer outputs, each as the core
-   drives it at the test level: i_p = J_p g1 A at F_A and F_B, J_p from the switching run,
-   A = |H| EMF / 2 the v_gs amplitude of a tone of P_TONE_DBM. The source impedance that
-   the IF amplifiers see is the chain's (RL, R1, the pole capacitors). High range, then
-   low; each output's tones Y_a, Y_b and difference product P (at F_A - F_B) over one
-   window give k_if = P / (Y_a conj(Y_b)) (1/V), the IF amplifier's own second-order
-   product per pair of output tones, with its phase.
+   still), with the two baseband tones that the front end's run found, J_p at F_A and F_B,
+   pushed into the four mixer outputs. The source impedance that the IF amplifiers see is
+   the chain's (RL, R1, the pole capacitors). High range, then low; each output's tones
+   Y_a, Y_b and difference product P (at F_A - F_B) over one window give
+   k_if = P / (Y_a conj(Y_b)) (1/V), the IF amplifier's own second-order product per pair of
+   output tones, with its phase.
 
 The IF amplifiers' part is then M (an .ac at the LO-averaged operating point): a test's
 output is sum_p M[p] J[p]. The model bench holds this against a chain transient (the row
@@ -67,10 +73,13 @@ FIRST_SETTLE = 30e-9  # the divider's start from .ic and the Gm's gate bias
 SWEEP_A = 1.2e-6      # gate sweep current: 42 kohm between the gates, about +-50 mV of v_gs
 SWEEP_STEP = 0.1e-6
 TIMEOUT_S = 900
-# The IF amplifiers' own IM2 (the third run): two baseband tones at the row's test level
+# IM2 (the front end's two-tone run and the IF amplifiers' run): two tones at the rows' level
 F_A, F_B = 12.5e6, 7.5e6   # the tones' outputs (f_LO + 12.5 and f_LO + 7.5 MHz at the input);
                            # their difference product at F_A - F_B = 5 MHz. All three are in F_M.
 P_TONE_DBM = -35.0         # each tone's available power at the input: the test level of the rows
+R_SOURCE_OHM = 200.0       # the RF source, differential
+RF2_SETTLE = 30e-9         # the front end's run from its operating point: the divider's start
+                           # from .ic and the input network (Q of about 1, a few ns)
 IM2_STEP = 0.5e-9          # no RF in this run, 25 MHz at most: at tt without mismatch (products
                            # 100 dB under the tones) 0.25 ns read k_if within 2 %, 1 ns 13 % off
 IM2_SETTLE = 300e-9        # from the operating point: the 15 MHz pole and the amplifiers' loops
@@ -262,6 +271,32 @@ echo "mb bb_n2 $&bb_n2"
 """
 
 
+RF_ONE_TONE = "{root}/benches/inc/rf_tone.spice"
+
+
+def rf_source(p_tone_dbm=None):
+    """The deck's RF source: the chain benches' one (no EMF: AC only) by default; with a
+    level, two tones of that available power each at f_LO + F_A and f_LO + F_B behind the
+    same 2 x 100 ohm and 100 pF (each side EMF/2 in antiphase, as benches/inc/rf_tone.spice)."""
+    if p_tone_dbm is None:
+        return f".include {RF_ONE_TONE.format(root=ROOT)}"
+    emf = math.sqrt(8 * R_SOURCE_OHM * 1e-3 * 10 ** (p_tone_dbm / 10))
+    half = f"{emf / 2:.9g}"
+    fa, fb = f"{F_LO + F_A:.9g}", f"{F_LO + F_B:.9g}"
+    return "\n".join([
+        f"* two RF tones of {p_tone_dbm:g} dBm available each (the front end's two-tone run)",
+        f"Vrfp srp srpb dc 0 sin(0 {half} {fa} 0 0 0)",
+        f"Vrfpb srpb 0 dc 0 sin(0 {half} {fb} 0 0 0)",
+        f"Vrfn srn srnb dc 0 sin(0 {half} {fa} 0 0 180)",
+        f"Vrfnb srnb 0 dc 0 sin(0 {half} {fb} 0 0 180)",
+        "Rsp srp rp1 100", "Rsn srn rn1 100", "Cap rp1 rfp 100p", "Can rn1 rfn 100p"])
+
+
+def blocks_text(p_tone_dbm=None):
+    """benches/model/blocks.spice filled, with the RF source of rf_source()."""
+    return fill(BENCH / "blocks.spice", {"root": ROOT, "rf_source": rf_source(p_tone_dbm)})
+
+
 def output_frequency(name, freq):
     """The frequency at which a test's output current is read: the conversion tests' baseband
     (f - f_LO), the baseband tests' own."""
@@ -417,19 +452,27 @@ def k_if(t, y, t0, t1):
     return complex(p / (ya * np.conj(yb))), complex(ya), complex(yb), complex(p)
 
 
-def im2_transfers(m, j_a, j_b):
-    """{("if_a", range): (T_I, T_Q), ("if_b", range): ...}: the conversion transfers at the two
-    tones' outputs, sum_p M[p](f) J[p], with M at F_A and F_B and J_a, J_b the switching run's
-    J for the tones (per differential drain current)."""
-    ka, kb = (int(np.argmin(np.abs(np.array(F_M) - f))) for f in (F_A, F_B))
-    if abs(F_M[ka] - F_A) > 1.0 or abs(F_M[kb] - F_B) > 1.0:
-        raise BlockRunError(f"M has no point at {F_A:.4g} or {F_B:.4g} Hz")
-    out = {}
-    for rng in RANGES:
-        for name, k, j in (("if_a", ka, j_a), ("if_b", kb, j_b)):
-            out[(name, rng)] = tuple(complex(sum(m[(rng, p)][o][k] * j[n] for n, p in enumerate(PORTS)))
-                                     for o in range(2))
-    return out
+def to_outputs(m, j, f):
+    """{range: (Y_I, Y_Q)}: the outputs of the currents j (one phasor a mixer output, pushed
+    into it) at the frequency f, sum_p M[p](f) j[p]."""
+    k = int(np.argmin(np.abs(np.array(F_M) - f)))
+    if abs(F_M[k] - f) > 1.0:
+        raise BlockRunError(f"M has no point at {f:.4g} Hz")
+    return {rng: tuple(complex(sum(m[(rng, p)][o][k] * j[n] for n, p in enumerate(PORTS)))
+                       for o in range(2)) for rng in RANGES}
+
+
+def front_end_products(t, currents, m, t0, t1):
+    """The front end's two-tone run read: {"j": {f: [J_p]}, "y_a", "y_b", "p_fe": {range:
+    (I, Q)}}: each held output's current at F_A, F_B and F_A - F_B over [t0, t1], and their
+    outputs through M."""
+    j = {f: [complex(phasor(t, c, f, t0, t1)) for c in currents] for f in (F_A, F_B, F_A - F_B)}
+    for f in (F_A, F_B):
+        largest = max(abs(x) for x in j[f])
+        if not largest > 0 or min(abs(x) for x in j[f]) < 0.01 * largest:
+            raise BlockRunError(f"the front end's run: a held output without its tone at {f:.4g} Hz")
+    return {"j": j, "y_a": to_outputs(m, j[F_A], F_A), "y_b": to_outputs(m, j[F_B], F_B),
+            "p_fe": to_outputs(m, j[F_A - F_B], F_A - F_B)}
 
 
 # ---------------------------------------------------------------- one sample
@@ -457,17 +500,30 @@ def same_draw(first, second, what, keys=("static_ib_gm", "static_ib_lo"), tol_v=
             raise BlockRunError(f"{what} drew differently: {key} {a:.7g} against {b:.7g} V")
 
 
-def if_im2_run(folder, header, netlist, blocks, extra, avg, params, tones):
-    """The IF amplifiers' run (the third): {range: (k_I, k_Q)} and the run's phasors.
+def front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm):
+    """The front end's two-tone run (the third): front_end_products() of its window."""
+    path = pathlib.Path(folder) / "model_rf2.sp"
+    path.write_text(deck("model: the front end's two-tone run", header, netlist, fill(BENCH / "core_tran.sp", {
+        "root": ROOT, "blocks": blocks_text(p_tone_dbm), "prefix": "rf2", "extra": extra,
+        "tests": "* no test currents: the two RF tones drive the Gm from the source",
+        "tstop": f"{RF2_SETTLE + IM2_WINDOW:.9g}",
+        **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
+        "v_ib_ifi": f"{avg['v_ib_ifi']:.9g}", "v_ib_ifq": f"{avg['v_ib_ifq']:.9g}"})))
+    marks = run_ngspice(path, folder)
+    same_draw(avg, marks, "the averaged run and the front end's two-tone run")
+    t, currents = read_columns(pathlib.Path(folder) / "rf2_tran.txt", 4)
+    return front_end_products(t, currents, m, RF2_SETTLE, RF2_SETTLE + IM2_WINDOW)
 
-    tones: the switching run's tests whose J drives tone a (F_A) and tone b (F_B)."""
-    from model import pqm_model
-    j_a, j_b = (params["t"][(name, "j")] for name in tones)
-    a_vgs = pqm_model.vgs_amplitude_v(P_TONE_DBM, params["h"])
+
+def if_im2_run(folder, header, netlist, blocks, extra, avg, fe):
+    """The IF amplifiers' run (the fourth): {range: (k_I, k_Q)} and the run's phasors. The
+    mixer outputs take the currents that the core drove into them in the front end's run
+    (fe, from front_end_run), J_p at F_A and F_B; the outputs' tones must come within
+    IM2_TONE_TOL of that run's Y_a and Y_b."""
     currents = {}
     for n, port in enumerate(PORTS):
-        currents[(port, "a")] = j_a[n] * params["g1"] * a_vgs
-        currents[(port, "b")] = j_b[n] * params["g1"] * a_vgs
+        currents[(port, "a")] = fe["j"][F_A][n]
+        currents[(port, "b")] = fe["j"][F_B][n]
     path = pathlib.Path(folder) / "model_im2.sp"
     path.write_text(deck("model: the IF amplifiers' run", header, netlist, avg_deck(
         blocks, extra, "im2", gm_sweep=False, im2_sources=im2_sources(),
@@ -485,55 +541,41 @@ def if_im2_run(folder, header, netlist, blocks, extra, avg, params, tones):
         t, outputs = read_columns(pathlib.Path(folder) / f"im2_r{r}.txt", 2)
         found = [k_if(t, y, t0, t1) for y in outputs]
         for o, (_, ya, yb, _) in zip(range(2), found):
-            for name, y in (("if_a", ya), ("if_b", yb)):
-                expected = params["g1"] * a_vgs * params["t"][(name, rng)][o]
+            for name, y in (("y_a", ya), ("y_b", yb)):
+                expected = fe[name][rng][o]
                 if abs(abs(y) / abs(expected) - 1) > IM2_TONE_TOL:
                     raise BlockRunError(
                         f"the IF amplifiers' run, {rng} range, {'IQ'[o]} output: a tone of "
-                        f"{abs(y):.4g} V against {abs(expected):.4g} V from g1 A T")
+                        f"{abs(y):.4g} V against {abs(expected):.4g} V in the front end's run")
         k[rng] = tuple(f[0] for f in found)
         run[rng] = found
-    return k, {"a_vgs": a_vgs, "phasors": run}
+    return k, run
 
 
 def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_sweep=False,
-               if_tones=("conv", "conv")):
+               p_tone_dbm=None):
     """The runs of one sample in `folder`; returns the block parameters as a dict.
 
     tests: [(name, freq, amplitude), ...] for the switching run, names beginning with conv,
-    dd or cd; by default the tone at f_LO + f_IF and the IM2 tests at f_IF. extra: lines
+    dd or cd; by default the tone at f_LO + f_IF and the IM2 tests at f_IF; an empty list: no
+    switching run (params["t"] empty: no gain figures then). extra: lines
     added to every deck (a bench's stated imbalance). noise: also the noise runs of the
     model bench (NOISE_RF, NOISE_BB). m_sweep: also M across 0.1 to 100 MHz (M_SWEEP), in
-    params["bb"] = {range: (f, M_dm)}. if_tones: the conversion tests whose J drives the IF
-    amplifiers' run at F_A and F_B (by default the one conv test for both, the single-tone
-    form: J at f_LO + 5 MHz carried to 12.5 and 7.5 MHz through M, which holds both);
-    params["k_if"] = {range: (k_I, k_Q)} and params["t"][("if_a" | "if_b", range)] the
-    transfers at the tones. None: no IF amplifiers' run (no IIP2 figures then)."""
+    params["bb"] = {range: (f, M_dm)}. p_tone_dbm: the level of the two tones for IIP2 (the
+    front end's two-tone run and the IF amplifiers' run), giving params["im2"] = {"fe":
+    front_end_products(), "k_if": {range: (k_I, k_Q)}, "p_tone_dbm": level}; None: neither
+    run (no IIP2 figures then)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if tests is None:
         tests = [("conv", F_LO + F_IF, 20e-6), ("dd", F_IF, 50e-6), ("cd", F_IF, 100e-6)]
-    if if_tones is not None:
-        names = [name for name, _, _ in tests]
-        if len(if_tones) != 2 or any(not n.startswith("conv") or n not in names for n in if_tones):
-            raise BlockRunError(f"if_tones {if_tones}: two conversion tests of {names}")
-    blocks = fill(BENCH / "blocks.spice", {"root": ROOT})
+    blocks = blocks_text()
     avg_path = folder / "model_avg.sp"
     avg_path.write_text(deck("model: averaged run", header, netlist, avg_deck(
         blocks, extra, "avg", noise_rf=NOISE_RF if noise else "",
         noise_bb=NOISE_BB if noise else "", m_runs=m_runs("avg"),
         m_sweep=M_SWEEP if m_sweep else "")))
     avg = run_ngspice(avg_path, folder)
-
-    plan = slots(tests)
-    tran_path = folder / "model_tran.sp"
-    tran_path.write_text(deck("model: switching run", header, netlist, fill(BENCH / "core_tran.sp", {
-        "root": ROOT, "blocks": blocks, "prefix": "tran", "extra": extra, "tests": test_sources(plan),
-        "tstop": f"{plan[-1][5]:.9g}",
-        **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
-        "v_ib_ifi": f"{avg['v_ib_ifi']:.9g}", "v_ib_ifq": f"{avg['v_ib_ifq']:.9g}"})))
-    tran = run_ngspice(tran_path, folder)
-    same_draw(avg, tran, "the averaged and switching runs")
 
     params = {"marks": avg}
     params["h"] = complex(avg["h_re"], avg["h_im"]) / 0.5
@@ -547,7 +589,33 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
                 raise BlockRunError(f"avg_m_r{r}_{port}.txt: frequencies {freq}, not {F_M}")
             m[(name, port)] = (yi, yq)
     params["m"] = m
+    params["t"] = switching_run(folder, header, netlist, blocks, extra, avg, m, tests) if tests else {}
+    if m_sweep:
+        params["bb"] = {}
+        for rng in RANGES:
+            f, (y,) = read_columns(folder / f"avg_bb_{rng}.txt", 1, complex_values=True)
+            params["bb"][rng] = (f, y)
+    params["lo"] = {k: avg[k] for k in ("lo_i_hi", "lo_i_lo", "lo_q_hi", "lo_q_lo")}
+    if p_tone_dbm is not None:
+        fe = front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm)
+        k_if_found, run = if_im2_run(folder, header, netlist, blocks, extra, avg, fe)
+        params["im2"] = {"fe": fe, "k_if": k_if_found, "p_tone_dbm": p_tone_dbm, "if_run": run}
+    return params
 
+
+def switching_run(folder, header, netlist, blocks, extra, avg, m, tests):
+    """The switching run (the second): {(test, range): (T_I, T_Q), (test, "j"): [J_p]}, each
+    test's transfers to the outputs through M and its short-circuit output currents, per
+    unit test current."""
+    plan = slots(tests)
+    tran_path = folder / "model_tran.sp"
+    tran_path.write_text(deck("model: switching run", header, netlist, fill(BENCH / "core_tran.sp", {
+        "root": ROOT, "blocks": blocks, "prefix": "tran", "extra": extra, "tests": test_sources(plan),
+        "tstop": f"{plan[-1][5]:.9g}",
+        **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
+        "v_ib_ifi": f"{avg['v_ib_ifi']:.9g}", "v_ib_ifq": f"{avg['v_ib_ifq']:.9g}"})))
+    tran = run_ngspice(tran_path, folder)
+    same_draw(avg, tran, "the averaged and switching runs")
     t, currents = read_columns(folder / "tran_tran.txt", 4)
     transfers = {}
     for name, freq, amp, _, w0, t1 in plan:
@@ -562,18 +630,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
             yq = sum(m[(rng, p)][1][k] * j[n] for n, p in enumerate(PORTS)) / ref
             transfers[(name, rng)] = (complex(yi), complex(yq))
         transfers[(name, "j")] = [complex(x / ref) for x in j]
-    params["t"] = transfers
-    if m_sweep:
-        params["bb"] = {}
-        for rng in RANGES:
-            f, (y,) = read_columns(folder / f"avg_bb_{rng}.txt", 1, complex_values=True)
-            params["bb"][rng] = (f, y)
-    params["lo"] = {k: avg[k] for k in ("lo_i_hi", "lo_i_lo", "lo_q_hi", "lo_q_lo")}
-    if if_tones is not None:
-        params["t"].update(im2_transfers(m, *(transfers[(name, "j")] for name in if_tones)))
-        params["k_if"], params["if_run"] = if_im2_run(folder, header, netlist, blocks, extra,
-                                                      avg, params, if_tones)
-    return params
+    return transfers
 
 
 def signoff_env():

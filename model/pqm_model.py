@@ -12,6 +12,9 @@ The model's equations; the parameters come from block runs of the same corner an
   T_cd      differential output per common-mode drain current at the IM2 frequency (ohm)
   T_dd      differential output per differential drain current at the IM2 frequency (ohm)
   T_a, T_b  T_conv at the two tones' outputs (12.5 and 7.5 MHz; their product at 5 MHz)
+  Y_a, Y_b  an output's tones (V, phasors) at F_A = 12.5 and F_B = 7.5 MHz, for two RF tones
+            at f_LO + F_A and f_LO + F_B
+  P_fe      the front end's difference product at that output (V, phasor, at F_A - F_B)
   k_if      the IF amplifier's own difference product at its output per pair of output
             tones: P = k_if Y_a conj(Y_b), with Y_a, Y_b, P the phasors of the tones and of
             the product at the output (1/V, complex), the amplifier driven as in the chain
@@ -21,26 +24,33 @@ test draws +i from XP and -i from XN, a common-mode one +i from both; every tran
 that per-drain current. Each output (I, Q) and each range (high, low) has its own T.
 
 Gain: the tone's output over half the EMF is H g1 T_conv.
-IM2: two tones of v_gs amplitude A make a difference product of per-drain current b2 A^2
-(common mode) and c2 A^2 (differential); the IF amplifier turns its output tones,
-g1 A T_a and g1 A T_b, into a product k_if g1^2 A^2 T_a conj(T_b). All three carry the
-tones' phase difference, so they add as phasors, and the output holds
-  A^2 |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|
-against the tone's g1 |T_conv| A. They meet at
-  A_IIP2 = g1 |T_conv| / |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|,
-an EMF of 2 A_IIP2 / |H|, an available power of (2 A_IIP2 / |H|)^2 / (8 x 200 ohm).
-In the iip2 row's single-tone form, T_conv is at 5 MHz and T_a, T_b are M at 12.5 and
-7.5 MHz applied to the same J, the conversion test's at f_LO + 5 MHz (model/blockruns.py:
-M holds 5, 7.5, 10 and 12.5 MHz); in the two-tone checks' form, T_a and T_b are the
-conversion tests' own at f_LO + 12.5 and 7.5 MHz. k_if is read at the rows' test level, two
-tones of -35 dBm: a part of the amplifier's product of higher order is in it at that level
-only.
+IM2, as run: two tones of P_tone available each, at f_LO + F_A and f_LO + F_B, make at each
+output the tones Y_a, Y_b (at F_A and F_B) and a difference product (at F_A - F_B) of two
+parts: the front end's own, P_fe (the Gm at RF behind its input network, the core and the
+LO, from the front end's two-tone run: its held outputs' currents carried through M), and
+the IF amplifier's, k_if Y_a conj(Y_b). Both carry the tones' phase difference, so they add
+as phasors:
+  P = P_fe + k_if Y_a conj(Y_b),   IIP2 = P_tone + 20 log10(sqrt(|Y_a| |Y_b|) / |P|),
+the product and the geometric mean of the tones meeting at that input power (each second
+order in the input). k_fe = P_fe / (Y_a conj(Y_b)) puts the front end's part in the same
+form as k_if.
+The quasi-static form of the front end's product, from the Gm's DC sweep: two tones of v_gs
+amplitude A make a difference product of per-drain current b2 A^2 (common mode) and c2 A^2
+(differential), so that the output holds |T_cd b2 + T_dd c2| A^2 against the tone's
+g1 |T_conv| A, and A_IIP2 = g1 |T_conv| / |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|, an
+EMF of 2 A_IIP2 / |H|, an available power of (2 A_IIP2 / |H|)^2 / (8 x 200 ohm). In
+mismatch samples at ss_cold it read the front end's product 5 to 15 dB smaller than the
+two-tone run and the chain (doc/failures.rst): the DC sweep holds no RF, so it misses how
+the RF tones' own second-order current divides between the outputs. The figures below use
+the two-tone form.
 I/Q: g = |T_conv,Q| / |T_conv,I|, phase = arg T_conv,I - arg T_conv,Q; sideband
 suppression from g and the phase less 90 degrees (pqm/measure.py, ssb_db).
 Noise: F = (N_source + sum of the others) / N_source, each an output density (V^2/Hz).
-Left out, and so not in any figure here: the switches' self-mixing, the switches' own IM2,
-the core's output conductance against the swing of the mixer outputs, and (noise) the
-switches' noise and the LO's.
+Left out, and so not in any figure here: the core's output conductance against the swing of
+the mixer outputs (the front end's two-tone run holds them; their swing at the test level
+makes a product under a tenth of the IF amplifier's in a sample at ss_cold), and (noise) the
+switches' noise and the LO's. The switches' own IM2 and self-mixing are in the front end's
+two-tone run.
 """
 
 import cmath
@@ -113,6 +123,19 @@ def iip2_dbm(h, g1_a_per_v, t_conv_ohm, b2_a_per_v2, t_cd_ohm, c2_a_per_v2, t_dd
                                      c2_a_per_v2, t_dd_ohm, k_if_per_v, t_a_ohm, t_b_ohm), h)
 
 
+def iip2_two_tone_dbm(p_tone_dbm, y_a, y_b, p_fe, k_if_per_v=0.0):
+    """IIP2 (dBm, available) from a two-tone run at P_tone a tone: the output's tones Y_a, Y_b,
+    the front end's product P_fe and the IF amplifier's k_if, which add as phasors:
+    P_tone + 20 log10(sqrt(|Y_a| |Y_b|) / |P_fe + k_if Y_a conj(Y_b)|)."""
+    _positive("|Y_a|", abs(y_a))
+    _positive("|Y_b|", abs(y_b))
+    tone = math.sqrt(abs(y_a) * abs(y_b))
+    product = abs(p_fe + k_if_per_v * y_a * complex(y_b).conjugate())
+    if not product > 1e-12 * tone or not math.isfinite(product):
+        raise ModelError(f"|P_fe + k_if Y_a conj(Y_b)| = {product}: no IM2 to meet")
+    return p_tone_dbm + 20 * math.log10(tone / product)
+
+
 def iq_imbalance(t_conv_i_ohm, t_conv_q_ohm):
     """(g, iq_phase_deg): g = |T_Q| / |T_I|, phase(I) - phase(Q) wrapped to (-180, 180]."""
     _positive("|T_conv,I|", abs(t_conv_i_ohm))
@@ -172,34 +195,37 @@ def lowest(figures):
 def figures(params):
     """The model's figures of one sample from its block parameters (model/blockruns.py).
 
-    Returns a dict: gain_<range>_<out>_db, iip2_<out>_<range>_dbm (with the IF amplifier's
-    product), iip2_fe_<out>_<range>_dbm (the front end's alone), k_if_<out>_<range>_per_v
-    (|k_if|), ssb_<range>_db, iq_gain_<range>_db, iq_phase_<range>_deg, and the lowest IIP2
-    (iip2_dbm, with the IF term) and weaker gain. The IF amplifiers' run must be in params."""
-    h, g1, b2, c2 = params["h"], params["g1"], params["b2"], params["c2"]
+    Returns a dict: with the switching run's conversion test, gain_<range>_<out>_db,
+    ssb_<range>_db, iq_gain_<range>_db, iq_phase_<range>_deg and the weaker gain; with the
+    two-tone runs (params["im2"]) also
+    iip2_<out>_<range>_dbm (the front end's and the IF amplifier's products together),
+    iip2_fe_<out>_<range>_dbm (the front end's alone), k_if_<out>_<range>_per_v and
+    k_fe_<out>_<range>_per_v (magnitudes), and iip2_dbm, the lowest over I, Q and both
+    ranges."""
+    h, g1 = params["h"], params["g1"]
     t = params["t"]
-    if "k_if" not in params:
-        raise ModelError("no IF amplifiers' run: its k_if is part of every IIP2")
     out, with_if = {}, {}
-    for rng in ("high", "low"):
+    for rng in ("high", "low") if ("conv", "high") in t else ():
         conv = dict(zip("IQ", t[("conv", rng)]))
-        cd = dict(zip("IQ", t[("cd", rng)]))
-        dd = dict(zip("IQ", t[("dd", rng)]))
-        t_a = dict(zip("IQ", t[("if_a", rng)]))
-        t_b = dict(zip("IQ", t[("if_b", rng)]))
-        k_if = dict(zip("IQ", params["k_if"][rng]))
         for o in "IQ":
-            lo = o.lower()
-            out[f"gain_{rng}_{lo}_db"] = gain_db(h, g1, conv[o])
-            with_if[f"iip2_{lo}_{rng}_dbm"] = iip2_dbm(h, g1, conv[o], b2, cd[o], c2, dd[o],
-                                                       k_if[o], t_a[o], t_b[o])
-            out[f"iip2_fe_{lo}_{rng}_dbm"] = iip2_dbm(h, g1, conv[o], b2, cd[o], c2, dd[o])
-            out[f"k_if_{lo}_{rng}_per_v"] = abs(k_if[o])
+            out[f"gain_{rng}_{o.lower()}_db"] = gain_db(h, g1, conv[o])
         g, phase = iq_imbalance(conv["I"], conv["Q"])
         out[f"iq_gain_{rng}_db"] = 20 * math.log10(g)
         out[f"iq_phase_{rng}_deg"] = phase
         out[f"ssb_{rng}_db"] = measure.ssb_db(g, phase)
         out[f"gain_{rng}_db"] = min(out[f"gain_{rng}_i_db"], out[f"gain_{rng}_q_db"])
+    im2 = params.get("im2")
+    if im2 is None:
+        return out
+    fe, p_tone = im2["fe"], im2["p_tone_dbm"]
+    for rng in ("high", "low"):
+        for n, o in enumerate("iq"):
+            y_a, y_b, p_fe = fe["y_a"][rng][n], fe["y_b"][rng][n], fe["p_fe"][rng][n]
+            k_if = im2["k_if"][rng][n]
+            with_if[f"iip2_{o}_{rng}_dbm"] = iip2_two_tone_dbm(p_tone, y_a, y_b, p_fe, k_if)
+            out[f"iip2_fe_{o}_{rng}_dbm"] = iip2_two_tone_dbm(p_tone, y_a, y_b, p_fe)
+            out[f"k_if_{o}_{rng}_per_v"] = abs(k_if)
+            out[f"k_fe_{o}_{rng}_per_v"] = abs(p_fe / (y_a * complex(y_b).conjugate()))
     out.update(with_if)
     _, out["iip2_dbm"] = lowest(with_if)
     return out

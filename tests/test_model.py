@@ -304,9 +304,19 @@ def test_im2_control_drives_the_phasors_it_is_given():
     assert text.count("tran ") == 2 and text.index("alter vhg dc = 0") > text.index("tran ")
 
 
-def test_im2_transfers_take_m_at_the_tones():
+def test_to_outputs_take_m_at_the_tones():
     # M of 1 on IP and -1 on IN at every frequency but 12.5 MHz (2) and 7.5 MHz (3), Q zero:
-    # T_a = 2 (J_ip - J_in), T_b = 3 (J_ip - J_in)
+    # the I output is 2 (J_ip - J_in) at 12.5 MHz and 3 (J_ip - J_in) at 7.5 MHz
+    m = unit_m()
+    j = [0.3, -0.3, 0.3j, -0.3j]
+    assert br.to_outputs(m, j, br.F_A)["high"][0] == pytest.approx(2 * 0.6)
+    assert br.to_outputs(m, j, br.F_B)["low"][0] == pytest.approx(3 * 0.6)
+    assert br.to_outputs(m, j, br.F_A)["high"][1] == 0
+    with pytest.raises(br.BlockRunError):
+        br.to_outputs(m, j, 6e6)
+
+
+def unit_m():
     ones = np.ones(len(br.F_M), complex)
     scale = ones.copy()
     scale[br.F_M.index(br.F_A)] = 2
@@ -317,24 +327,81 @@ def test_im2_transfers_take_m_at_the_tones():
         m[(rng, "in")] = (-scale, 0 * ones)
         m[(rng, "qp")] = (0 * ones, 0 * ones)
         m[(rng, "qn")] = (0 * ones, 0 * ones)
-    j = [0.3, -0.3, 0.3j, -0.3j]
-    t = br.im2_transfers(m, j, j)
-    assert t[("if_a", "high")][0] == pytest.approx(2 * 0.6)
-    assert t[("if_b", "low")][0] == pytest.approx(3 * 0.6)
-    assert t[("if_a", "high")][1] == 0
+    return m
+
+
+def test_iip2_two_tone_known_answer():
+    # tones of 0.1 V at the output, a product of 1 uV, -35 dBm a tone:
+    # IIP2 = -35 + 20 log10(0.1 / 1e-6) = 65 dBm
+    assert pm.iip2_two_tone_dbm(-35.0, 0.1, 0.1, 1e-6) == pytest.approx(65.0, abs=0.01)
+    # unequal tones: their geometric mean (0.2 and 0.05: 0.1)
+    assert pm.iip2_two_tone_dbm(-35.0, 0.2, 0.05, 1e-6) == pytest.approx(65.0, abs=0.01)
+    # a product twice as large reads 6.02 dB lower (a factor of 2 is caught)
+    assert pm.iip2_two_tone_dbm(-35.0, 0.1, 0.1, 2e-6) == pytest.approx(65.0 - 6.02, abs=0.01)
+    # the IF amplifier's term k_if Y_a conj(Y_b): 1e-4 x 0.01 = 1 uV, in phase with P_fe: the
+    # products add (6.02 dB lower); in antiphase they cancel (no figure); half in antiphase
+    # leaves half (6.02 dB higher); in quadrature sqrt 2 (3.01 dB lower)
+    assert pm.iip2_two_tone_dbm(-35.0, 0.1, 0.1, 1e-6, 1e-4) == pytest.approx(65.0 - 6.02, abs=0.01)
+    with pytest.raises(pm.ModelError):
+        pm.iip2_two_tone_dbm(-35.0, 0.1, 0.1, 1e-6, -1e-4)
+    assert pm.iip2_two_tone_dbm(-35.0, 0.1, 0.1, 1e-6, -0.5e-4) == pytest.approx(65.0 + 6.02, abs=0.01)
+    assert pm.iip2_two_tone_dbm(-35.0, 0.1, 0.1, 1e-6, 1e-4j) == pytest.approx(65.0 - 3.01, abs=0.01)
+    # the tones' phases: Y_a = Y_b = 0.1 j gives Y_a conj(Y_b) = 0.01 (adds); a conjugate slip
+    # (Y_a Y_b = -0.01) would cancel
+    assert pm.iip2_two_tone_dbm(-35.0, 0.1j, 0.1j, 1e-6, 1e-4) == pytest.approx(65.0 - 6.02, abs=0.01)
+    # an output without a tone has no figure
+    with pytest.raises(pm.ModelError):
+        pm.iip2_two_tone_dbm(-35.0, 0.0, 0.1, 1e-6)
+
+
+def test_rf_source_of_two_tones_of_a_known_level():
+    # -35 dBm available from 200 ohm: EMF pk = sqrt(1600 x 10^-6.5) = 22.49 mV, 11.25 mV a side
+    text = br.rf_source(-35.0)
+    sides = [line.split() for line in text.splitlines() if line.startswith("Vrf")]
+    assert len(sides) == 4
+    for words in sides:
+        amp = float(words[6])
+        assert amp == pytest.approx(0.0112468, rel=1e-4)
+    freqs = sorted({float(words[7]) for words in sides})
+    assert freqs == pytest.approx([br.F_LO + br.F_B, br.F_LO + br.F_A])
+    # the N side in antiphase
+    assert all(words[-1].rstrip(")") == ("180" if words[0].startswith("Vrfn") else "0") for words in sides)
+    assert br.rf_source().startswith(".include ") and br.rf_source().endswith("rf_tone.spice")
+
+
+def test_front_end_products_from_a_known_run():
+    # held outputs' currents: IP and IN carry +-10 uA at 12.5 MHz, +-20 uA at 7.5 MHz and a
+    # product of +-0.1 uA at 5 MHz (phase 0.7); through unit_m (2, 3 and 1 on IP - IN) the I
+    # output holds Y_a = 40 uV x ... per A: 2 x 20 uA, Y_b = 3 x 40 uA, P_fe = 1 x 0.2 uA
+    t = np.arange(0, br.RF2_SETTLE + br.IM2_WINDOW + 1e-15, 0.1e-9)
+    def wave(amp, f, ph=0.0):
+        return amp * np.cos(2 * np.pi * f * t + ph)
+    ip = 1e-3 + wave(10e-6, br.F_A) + wave(20e-6, br.F_B) + wave(0.1e-6, br.F_A - br.F_B, 0.7)
+    inn = 1e-3 - wave(10e-6, br.F_A) - wave(20e-6, br.F_B) - wave(0.1e-6, br.F_A - br.F_B, 0.7)
+    q = 1e-3 + wave(10e-6, br.F_A, 1.57) + wave(20e-6, br.F_B)
+    fe = br.front_end_products(t, [ip, inn, q, q], unit_m(), br.RF2_SETTLE, br.RF2_SETTLE + br.IM2_WINDOW)
+    assert fe["y_a"]["high"][0] == pytest.approx(2 * 20e-6, rel=1e-3)
+    assert fe["y_b"]["high"][0] == pytest.approx(3 * 40e-6, rel=1e-3)
+    assert fe["p_fe"]["low"][0] == pytest.approx(0.2e-6 * cmath.exp(0.7j), rel=1e-3)
+    assert fe["j"][br.F_A][1] == pytest.approx(-10e-6, rel=1e-3)
+    # a held output without its tone can't give a figure
+    with pytest.raises(br.BlockRunError):
+        br.front_end_products(t, [ip, inn, 0 * t + 1e-3, q], unit_m(), br.RF2_SETTLE,
+                              br.RF2_SETTLE + br.IM2_WINDOW)
 
 
 def test_if_run_output_missing_or_garbled_fails(tmp_path):
-    # the figures need the IF amplifiers' run; a run file that is missing or garbled fails
+    # the IIP2 figures need the two-tone runs: without them the figures hold none; with them
+    # the lowest is picked over both outputs and ranges
     params = {"h": 1.0, "g1": 0.01, "b2": 0.02, "c2": 0.0,
-              "t": {(kind, rng): (1000.0, 1000.0) for kind in ("conv", "cd", "dd", "if_a", "if_b")
-                    for rng in br.RANGES}}
-    with pytest.raises(pm.ModelError):
-        pm.figures(params)
-    params["k_if"] = {rng: (1e-4, 0.0) for rng in br.RANGES}
+              "t": {(kind, rng): (1000.0, 1000.0) for kind in ("conv", "cd", "dd") for rng in br.RANGES}}
+    assert "iip2_dbm" not in pm.figures(params)
+    y = {rng: (0.1, 0.1) for rng in br.RANGES}
+    params["im2"] = {"p_tone_dbm": -35.0, "k_if": {rng: (1e-4, 0.0) for rng in br.RANGES},
+                     "fe": {"y_a": y, "y_b": y, "p_fe": {rng: (1e-6, 1e-6) for rng in br.RANGES}}}
     fig = pm.figures(params)
-    assert fig["iip2_dbm"] < fig["iip2_fe_i_high_dbm"]
-    assert fig["iip2_q_high_dbm"] == fig["iip2_fe_q_high_dbm"]
+    assert fig["iip2_dbm"] == pytest.approx(65.0 - 6.02, abs=0.01)
+    assert fig["iip2_q_high_dbm"] == fig["iip2_fe_q_high_dbm"] == pytest.approx(65.0, abs=0.01)
     with pytest.raises(br.BlockRunError):
         br.read_columns(tmp_path / "im2_r0.txt", 2)
     short = tmp_path / "im2_r1.txt"

@@ -4,14 +4,15 @@
 * IF amplifiers gives every earlier device the same draw as the run that holds them
 * (model/blockruns.py checks it on each sample: the LO levels and the Gm currents of both
 * runs' operating points must agree).
-* Bench parts: the RF source with no EMF (benches/inc/rf_tone.spice: 2 x 100 ohm, AC-coupled,
-* AC 1 V differential for the input network's transfer), the bench clock
+* Bench parts: the RF source (benches/inc/rf_tone.spice with no EMF: 2 x 100 ohm, AC-coupled,
+* AC 1 V differential for the input network's transfer; or, in the front end's two-tone run,
+* two tones of the test level behind the same 2 x 100 ohm and 100 pF), the bench clock
 * (benches/inc/clock.spice), and 0 V ammeters VMXP/VMXN between the Gm's drains and the
 * core: i(vmxp) is the current drawn from the node XP by the Gm's P drain.
 .param vemf = 0
 .param frf = 885e6
 Vdd vdd 0 {vdd}
-.include @@root@@/benches/inc/rf_tone.spice
+@@rf_source@@
 .include @@root@@/benches/inc/clock.spice
 XLGP rfp gp pqm_coil L=22n
 XLGN rfn gn pqm_coil L=22n
