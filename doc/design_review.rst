@@ -284,3 +284,79 @@ its schematic, at the five locked corners and at 1.62 and 1.98 V where a row run
      - Caught (CI run of bdee15e: faults 2 of 2 on the IP): with the slip the chain read
        18.81 to 20.35 dB over the corners, under 20 dB at ss_cold, ss_hot and sf_cold, and
        the model parted from it by -7.9 to -9.7 dB.
+
+Review of the signed-off circuit and of the third round's plan
+--------------------------------------------------------------
+
+A review of the signed-off circuit (every row met, the core drawn) raised G1 to G5, and a
+reading of the plan for the third round T1 to T5 with lesser findings. The rows below are
+those on the IIP2 of the IF amplifier and the model, the work of this round; G3 (the clock's
+duty), G4 and G5 (the netlists' and the datasheet's form) and T2 to T5 (the DC-offset loop,
+power-down and CI time) concern parts not built yet, which stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 17 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result now
+   * - G1
+     - The chain's own IIP2 in the high range read 22.5 to 46.4 dBm in 4 mismatch samples at
+       ss_cold; the model, which left out the IF amplifier's own product, read 40 dBm or
+       more.
+     - serious
+     - The product's source found by bench-side stand-ins (the stage-1 loads' current
+       offset with the input pair's curvature) and cut: compensation switched with HG, the
+       input pair degenerated, stage 2 at 1.5 times the current, the switched-out branch
+       parked (doc/failures.rst 23, 24). The model holds the IF amplifiers' product
+       (k_if) and takes the front end's from a two-tone run (25, 27).
+     - benches/ifamp_im2.sp and ifamp_im2_sus.sp (the block and its suspects); the
+       project's row iip2_gate_transistors (4 samples at ss_cold); ``make iip2-check``
+       (8 samples); the iip2 row.
+     - ifamp_im2's high range 22.98 to 44.56 dBm before, 56.4 to 70.3 dBm after (samples 1
+       to 8); the chain's own lowest 40.97 to 49.86 dBm in the gate's 4 samples
+       (@GATE@).
+   * - G2
+     - The gating iip2_check row ran at tt without mismatch, where the IF amplifier's
+       product is common mode, and its 2 % shunt dwarfed RL's own mismatch: it compared
+       the model with itself.
+     - serious
+     - The gate: the two-tone chain on each sample's own mismatch, no shunt, both ranges,
+       I and Q, beside the model for the same sample (benches/iip2_check.py --gate). The
+       shunted tt row stays.
+     - The project's rows iip2_gate_transistors (at least 40 dBm) and iip2_gate_model
+       (within 3 dB), 4 samples at ss_cold; iip2_check at tt.
+     - @GATE2@
+   * - T1
+     - Switched compensation alone gives 16 to 18 dB, not the 20 to 24 dB needed; more
+       load area or the switch's resistance costs the low range's margin.
+     - serious
+     - The levers sized together on the stab bench with the switch's resistance and
+       capacitance: two branches, each with its own nulling resistor (the switch at the D1
+       end in the switched one), the pair degenerated, stage 2's current raised.
+     - ifamp_stability and ifamp_cmfb_stability in both ranges at every corner and both
+       supply ends (stab bench); ifamp_im2 in mismatch samples.
+     - @T1@
+   * - T (lesser)
+     - The IF amplifier's term must be taken through the chain's source impedance: an
+       ideal source changes its noise gain by 0.8 dB.
+     - moderate
+     - The IF amplifiers' run keeps RL, R1 and the pole capacitors in the deck (the
+       switches off, their DC in sinks) and pushes in the currents that the core drives in
+       the front end's two-tone run.
+     - The gate's model row against the chain's own figure.
+     - @GATE3@
+   * - T (lesser)
+     - The 200-sample IIP2 record already read 39.03 dBm at worst without the IF
+       amplifier's term, so the switches' area must grow for the yield.
+     - serious
+     - The switches at twice the gate area (W 160, 16 fingers, L 0.15), the core redrawn;
+       the LO buffers at 2.94 mA with a 96 um pair to hold the swing into the larger gates
+       (doc/failures.rst 28).
+     - signoff/pqm_quad_core.toml (DRC, LVS, extraction, core_iq_gain_balance);
+       ``make iip2-mc`` at ss_cold and sf_cold, 200 samples each.
+     - @YIELD@

@@ -12,9 +12,9 @@ XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=152 nf=38 ad=22.04 as=23.2 p
 XMTC CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ CMFB tail, 1 unit, 25 uA
 
 * stage 1
-XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8 L=0.35 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ input pair, 235 uA, gm/ID 21 row of nfet_01v8 L0.35, gm 4.9 mS; gate area for flicker noise; nfet so that TAIL stays low at VG up to 1.6 V
+XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8 L=0.35 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ input pair, 235 uA, gm/ID 21 row of nfet_01v8 L0.35: gate area for flicker noise
 XM2 D2 INN S2 VSS sky130_fd_pr__nfet_01v8 L=0.35 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ matched to XM1
-XRD1 S1 TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ degeneration, about 96 ohm (gm R 0.47): flattens the pair's curvature at the operating point that the loads' mismatch forces (second-order product); 23 mV of the tail's headroom
+XRD1 S1 TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ degeneration, about 96 ohm (gm R 0.47): flattens the pair where the loads' offset pushes it (IM2)
 XRD2 S2 TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ matched to XRD1
 XM3 D1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ load, 220 uA, gm/ID 10 row of pfet_01v8_lvt L0.5; lvt: VSG 0.55 V at tt, 0.77 V at sf_cold keeps the pair's V_DS
 XM4 D2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ matched to XM3
@@ -40,9 +40,9 @@ XCS1 OUTP ZSP sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ about 3.5 pF: with XCC1, 4.
 XCS2 OUTN ZSN sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ matched to XCS1
 XRZS1 ZSP YSP VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ the branch's nulling resistor, about 1.5 kohm, with the switch's resistance in series
 XRZS2 ZSN YSN VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ matched to XRZS1
-XSW1 YSP HG D1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ range switch at the D1 end (gate on HG, on in the low range): 0.21 kohm at tt, 0.53 at ss_cold, 1.0 at sf_cold (1.62 V); off, it leaves D1 only its junction
+XSW1 YSP HG D1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ range switch at the D1 end, on in the low range: 0.21 kohm at tt, 1.0 kohm at sf_cold, 1.62 V
 XSW2 YSN HG D2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to XSW1
-XPK1 YSP HG OUTP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the switched-out branch on OUTP in the high range (gate on HG): the branch then carries no current, and YSP can't float up to the switch's well diode and rectify the output's swing
+XPK1 YSP HG OUTP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the open branch on OUTP in the high range: YSP can't float to XSW1's well diode and rectify
 XPK2 YSN HG OUTN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XPK1
 
 * CMFB

@@ -134,56 +134,66 @@ Notes on what these figures are:
 front end's and the IF amplifiers' own) and noise, written as equations with their symbols
 and units in the names. `model/blockruns.py` makes the parameters from block runs of the
 same corner and sample, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, from one deck of
-every block in pqm_top's order (`benches/model/blocks.spice`), in three ngspice runs:
+every block in pqm_top's order (`benches/model/blocks.spice`), in up to four ngspice runs:
 
 - **averaged run** (`benches/model/avg.sp`): the whole IP with the LO frozen in one of its
   switched states (the divider's latch outputs held apart), so that the Gm's drains sit at
   their level between the LO's crossings and each mixer output carries its LO-averaged
   current. It gives H (the Gm's v_gs per volt of half the EMF, .ac at the tone), the Gm's
-  DC sweep with its drains on the core (g1, b2, c2), and, with
-  the switches turned off and their DC replaced by sinks, M: the I and Q outputs per unit
-  current into each mixer output, both ranges, at 5, 7.5, 10 and 12.5 MHz (the IF
-  amplifiers' part from .ac at the LO-averaged operating point).
+  DC sweep with its drains on the core (g1, b2, c2), and, with the switches turned off and
+  their DC replaced by sinks, M: the I and Q outputs per unit current into each mixer
+  output, both ranges, at 5, 7.5, 10 and 12.5 MHz (the IF amplifiers' part from .ac at the
+  LO-averaged operating point).
 - **switching run** (`benches/model/core_tran.sp`): the LO running, the Gm biased on XP/XN
   with its gates quiet, the mixer outputs held at the averaged run's levels; test currents
   drawn from the drains one at a time, each in its own slot at the frequency where it is
-  used (M2, M4): a differential current at f_LO + 5 MHz (T_conv), a differential and a
-  common-mode current at 5 MHz (T_dd, T_cd). Each output current is read over one 5 MHz
-  period (a whole number of LO periods) and carried to the outputs through M. The IF
+  used: a differential current at f_LO + 5 MHz (T_conv, the gain), and for the record a
+  differential and a common-mode current at 5 MHz (T_dd, T_cd). Each output current is
+  read over whole periods of its frequency and carried to the outputs through M. The IF
   amplifiers, pqm_top's last instances, are left out of this run, so every other device
-  keeps its draw; both runs print the bias diodes' voltages, and a sample whose runs differ
+  keeps its draw; the runs print the bias diodes' voltages, and a sample whose runs differ
   fails.
+- **front end's two-tone run** (`benches/model/core_tran.sp` again, no test currents): the
+  switching run's state with two RF tones of the rows' test level (-35 dBm each at
+  f_LO + 7.5 and 12.5 MHz) from the 200 ohm source. The held outputs' currents at 12.5, 7.5
+  and 5 MHz, carried through M, give each output's tones Y_a, Y_b and the front end's own
+  difference product P_fe: the Gm at RF behind its input network, the switches' own
+  second-order response and the LO, as the chain has them.
 - **IF amplifiers' run** (`benches/model/avg.sp` again, in M's state: switches off, their DC
-  in the sinks, the bench clock held still): a transient in which two baseband tones, at
-  12.5 and 7.5 MHz, are pushed into the four mixer outputs with the amplitude and phase
-  that the core gives them at the rows' test level, two tones of -35 dBm (per output,
-  J g1 A, J from the switching run). The IF amplifiers see the chain's source impedance
-  (RL, R1, the pole capacitors). High range, then low, each over one 400 ns window after
-  100 ns: each output's tones Y_a, Y_b and 5 MHz product P give k_if = P / (Y_a conj(Y_b)),
-  the IF amplifier's own second-order product with its phase. The model adds it to the
-  front end's product at the output, A^2 |T_cd b2 + T_dd c2 + k_if g1^2 T_a conj(T_b)|. With
-  no RF in it the run takes a 0.5 ns step, about 4 to 7 s; its operating point must match
-  the averaged run's (the mixer outputs, the IF amplifiers' bias) or the sample fails.
+  in the sinks, the bench clock held still): the currents that the core drove into the
+  mixer outputs in the two-tone run, pushed in at 12.5 and 7.5 MHz. The IF amplifiers see
+  the chain's source impedance (RL, R1, the pole capacitors). High range, then low, each
+  over one 400 ns window after 300 ns: each output's tones and 5 MHz product give
+  k_if = P / (Y_a conj(Y_b)), the IF amplifier's own second-order product with its phase.
+  With no RF in it the run takes a 0.5 ns step; its operating point must match the averaged
+  run's (the mixer outputs, the IF amplifiers' bias) or the sample fails.
+
+IIP2 is then P_tone + 20 log10(sqrt(|Y_a| |Y_b|) / |P_fe + k_if Y_a conj(Y_b)|) at each
+output in each range, the lowest over I, Q and both ranges. The quasi-static form (b2 and
+c2 from the DC sweep through T_cd and T_dd) read the front end's product 5 to 15 dB too
+small in mismatch samples, since it holds no RF in the core (doc/failures.rst 27); the gate
+prints it for the record.
 
 Five command benches use it: `model` (gain_err_db, the model's high-range gain less a
 chain transient's, `benches/ssb.sp` at the same corner; beside it the model's gain in both
-ranges, SSB, I/Q errors and DSB noise figure), `iip2` (each sample's iip2_dbm, the lowest
-of I and Q in both ranges with the IF amplifiers' product, and beside it each output's and
-range's figure with and without that product and |k_if|), `iip2_check` (the model's IIP2
-against a two-tone chain transient for a stated test imbalance, RL at IP shunted 2 % by a
-bench resistor; the project's own row iip2_check holds them within 2 dB), `iip2_gate` (the
-same two-tone comparison on each sample's own mismatch, no shunt, both ranges, I and Q, 4
-samples at ss_cold: the project's own rows iip2_gate_transistors, the transistors' lowest
-at least 40 dBm, and iip2_gate_model, the model's lowest within 3 dB of it) and `model_bb`
-(the gain against baseband frequency, for the record). Each exits non-zero when a run or a
-fit fails. What the model leaves out is named in its docstring: the switches' self-mixing,
-the switches' own IM2, the core's output conductance against the outputs' swing, and, for
-noise, the switches' and the LO's noise. `tests/test_model.py` holds its known-answer tests
-(an IIP2 from a known IM2 coefficient, the first circuit's RL mismatch worked by hand, an
-IIP2 from a known IF amplifier coefficient, the two products adding in phase and cancelling
-in antiphase, k_if from a synthetic waveform, SSB from a known gain and phase error, noise
-densities that add to a known figure, the window's rejection of the LO, the Gm sweep's fit,
-and garbled or missing run outputs, which must fail).
+ranges, SSB, I/Q errors and DSB noise figure), `iip2` (each sample's iip2_dbm and beside it
+each output's and range's figure, the front end's alone, |k_fe| and |k_if|; about 45 s a
+sample here), `iip2_check` (the model's IIP2 against a two-tone chain transient for a
+stated test imbalance, RL at IP shunted 2 % by a bench resistor; the project's own row
+iip2_check holds them within 2 dB), `iip2_gate` (the same two-tone comparison on each
+sample's own mismatch, no shunt, both ranges, I and Q, 4 samples at ss_cold: the project's
+own rows iip2_gate_transistors, the transistors' lowest at least 40 dBm, and
+iip2_gate_model, the model's lowest within 3 dB of it) and `model_bb` (the gain against
+baseband frequency, for the record). Each exits non-zero when a run or a fit fails. What
+the model leaves out is named in its docstring: the core's output conductance against the
+outputs' swing (under a tenth of the IF amplifier's product in the sample that was run)
+and, for noise, the switches' and the LO's noise. `tests/test_model.py` holds its
+known-answer tests (an IIP2 from a known IM2 coefficient, the first circuit's RL mismatch
+worked by hand, an IIP2 from a known two-tone run, the two products adding in phase and
+cancelling in antiphase, a conjugate slip, k_if and the front end's products from synthetic
+runs, the two-tone source's level, SSB from a known gain and phase error, noise densities
+that add to a known figure, the window's rejection of the LO, the Gm sweep's fit, and
+garbled or missing run outputs, which must fail).
 
 ## The two commands
 
