@@ -319,7 +319,9 @@ power-down and CI time) concern parts not built yet, which stand in signoff/pend
        (8 samples); the iip2 row.
      - ifamp_im2's high range 22.98 to 44.56 dBm before, 56.4 to 70.3 dBm after (samples 1
        to 8); the chain's own lowest 40.97 to 49.86 dBm in the gate's 4 samples
-       (@GATE@).
+       (CI, dcd093e). The iip2 row, the model's, now misses in 4 of 60 samples (36.32 dBm
+       at worst), set by the front end's own product: doc/failures.rst 29, on
+       signoff/pending.
    * - G2
      - The gating iip2_check row ran at tt without mismatch, where the IF amplifier's
        product is common mode, and its 2 % shunt dwarfed RL's own mismatch: it compared
@@ -330,7 +332,9 @@ power-down and CI time) concern parts not built yet, which stand in signoff/pend
        shunted tt row stays.
      - The project's rows iip2_gate_transistors (at least 40 dBm) and iip2_gate_model
        (within 3 dB), 4 samples at ss_cold; iip2_check at tt.
-     - @GATE2@
+     - iip2_gate_transistors 40.97 to 49.86 dBm, iip2_gate_model -1.99 to +0.66 dB (4
+       samples at ss_cold); iip2_check -0.52 dB at tt (CI, dcd093e). The gate's chain on
+       sample 25 (the iip2 row's worst) reads 36.19 dBm against the model's 36.32.
    * - T1
      - Switched compensation alone gives 16 to 18 dB, not the 20 to 24 dB needed; more
        load area or the switch's resistance costs the low range's margin.
@@ -340,7 +344,10 @@ power-down and CI time) concern parts not built yet, which stand in signoff/pend
        end in the switched one), the pair degenerated, stage 2's current raised.
      - ifamp_stability and ifamp_cmfb_stability in both ranges at every corner and both
        supply ends (stab bench); ifamp_im2 in mismatch samples.
-     - @T1@
+     - pm_dm 66.56 deg and pm_cm 52.83 deg at worst over the corners (CI, dcd093e), 66.56
+       and 51.24 deg over both supply ends of every corner; gain_step 16.34 to 16.48 dB;
+       P1dB -16.66 dBm at worst; the noise estimate 0.05 to 0.93 dB lower at every
+       corner; ifamp_im2 56.4 to 70.3 dBm (high range, samples 1 to 8).
    * - T (lesser)
      - The IF amplifier's term must be taken through the chain's source impedance: an
        ideal source changes its noise gain by 0.8 dB.
@@ -349,7 +356,7 @@ power-down and CI time) concern parts not built yet, which stand in signoff/pend
        switches off, their DC in sinks) and pushes in the currents that the core drives in
        the front end's two-tone run.
      - The gate's model row against the chain's own figure.
-     - @GATE3@
+     - The gate's model row within -1.99 to +0.66 dB of the chain (CI, dcd093e).
    * - T (lesser)
      - The 200-sample IIP2 record already read 39.03 dBm at worst without the IF
        amplifier's term, so the switches' area must grow for the yield.
@@ -359,4 +366,8 @@ power-down and CI time) concern parts not built yet, which stand in signoff/pend
        (doc/failures.rst 28).
      - signoff/pqm_quad_core.toml (DRC, LVS, extraction, core_iq_gain_balance);
        ``make iip2-mc`` at ss_cold and sf_cold, 200 samples each.
-     - @YIELD@
+     - Not met. The core signs off (DRC, LVS, 0.0018 to 0.0021 dB of core_iq_gain_balance;
+       CI, dcd093e) and the LO swing held (0.776 V pk-pk a side at worst); but with the
+       completed model ``make iip2-mc`` holds 169 of 200 samples at 40 dBm or more at
+       ss_cold (worst 35.79 dBm) and 178 of 200 at sf_cold (worst 36.50 dBm), this tree;
+       the front end's own product sets it (doc/failures.rst 29; signoff/pending).

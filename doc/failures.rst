@@ -277,6 +277,8 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   and re-extracting the core. ``make iip2-mc`` (200 samples at ss_cold, the tree of
   bdee15e): 199 of 200 at 40 dBm or more, the worst 39.03 dBm (sample 115, outside the row's
   30), median 49.8 dBm.
+:Since: the model gained the IF amplifiers' product and took the front end's from a two-tone
+  run (entries 25, 27), and with it the row misses in 4 of 60 samples; entry 29.
 
 21. The chain's own IIP2 in the high range is set by a product the model leaves out
 -----------------------------------------------------------------------------------
@@ -419,6 +421,9 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   In sample 1 it reads 43.38, 40.22, 44.54 and 43.25 dBm against the chain's 45.13, 40.97,
   45.61 and 44.84; the gate's model row then reads -1.99 to +0.66 dB over its 4 samples. The
   quasi-static figure is still printed by the gate, for the record.
+:Status: ``make iip2-check`` (8 samples at ss_cold, this tree) holds the model's lowest
+  within 3 dB of the chain's in 7 samples; in sample 6 the model reads 3.84 dB lower (47.12
+  against 50.96 dBm, on the safe side). Open, on signoff/pending (iip2_model_record).
 
 28. The core redrawn at twice the switch area
 ---------------------------------------------
@@ -452,8 +457,18 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   kept, +1.8 dB); R1 and R2b at four times the area (entry 20, attempt 3, +0.6 dB, not
   kept); the switches at twice the gate area with the LO buffers resized to hold the swing
   (entry 28: with the quasi-static model, the worst of 8 samples at ss_cold from 45.32 to
-  50.55 dBm). The levers left, a steeper LO (more buffer current) or the switches' area
-  again (more LO load, so more buffer current), need supply current that the supply row no
-  longer has (15.19 mA of 16 at tt).
-:Status: on signoff/pending with its best figure (spec:iip2), with the records over 200
-  samples (``make iip2-mc``) beside it in the datasheet.
+  50.55 dBm; kept); a steeper LO, tried on sample 25 alone (the buffers' loads at 350 ohm
+  and their tails at 3.8 mA, the same swing, 1.7 mA more from the supply, in a copy of the
+  front end's two-tone run): the Q output's front-end IIP2 from 36.66 to 37.74 dBm, 1.1 dB,
+  over the supply budget for too little (not kept). In that sample the Q LO lines sit
+  11.4 mV apart on average over the window (the I lines 6.8 mV); the LO buffers' load
+  resistors at four times the area (the same run) brought it to 9.0 mV and left the Q
+  output's IIP2 at 36.25 dBm, so the LO lines' offset does not set it; the Q switches'
+  own offsets against the RF current are what is left, not yet shown device by device.
+:Record: ``make iip2-mc`` on this tree, 200 samples at each cold corner: 169 of 200 at
+  40 dBm or more at ss_cold (84.5 %; worst 35.79 dBm, sample 41; median 43.95, sigma
+  4.06 dB) and 178 of 200 at sf_cold (89.0 %; worst 36.50 dBm, sample 41; median 44.52).
+  The low range's outputs are the lowest in 22 of the 31 samples under 40 dBm at ss_cold.
+  Every sample at 40 dBm would need the front end's product about 8 dB smaller (46 dBm at
+  3 sigma: 52 dBm mean): more than any lever tried gives.
+:Status: on signoff/pending with its best figure (spec:iip2 and iip2_yield).

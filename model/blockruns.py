@@ -87,7 +87,7 @@ IM2_SETTLE = 300e-9        # from the operating point: the 15 MHz pole and the a
                            # the same to 0.1 dB)
 IM2_WINDOW = 400e-9        # one period of 2.5 MHz: whole periods of 5, 7.5 and 12.5 MHz and of
                            # every product of the two tones up to the third order
-IM2_TONE_TOL = 0.1         # the run's output tones against g1 A T (the drive's check): 0.8 dB
+IM2_TONE_TOL = 0.1         # the IF run's output tones against the front end's run's (the drive's check): 0.8 dB
 
 
 class BlockRunError(Exception):

@@ -26,104 +26,125 @@ HG (range pin) -> pqm_iffb (R1 fixed; R2, or R2 par R2b through a transmission g
 ## Results
 
 Every row of the locked limits (`signoff/ponquadmixer.limits.toml`) and the project's own
-row, from the run **"CI, bdee15e"**: `bash .ci/run` (pip, the tests, `make check`: the drawn
-core built and extracted, `signoff run` on `signoff/ponquadmixer.toml` and
-`signoff/pqm_quad_core.toml`) on a clean clone of commit bdee15e, 2026-12-20, with an empty
-HOME and only `shared/` beside it, 8 cores; its figures are in that clone's
-`build/signoff/ponquadmixer/spec/values.csv`. Both configurations ended **SIGNOFF PASS**.
-**Extracted** means: the drawn core's extracted netlist (Magic, wiring capacitance, its
-fingers merged: `make extract`) with every other block as its schematic (hand-written
-netlists; the Gm-to-core route keeps an estimated 20 fF a side). signoff's own table labels
-these rows "schematic", since most blocks are; the run folders' netlists hold the extracted
-core. **Model** means model/pqm_model.py fed by block runs (the drawn core extracted in
-them). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, res/cap high), ss_hot (1.62 V,
-85 C, high), ff_hot (1.98 V, 85 C, low), sf_cold (slow nfet, fast pfet, 1.62 V, -20 C,
-high). Where a row runs at both supply ends, a cell gives the value at 1.62 V / 1.98 V.
+rows, from the run **"CI, dcd093e"**: `bash .ci/run` (pip, the tests, `make check`: the
+drawn core built and extracted, `signoff run` on `signoff/ponquadmixer.toml` and
+`signoff/pqm_quad_core.toml`) on a clean clone of commit dcd093e, 2026-12-20, with an empty
+HOME, 8 cores, with no `shared/` beside it (so its lock check had no lock to compare and
+read not applicable; a `signoff run` of the same design in the working tree, beside
+`shared/`, passed the lock and gave the same figures to the last digit); its figures are in
+that clone's `build/signoff/ponquadmixer/spec/values.csv`.
+`signoff/ponquadmixer.toml` ended **SIGNOFF OPEN**: every row met but iip2, which misses in
+4 of its 60 samples and stands on `signoff/pending` (below); both planted circuit faults
+caught. `signoff/pqm_quad_core.toml` ended **SIGNOFF PASS**. **Extracted** means: the drawn
+core's extracted netlist (Magic, wiring capacitance, its fingers merged: `make extract`) with
+every other block as its schematic (hand-written netlists; the Gm-to-core route keeps an
+estimated 20 fF a side). signoff's own table labels these rows "schematic", since most
+blocks are; the run folders' netlists hold the extracted core. **Model** means
+model/pqm_model.py fed by block runs (the drawn core extracted in them). Corners: tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, res/cap high), ss_hot (1.62 V, 85 C, high), ff_hot
+(1.98 V, 85 C, low), sf_cold (slow nfet, fast pfet, 1.62 V, -20 C, high). Where a row runs
+at both supply ends, a cell gives the value at 1.62 V / 1.98 V.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | from |
 |---|---|---|---|---|---|---|---|
-| conversion_gain_high (dB) | >= 20 | 24.71 / 25.39 | 25.19 / 25.86 | 23.94 / 24.67 | **22.79** / 23.83 | 25.12 / 25.92 | extracted |
-| gain_step (dB) | 14.5 to 17.5 | 16.15 / 16.21 | 16.05 / 16.13 | **15.77** / 15.88 | 16.17 / 16.22 | 16.04 / 16.13 | extracted |
-| input_p1db_high (dBm) | >= -22 | -15.56 | **-17.35** | -16.69 | -14.51 | -17.23 | extracted |
-| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 34.28 (sample 3), mean 42.4, sd 5.7 | | | worst **33.82** (sample 2), mean 41.3, sd 5.0 | extracted |
-| lo_leakage (dBm) | <= -60 | -133.8 | -140.4 | -142.8 | **-131.1** | -137.4 | extracted, no mismatch; see below |
-| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | worst **41.62** (sample 28), mean 48.9, sd 3.5 | | | worst 42.46 (sample 28), mean 49.7, sd 3.8 | model |
-| supply_current (mA) | <= 16 at tt | 13.58 (the larger range) | | | | | extracted |
-| noise_figure_dsb (dB), stretch | <= 12 | 11.24 | 10.46 | 12.81 unmet | **13.35 unmet** | 10.71 | extracted, an estimate from .noise at frozen LO phases |
-| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.08 | | | | | extracted |
-| function (deg) | 85 to 95 | 90.08 / 90.08 | 90.08 / 90.08 | 90.09 / 90.09 | 90.08 / 90.08 | 90.08 / 90.08 | extracted |
-| ifamp_stability (deg) | >= 60 | 70.95 | 71.41 | 75.34 | **67.15** | 72.81 | schematic (the IF amplifier alone) |
-| ifamp_cmfb_stability (deg) | >= 45 | 104.5 | 102.2 | 107.1 | 106.3 | **101.1** | schematic |
+| conversion_gain_high (dB) | >= 20 | 25.44 / 26.17 | 25.89 / 26.61 | 24.78 / 25.55 | **23.66** / 24.74 | 25.79 / 26.66 | extracted |
+| gain_step (dB) | 14.5 to 17.5 | 16.41 / 16.44 | 16.46 / 16.48 | 16.45 / 16.47 | **16.34** / 16.38 | **16.48** / 16.47 | extracted |
+| input_p1db_high (dBm) | >= -22 | -15.58 | **-16.66** | -15.58 | -14.73 | -16.59 | extracted |
+| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 36.19 (sample 1), mean 44.8, sd 6.5 | | | worst **34.49** (sample 1), mean 43.3, sd 6.9 | extracted |
+| lo_leakage (dBm) | <= -60 | -140.1 | -146.8 | -149.6 | **-136.9** | -143.7 | extracted, no mismatch |
+| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | **36.32 unmet** (sample 25), then 39.50 and 39.94; mean 44.6, sd 3.7 | | | 37.78 unmet (sample 25); mean 45.0, sd 3.2 | model |
+| supply_current (mA) | <= 16 at tt | 15.19 (the larger range) | | | | | extracted |
+| noise_figure_dsb (dB), stretch | <= 12 | 10.90 | 10.34 | **12.76 unmet** | 12.42 unmet | 10.57 | extracted, an estimate from .noise at frozen LO phases |
+| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.05 | | | | | extracted |
+| function (deg) | 85 to 95 | 90.05 / 90.05 | 90.05 / 90.05 | 90.07 / 90.06 | 90.06 / 90.06 | 90.05 / 90.05 | extracted |
+| ifamp_stability (deg) | >= 60 | 67.44 | 68.32 | 72.05 | 67.19 | **66.56** | schematic (the IF amplifier alone) |
+| ifamp_cmfb_stability (deg) | >= 45 | 59.05 | 63.23 | 63.22 | **52.83** | 62.19 | schematic |
 | bias_startup (us) | <= 5 | 0.33 | **0.52** | 0.51 | 0.10 | 0.51 | schematic (pqm_bias alone) |
-| model_agreement (dB): model less chain | -1 to 1 | -0.23 | -0.36 | -0.36 | -0.07 | **-0.38** | model against extracted |
-| iip2_check (dB), the project's own: model less transistors, RL at IP shunted 2 % | -2 to 2 | -0.55 (model 34.63, transistors 35.19 dBm) | | | | | model against extracted |
+| model_agreement (dB): model less chain | -1 to 1 | -0.20 | -0.25 | -0.21 | -0.03 | **-0.33** | model against extracted |
+| iip2_check (dB), the project's own: model less transistors, RL at IP shunted 2 % | -2 to 2 | -0.52 | | | | | model against extracted |
+| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **40.97** (sample 1) to 49.86 | | | | extracted (transistors) |
+| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | **-1.99** (sample 2) to +0.66 | | | | model against extracted |
 
-Bold: the worst value of the row. The drawn core's own configuration
+Bold: the worst value of the row. The stability rows run at each corner's own supply; the
+stab bench at both supply ends of every corner (`signoff sim signoff/ponquadmixer.toml stab
+--at vdd=1.62,1.98`, this tree) reads 66.56 deg differential (sf_cold, 1.62 V) and 51.24 deg
+common mode (ss_hot, 1.98 V) at worst. The drawn core's own configuration
 (`signoff/pqm_quad_core.toml`, same run) ended **SIGNOFF PASS**: DRC clean in KLayout's deck
-and Magic's full rules, LVS matched (28 devices, 12 ports), 642.6 fF of wiring capacitance,
+and Magic's full rules, LVS matched (28 devices, 12 ports), 850 fF of wiring capacitance,
 and its row core_iq_gain_balance (the I/Q gain imbalance that the drawing adds, the core
-alone from bench sources, limit 0.05 dB) read 0.0058 (tt), 0.0061 (ss_cold) and 0.0052 dB
+alone from bench sources, limit 0.05 dB) read 0.0020 (tt), 0.0021 (ss_cold) and 0.0018 dB
 (ff_hot), extracted. Its planted layout fault was caught. The core's area is
-**9235 um^2** (120.88 x 76.40 um; `pqm_quad_core.area_um2`).
+**10409 um^2** (136.24 x 76.40 um; `pqm_quad_core.area_um2`).
+
+**IIP2, the unmet row.** The model now holds the IF amplifiers' own second-order product
+and takes the front end's from a two-tone run of its blocks (section The model); with it, 4
+of the iip2 row's 60 samples read under 40 dBm, the worst 36.32 dBm (ss_cold, sample 25, the
+Q output; the same sample reads 37.78 dBm at sf_cold). The chain's own two-tone transient on
+that sample reads 36.19 dBm against the model's 36.32 (doc/failures.rst 29): the circuit
+misses there, not the model. The earlier figures for this row (41.62 dBm at worst) came
+from a model that left the IF amplifier's product out and took the front end's from the Gm's
+DC sweep, 5 to 15 dB too small (doc/failures.rst 21, 27). What sets the worst samples is the
+front end's own product on one side (the switches' second-order response to the RF current,
+and the Gm's common-mode product that the switches' offsets turn differential); the IF
+amplifier's product, which set the chain's IIP2 at 22.5 to 46.4 dBm before, is now a small
+part of it (doc/failures.rst 23, 24). The row stands on `signoff/pending` with its best
+figure; the records over 200 samples are in the datasheet.
 
 Mismatch spread in the sideband_suppression samples (the ssb bench, 30 samples at each of
-ss_cold and sf_cold, 1.62 V, extracted core):
+ss_cold and sf_cold, 1.62 V, extracted core, same run):
 
 | figure | ss_cold | sf_cold |
 |---|---|---|
-| I/Q gain error (dB): range, sigma | -0.258 to 0.201, 0.122 | -0.298 to 0.251, 0.150 |
-| I/Q phase (deg): range, sigma | 87.92 to 91.51, 0.82 | 87.94 to 91.43, 0.80 |
-| high-range gain (dB): range, sigma (design-review F3) | 24.85 to 25.34, 0.14 | 24.78 to 25.24, 0.13 |
-| LO swing at the quad gates (V pk-pk a side): range, sigma (F7) | 0.878 to 0.948, 0.018 | 0.887 to 0.944, 0.015 |
+| I/Q gain error (dB): range, sigma | -0.210 to 0.268, 0.141 | -0.254 to 0.326, 0.171 |
+| I/Q phase (deg): range, sigma | 89.67 to 90.44, 0.18 | 89.63 to 90.36, 0.17 |
+| high-range gain (dB): range, sigma | 25.50 to 26.04, 0.15 | 25.42 to 25.91, 0.13 |
+| LO swing at the quad gates (V pk-pk a side): range, sigma | 0.908 to 0.966, 0.016 | 0.893 to 0.942, 0.012 |
 
-The Gm's DC current spreads 4.1 % at ss_cold and 3.8 % at sf_cold (1 sigma, 30 samples,
-`make gm-mc`, schematic pqm_bias and pqm_gm, commit 37b2cc3's tree; those blocks are
-unchanged since).
+The I/Q phase's spread fell from 0.82 to 0.18 deg (1 sigma) with the switches at twice the
+area and the LO buffers' wider pair. The Gm's DC current spreads 4.1 % at ss_cold and 3.8 %
+at sf_cold (1 sigma, 30 samples, `make gm-mc`, schematic pqm_bias and pqm_gm, commit
+37b2cc3's tree; those blocks are unchanged since).
 
 Extra figures of the chain bench (same run, extracted core; targets from the plan, not
 rows), at 1.62 V / 1.98 V:
 
 | figure | target | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| gain_low_db (dB): the front end, IF at 0 dB | about 7 | 8.56 / 9.18 | 9.14 / 9.73 | 8.16 / 8.78 | 6.62 / 7.61 | 9.08 / 9.79 |
-| steer_pct (%): current in a quad at its own crossing | < 20 | 4.1 / 3.4 | 2.3 / 2.1 | 6.0 / 4.9 | 8.4 / 8.6 | 0.7 / 0.5 |
-| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.883 / 0.956 | 0.927 / 1.01 | 0.818 / 0.897 | 0.724 / 0.801 | 0.925 / 0.995 |
-| headroom_gm_mv (mV): Gm pair's least V_DS - V_DSAT | > 0 | 321 / 599 | 303 / 584 | 297 / 581 | 304 / 568 | 355 / 631 |
-| headroom_if_mv (mV): IF input pair and tail (F1) | >= 150 | 263 / 434 | 280 / 454 | 283 / 465 | 249 / 405 | 263 / 384 |
-| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 696 / 666 | 734 / 716 | 717 / 702 | 730 / 679 | 678 / 644 |
-| s11_db (dB) | | -17.3 / -26.0 | -13.8 / -18.7 | -12.3 / -15.0 | -15.0 / -21.4 | -13.5 / -18.1 |
+| gain_low_db (dB): the front end, IF at 0 dB | about 7 | 9.02 / 9.73 | 9.42 / 10.14 | 8.33 / 9.08 | 7.32 / 8.36 | 9.31 / 10.19 |
+| steer_pct (%): current in a quad at its own crossing | < 20 | -1.8 / -1.6 | -4.5 / -4.5 | 0.2 / -0.9 | 3.3 / 4.1 | -5.7 / -4.7 |
+| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.899 / 0.971 | 0.946 / 1.03 | 0.800 / 0.889 | 0.776 / 0.840 | 0.927 / 0.995 |
+| headroom_gm_mv (mV): Gm pair's least V_DS - V_DSAT | > 0 | 321 / 603 | 288 / 570 | 288 / 575 | 332 / 600 | 335 / 611 |
+| headroom_if_mv (mV): IF input pair and tail | >= 150 | 242 / 411 | 261 / 436 | 263 / 443 | 224 / 377 | 264 / 384 |
+| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 699 / 667 | 736 / 714 | 734 / 713 | 703 / 647 | 690 / 658 |
+| s11_db (dB) | | -17.3 / -26.2 | -13.6 / -18.7 | -12.4 / -15.1 | -15.1 / -21.5 | -13.4 / -18.0 |
 
-At tt and 1.8 V: gain_high_db 25.09, gain_low_db 8.91, steer_pct 3.8, LO swing 0.923 V,
-S11 -21.2 dB. The LO buffers' larger swing (pqm_lobuf, for IIP2: doc/failures.rst 20)
-raised the gain by about 0.45 dB and sharpened the steering, and lowered the LO's low level
-by about 0.25 V; the switches' V_DS and the IF pair's headroom held. The switches' V_DSAT
-can't be read from the extracted core (its devices have no schematic names), so the chain
-prints their least V_DS instead. The pole bench (`signoff sim signoff/ponquadmixer.toml
-pole`, commit 37b2cc3's tree, extracted core; the loads and IF amplifiers are unchanged
-since) gives the mixer pole at 16.8 MHz at tt (12.5 at ss_hot to 22.2 MHz at ff_hot) and
-the baseband bandwidth at 11.3 MHz at tt (7.6 to 14.3 MHz).
+At tt and 1.8 V: gain_high_db 25.84, gain_low_db 9.42, steer_pct -1.9, LO swing 0.939 V,
+S11 -21.3 dB. steer_pct reads slightly negative at the cold corners since the switches
+doubled in width: the chain's reading of a quad's current at its own crossing, less its
+zero, comes out a few percent under zero; its cause was not examined (it is a plan target,
+not a row, and the Bixer's steering holds, well under 20 %). The pole bench (`signoff sim
+signoff/ponquadmixer.toml pole`, commit 37b2cc3's tree, extracted core) gave the mixer pole
+at 16.8 MHz at tt (12.5 at ss_hot to 22.2 MHz at ff_hot) and the baseband bandwidth at
+11.3 MHz at tt (7.6 to 14.3 MHz); the core and the OTA have changed since and it was not
+run again.
 
 Notes on what these figures are:
 - **LO leakage**: on the extracted core with no mismatch, the leak comes from the drawing's
-  own asymmetry: -142.8 to -131.1 dBm. `make leak-mc` (`signoff sim
-  signoff/ponquadmixer.toml lo_leak --corner ss_cold --samples 8`, extracted core) gives its
-  mismatch spread: -144.5 to -135.9 dBm differential (sigma 3.3 dB) and -103.2 to -97.3 dBm
-  common mode over 8 samples at ss_cold (tree of bdee15e, 2026-12-20): more than 70 dB inside
-  the limit.
+  own asymmetry: -149.6 to -136.9 dBm. `make leak-mc` (`signoff sim
+  signoff/ponquadmixer.toml lo_leak --corner ss_cold --samples 8`, extracted core, this
+  tree) gives its mismatch spread: -143.9 to -137.9 dBm differential (sigma 2.1 dB),
+  -162.1 to -145.6 dBm at 1.76 GHz and -103.9 to -97.3 dBm common mode over 8 samples at
+  ss_cold: more than 70 dB inside the limit.
 - **Noise figure** is an estimate from `.noise` at 16 frozen LO phases with the corner's own
   LO levels (`benches/noise.sp` says how), not a periodic noise analysis, which ngspice
   lacks. It is a stretch row: printed, gating nothing. It meets 12 dB at tt, ss_cold and
   sf_cold and misses at ss_hot and ff_hot after three recorded attempts
-  (doc/failures.rst, 15; the LO buffers' larger swing since took 0.7 dB off at each
-  corner); the best figures stand on `signoff/pending`.
-- **IIP2** is the model's, as the specification defines it (the iip2 bench, below): in
-  each sample, the lowest of the I and Q outputs in both ranges. The table's figures are
-  from before the model held the IF amplifiers' own second-order product; with it, the
-  first two samples at ss_cold read 26.05 and 35.80 dBm, and the gate (iip2_gate, the
-  two-tone chain on each sample's own mismatch) reads the transistors' lowest at 23.12 and
-  32.09 dBm against the model's 23.25 and 32.95 dBm (doc/failures.rst 21, open on
-  `signoff/pending`). iip2_check then reads -0.26 dB at tt (model 34.93, transistors
-  35.19 dBm).
+  (doc/failures.rst, 15); it reads 0.05 to 0.93 dB lower at every corner than on the tree
+  of bdee15e.
+- **IIP2** is the model's, as the specification defines it (the iip2 bench): in each
+  sample, the lowest of the I and Q outputs in both ranges, at the rows' test level of two
+  -35 dBm tones. The gate rows hold it against the chain's own two-tone transients in 4
+  samples; `make iip2-check` runs 8 (doc/datasheet.rst).
 - **model_agreement and iip2_check** hold the model against transistor runs: the first on
   the high-range gain at every corner, the second on IIP2 with a stated 2 % imbalance of one
   load (a bench resistor), at tt.
@@ -222,40 +243,44 @@ The project needs the sign-off command `signoff`, which this kind of machine pro
 project writes the circuits, the layout script, benches, posts and measurement code;
 `signoff` runs the benches at every corner, supply end and mismatch sample, checks the
 drawn core (DRC, LVS, extraction), and judges each figure against the locked limits. Its
-last line is the verdict. **Only SIGNOFF PASS is signed off.** In the run above both
-configurations, `signoff/ponquadmixer.toml` and `signoff/pqm_quad_core.toml`, ended SIGNOFF
-PASS: every row met (the stretch noise row is printed and gates nothing), every planted
-fault caught. `signoff/pending` still holds three of the project's own items: the stretch
-noise row, unmet at the hot corners after three recorded attempts; the IIP2 yield, with one
-sample of 200 under 40 dBm in the record (the row's 60 all meet it); and the chain's own
-high-range IIP2 from the transistors' two-tone record, which the model leaves out and which
-is not yet addressed (doc/failures.rst 15, 20 and 21).
+last line is the verdict. **Only SIGNOFF PASS is signed off.** In the run above
+`signoff/pqm_quad_core.toml` ended SIGNOFF PASS and `signoff/ponquadmixer.toml` SIGNOFF
+OPEN: every row met but iip2, which stands on `signoff/pending` (4 of its 60 samples under
+40 dBm, 36.32 dBm at worst; doc/failures.rst 29), and every planted fault caught. **The IP
+is not signed off.** `signoff/pending` also holds the project's own open items: the stretch
+noise row (unmet at the hot corners after three recorded attempts, doc/failures.rst 15),
+the IIP2 yield over 200 samples, and the parts not built yet (the clock's duty corrector,
+the LO path's drawing, power-down, the DC-offset loop, and the netlists not yet in their
+final form).
 
 Planted faults, each a patch under `tests/faults/` whose first lines say it is a
 deliberate test bug:
 - `swap_q_lo.patch` swaps the Q quad's LO pair at the top; function_tt catches it (one tt
   chain run reads iq_phase_deg near -90).
 - `gm_cap_to_drain.patch` ties pqm_gm's two gate-source capacitors to the drains, a
-  one-letter slip on each line (design-review M5). By hand (the patch's comment) it costs
-  about 5 dB of gain, which takes the worst corner under 20 dB; the model's transconductor
-  has no gate-to-drain path, so model_agreement catches it (in the CI run the chain read
-  18.81 to 20.35 dB over the corners, and the model 7.9 to 9.7 dB under it).
+  one-letter slip on each line. By hand (the patch's comment) it costs about 5 dB of gain,
+  which takes the worst corner (ff_hot, 1.62 V) under 20 dB; the model's transconductor has
+  no gate-to-drain path, so model_agreement catches it (in the CI run the chain read 20.01
+  to 21.25 dB at the five corners' own supply, and the model 7.4 to 9.1 dB under it).
 - `rl_order_typo.patch` types one load unit of the RL bank's second row as QP instead of
   QN in the layout script's common-centroid table; the rebuilt core fails LVS.
 
 ## Plots
 
-Made by `make plots` on the tree of bdee15e (2026-12-20): `doc/plots.py` runs
-`benches/bixer_plot.sp` at tt on the
-**schematic** (it reads the switch currents by device name, which the extracted core
-renumbers), and `layout/plot_core.py` draws the built GDS.
+Made by `make plots` on this tree (2026-12-20): `doc/plots.py` runs `benches/bixer_plot.sp`
+at tt on the **schematic** (it reads the switch currents by device name, which the
+extracted core renumbers), and `layout/plot_core.py` draws the built GDS.
 
 ![Bixer branch currents](doc/bixer_currents.png)
 
-The four switch currents of the Gm's P side over two LO periods. Between crossings, one I
-switch and one Q switch share the side's current. As a quad nears its own crossing, its
-current falls to almost nothing and the other quad's switch carries nearly all of it. This
-is the splitting at work (steer_pct above).
+The four switch currents of the Gm's P side over two LO periods. With the switches at twice
+the area the LO lines carry twice the gate load, and the LO comes out nearer a sine (0.94 V
+pk-pk a side at tt): at any moment one I gate and one Q gate are high, but rarely at the
+same level, and through the splitting resistors the switch whose gate is higher takes
+nearly all of its side's current. Each switch then conducts for about a quarter of the LO
+period, and a quad carries almost nothing around its own crossing: the splitting at work,
+now close to a quarter-period steering. On the tree of bdee15e, with a squarer LO, one I
+and one Q switch shared the side's current between crossings.
 
 ![I and Q outputs](doc/iq_outputs.png)
 
@@ -264,18 +289,20 @@ I by 90 degrees (iq_phase_deg = phase(I) - phase(Q) = +90).
 
 ![The drawn core](doc/pqm_quad_core_layout.png)
 
-The drawn core, 120.88 x 76.40 um. West: XP and XN enter on the four splitting resistors
-(one column, dummies at both ends). Middle: the eight switches in a 2 x 4 array inside one
-p-tap guard ring, each switch split into halves placed point-symmetric about the centre
-(row 1 SIP SQP SIN SQN, row 2 the same turned 180 degrees), the two switches of a pair
-sharing their source strips, dummy fingers at the row ends; the LO bundle runs on metal 3
-through the channel between the rows, shielded by grounded lines, each line the same length
-with the same crossings (its extracted wiring capacitance 35.7 to 36.7 fF a line). East: the
-sixteen RL units in two rows in common-centroid order (A B C D D C B A over its mirror,
-dummies at the ends) under a metal-4 VDD plate; IP, IN, QP and QN leave east. The
-outputs' wiring capacitance differs with the order of the drain tracks (IP 101, IN 116,
-QP 117, QN 107 fF, each net's capacitors summed from `make extract`): at most 16 fF against the
-18.7 pF pole capacitor, which core_iq_gain_balance shows costs under 0.01 dB.
+The drawn core, 136.24 x 76.40 um (`make plots` on this tree). West: XP and XN enter on the
+four splitting resistors (one column, dummies at both ends). Middle: the eight switches (W
+160 um, L 0.15 um each) in a 2 x 4 array inside one p-tap guard ring, each switch split into
+halves placed point-symmetric about the centre (row 1 SIP SQP SIN SQN, row 2 the same turned
+180 degrees), the two switches of a pair sharing their source strips, dummy fingers at the
+row ends, and a p-tap bar across the channel that keeps the wide rows within reach of a tap;
+the LO bundle runs on metal 3 through the channel between the rows, shielded by grounded
+lines, each line the same length with the same crossings (its extracted wiring capacitance
+49.2 to 49.8 fF a line, each net's capacitors summed from `make extract`). East: the sixteen
+RL units in two rows in common-centroid order (A B C D D C B A over its mirror, dummies at
+the ends) under a metal-4 VDD plate; IP, IN, QP and QN leave east. The outputs' wiring
+capacitance differs with the order of the drain tracks (IP 145, IN 161, QP 162, QN 153 fF):
+at most 16 fF against the 18.7 pF pole capacitor, which core_iq_gain_balance shows costs
+under 0.01 dB.
 
 ## Datasheet
 
@@ -284,53 +311,59 @@ conditions, every row with its minimum, typical and maximum and the run and sour
 and the records too long for CI, each a make target whose script is committed and whose
 PNG is in `doc/`:
 
-- `make iip2-mc`: IIP2 over 200 mismatch samples at ss_cold, from the model
-  (doc/iip2_mc.py): yield and worst, `doc/iip2_hist.png`. On the tree of bdee15e: 199 of 200
-  at 40 dBm or more, the worst 39.03 dBm (sample 115), median 49.8 dBm.
+- `make iip2-mc`: IIP2 over 200 mismatch samples at each of ss_cold and sf_cold, from the
+  model (doc/iip2_mc.py): yield and worst, `doc/iip2_hist_ss_cold.png` and
+  `doc/iip2_hist_sf_cold.png`. On this tree: 169 of 200 at 40 dBm or more at ss_cold (worst
+  35.79 dBm, median 43.95 dBm) and 178 of 200 at sf_cold (worst 36.50 dBm, median
+  44.52 dBm), about 16 minutes a corner on 8 cores.
 - `make iip2-check`: the gate bench (iip2_gate), the model against the transistors'
   two-tone chain on 8 mismatch samples at ss_cold, both ranges, I and Q
-  (benches/iip2_check.py --gate; the rows run it on 4).
+  (benches/iip2_check.py --gate; the rows run it on 4): on this tree the transistors' lowest reads 40.97 to 50.96 dBm in all 8,
+  and the model's lowest within 3 dB of it in 7 (sample 6: -3.84 dB, the model lower).
 - `make bb-gain`: the model's gain against baseband frequency at tt, ss_cold and ff_hot
-  (doc/bb_gain.py, `doc/bb_gain.png`).
+  (doc/bb_gain.py, `doc/bb_gain.png`; the tree of bdee15e, not run again).
 - `make pin-sweep`: the high-range gain against input power with its 1 dB point at tt
-  (doc/pin_sweep.py, `doc/gain_vs_pin.png`).
+  (doc/pin_sweep.py, `doc/gain_vs_pin.png`; recorded on the tree of bdee15e, not run
+  again).
 - `make clock-sweep`: the I/Q phase and gain against the clock's duty (45 to 55 %) and
-  swing (0.3 to 1 V pk-pk a side) at tt (doc/clock_sweep.py, `doc/iq_vs_clock.png`).
+  swing (0.3 to 1 V pk-pk a side) at tt (doc/clock_sweep.py, `doc/iq_vs_clock.png`; the
+  tree of bdee15e, not run again).
 - `make crossed`: each block's bench and the whole chain at twelve crossed corners beyond
-  the locked ones (corners/crossed.toml, corners/README.md); every locked limit held.
+  the locked ones (corners/crossed.toml, corners/README.md); every locked limit held on the
+  tree where it was last run (corners/README.md), not run again on this one.
 
 ## Simulation time (design-review R9)
 
 Each bench's run time in the CI run above: the wall time of each ngspice run (or command
 bench), one thread each, eight at once on 8 cores; the figures come from the run folders'
-time stamps. This machine runs the first circuit's tree about 1.8 times slower than the one
-that timed it (its supply bench: 85 s here, 48 s then). The transient benches take a largest
-time step of 25 ps (10 ps before): the same figures to 0.01 dB at tt (ssb: 24.598 against
-24.587 dB of gain, 61.54 dB of SSB both), about a quarter faster.
+time stamps (from the first file a run writes to its last, so a few seconds short of the
+whole). The transient benches take a largest time step of 25 ps.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| chain (0.6 us of the whole IP) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 94 to 122 | 1200 |
-| p1db (1.05 us, four levels) | 5 | 163 to 199 | 911 |
-| ssb (0.3 us) | 60 samples | 45 to 55 | 2997 |
-| iip2 (the model's two block runs of a sample) | 60 samples | 41 to 53 | 2852 |
-| iip2, with the IF amplifiers' run (a third block run, 4 to 7 s), measured apart: ss_cold, 2 samples at once, two tries | 2 samples | 46 to 55 | |
-| iip2_gate (the model's three block runs and a 1 us two-tone chain transient), measured apart: ss_cold, 2 samples at once | 4 samples in the rows | 240 to 245 | about 980 |
-| model (block runs, noise runs and a 0.3 us chain transient) | 5 | 80 to 110 | 473 |
-| iip2_check (block runs and a 0.5 us two-tone chain transient) | 1 | 132 | 132 |
-| iip2_check, with the IF amplifiers' run and 400 ns windows for its tests at 7.5 and 12.5 MHz, measured apart at tt beside one other run | 1 | 177 | 177 |
-| lo_leak (0.35 us from a supply ramp) | 5 | 72 to 81 | 385 |
-| supply (0.4 us) | 1 | 75 | 75 |
-| noise (an LO run, then .noise at 16 phases) | 5 | 142 to 152 | 733 |
-| stab (.ac) | 5 | under 1 | 4 |
-| startup (150 us, pqm_bias alone) | 5 | 3 to 4 | 16 |
-| the two planted circuit faults (function_tt at tt; model_agreement at five corners) | 6 | | 186 of wall time |
-| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | 29 |
+| chain (0.6 us of the whole IP) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 75 to 118 | 1146 |
+| p1db (1.05 us, four levels) | 5 | 173 to 208 | 929 |
+| ssb (0.3 us) | 60 samples | 39 to 61 | 3062 |
+| iip2 (the model's averaged run, the front end's two-tone run of 0.43 us and the IF amplifiers' run) | 60 samples | 26 to 48 | 2226 |
+| iip2_gate (the model's four block runs and a 1.3 us two-tone chain transient) | 4 samples | 275 to 291 | 1127 |
+| model (block runs, noise runs and a 0.3 us chain transient) | 5 | 73 to 85 | 401 |
+| iip2_check (the model's four block runs and a 0.5 us two-tone chain transient) | 1 | 189 | 189 |
+| lo_leak (0.35 us from a supply ramp) | 5 | 56 to 82 | 330 |
+| supply (0.4 us) | 1 | 51 | 51 |
+| noise (an LO run, then .noise at 16 phases) | 5 | 106 to 126 | 573 |
+| stab (.ac) | 5 | under 1 | 3 |
+| startup (150 us, pqm_bias alone) | 5 | 2 to 3 | 11 |
+| the two planted circuit faults (function_tt at tt; model_agreement at five corners) | 6 | | 133 of wall time |
+| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 26 |
 
-The sign-off rows took 1304 s of wall time (21.7 min), the faults 186 s, the drawn core
-about half a minute. The whole CI, `bash .ci/run` on the clean clone of bdee15e with an
-empty HOME, took **26 min 14 s** on 8 cores (pip, 48 tests, the drawn core's build and
-extraction, both sign-off runs with their faults), under the 30 minutes it aims at.
+The sign-off rows took 1369 s of wall time (22.8 min), the faults 133 s, the drawn core
+about half a minute. The whole CI, `bash .ci/run` on the clean clone of dcd093e with an
+empty HOME, took **26 min 23 s** on 8 cores (pip, 59 tests, the drawn core's build and
+extraction, both sign-off runs with their faults), under the 30 minutes it aims at; no
+window or step was shortened for it. The IIP2 gate's four samples (1127 CPU s) and the
+model's longer runs were about paid for by the iip2 bench, which no longer needs the
+switching run's tests (about 45 s a sample alone here, 26 to 48 s as the CI run packed
+it).
 
 ## Layout of the repository
 
