@@ -1,6 +1,6 @@
 * chain: the whole of ponquadmixer at one corner, one transient with the range switched mid-run
 *
-* Sources and loads (architecture.md, Benches):
+* Sources and loads:
 * - RF: a -40 dBm tone at 885 MHz (f_LO + 5 MHz) from two 100 ohm sources in antiphase,
 *   AC-coupled by 100 pF a side (1.8 ohm at 880 MHz).
 * - Clock: 1.76 GHz, 0.6 V pk-pk a side, 40 ps edges, through 50 ohm a side.
@@ -82,7 +82,7 @@ meas tran vi4 find dvi at=$&tc4
 meas tran vq4 find dvq at=$&tc4
 let steer_pct = 25*(vi1/(vi1+vq1) + vi2/(vi2+vq2) + vi3/(vi3+vq3) + vi4/(vi4+vq4))
 print steer_pct
-* Headroom (architecture.md, Budgets): the least V_DS - V_DSAT over 100 to 600 ns of the
+* Headroom: the least V_DS - V_DSAT over 100 to 600 ns of the
 * Gm pair and of each IF amplifier's input pair and tail, in mV; for the switches, their
 * least V_DS (below)
 let headroom_mv = 1e6

@@ -5,7 +5,7 @@ Reads lo_leak_out.txt (t, V_diff, t, V_cm at the source's terminals) and lo_leak
 Prints lo_leak_dbm (880 MHz, differential), lo2_leak_dbm (1.76 GHz, differential) and
 lo_cm_dbm (880 MHz common mode, as the power it would put in 200 ohm). Exits non-zero,
 printing no figure, when the LO is under 0.4 V pk-pk on any line or an IF output has not
-reached its common mode: the leak of a dead LO is no figure (architecture.md, R6 and R8).
+reached its common mode: the leak of a dead LO is no figure.
 """
 
 import os

@@ -5,7 +5,7 @@
 * from the operating point for the first), then one 200 ns window (a whole 5 MHz period).
 * Sources and loads as in chain; HG high. The post fits each window and interpolates where
 * the weaker output's gain falls 1 dB below its -40 dBm value. Four levels, not six, to hold
-* CI's time (architecture.md, Simulation): P1dB reads -14.2 to -15.8 dBm over the corners,
+* CI's time: P1dB reads -14.2 to -15.8 dBm over the corners,
 * so -16 and -12 dBm bracket it, and the post fails a staircase that never compresses.
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice

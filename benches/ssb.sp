@@ -4,7 +4,7 @@
 * one draw of every device in the whole IP (core, divider, buffers and both IF amplifiers in
 * one deck, so no two blocks share a draw). A -40 dBm tone at f_LO + 5 MHz, 100 ns to
 * settle from the operating point, one 200 ns window. The post computes the suppression from
-* the I/Q gain ratio and phase (architecture.md, Frequency plan and figures), and the
+* the I/Q gain ratio and phase, and the
 * sample's high-range gain; the deck prints the sample's LO swing at the quad gates
 * (lo_swing_v, the smallest pk-pk of the four lines, one side: design-review F7).
 .include spice/pqm_top.spice

@@ -1,7 +1,7 @@
 * pqm_bias: self-biased beta-multiplier current reference with start-up.
 * Delivers, from PMOS mirror outputs (tt): 392 uA into IB_GM, 98 uA into IB_LO, 25 uA into
 * each of IB_IFI and IB_IFQ; each receiver sinks its current in its own diode-connected
-* nfet_01v8 (architecture.md, pqm_bias and pqm_gm). IB_GM and IB_LO are larger than the
+* nfet_01v8. IB_GM and IB_LO are larger than the
 * plan's 25 uA so that the receivers' diodes can be large (design-review F3: the Gm's
 * replica at 392 uA; F7: the LO tails' reference at 100 uA).
 *

@@ -3,7 +3,7 @@
 * the splitting resistors of pqm_quad_core. The gate coils (Lg) and the degeneration coils
 * (Ls, from SP and SN to VSS) are pqm_coil instances in pqm_top.
 *
-* Input match (architecture.md, Budgets; design-review R1): Re{Z_in} = omega_T,eff Ls + coil R
+* Input match: Re{Z_in} = omega_T,eff Ls + coil R
 * = 100 ohm a side (200 ohm differential), the reactance tuned out by Lg + Ls. The plan's
 * C_t of 1.5 pF gave a front end 2.3 dB under its 7.4 dB (doc/failures.rst, 1): C_ex is
 * 1.25 pF, the effective gate reactance about 150 ohm, Lg 22 nH and Ls 5.4 nH (pqm_top).
