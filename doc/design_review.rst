@@ -1,7 +1,7 @@
 Design review: findings and where each is covered
 =================================================
 
-The plan (architecture.md in the steering notes) was reviewed before design work, by
+The plan (kept in the steering notes, outside this repository) was reviewed before design work, by
 reviewers who had only the specification and the plan; findings R1 to R11 came from that
 round. A second reading of the plan raised cases S1 to S3. A review of the first circuit
 raised F1 to F8, and a review of the revised plan (corners, layout, model) M1 to M5. For
@@ -220,7 +220,7 @@ its schematic, at the five locked corners and at 1.62 and 1.98 V where a row run
      - pqm_bias cited a conventions file the project does not have; the plan's three errors
        stood as pending rows.
      - minor
-     - pqm_bias cites architecture.md; the plan is corrected and the three plan_* rows are
+     - pqm_bias states its facts without citing the plan's file; the plan is corrected and the three plan_* rows are
        off signoff/pending.
      - Review of spice/pqm_bias.spice and signoff/pending.
      - Done.

@@ -390,7 +390,7 @@ def test_front_end_products_from_a_known_run():
                               br.RF2_SETTLE + br.IM2_WINDOW)
 
 
-def test_if_run_output_missing_or_garbled_fails(tmp_path):
+def test_iip2_figures_need_the_two_tone_runs_and_a_whole_window():
     # the IIP2 figures need the two-tone runs: without them the figures hold none; with them
     # the lowest is picked over both outputs and ranges
     params = {"h": 1.0, "g1": 0.01, "b2": 0.02, "c2": 0.0,
@@ -402,13 +402,8 @@ def test_if_run_output_missing_or_garbled_fails(tmp_path):
     fig = pm.figures(params)
     assert fig["iip2_dbm"] == pytest.approx(65.0 - 6.02, abs=0.01)
     assert fig["iip2_q_high_dbm"] == fig["iip2_fe_q_high_dbm"] == pytest.approx(65.0, abs=0.01)
-    with pytest.raises(br.BlockRunError):
-        br.read_columns(tmp_path / "im2_r0.txt", 2)
-    short = tmp_path / "im2_r1.txt"
-    short.write_text("0 0.1 0 0.2\n5e-10 0.1\n")
-    with pytest.raises(br.BlockRunError):
-        br.read_columns(short, 2)
-    # a run that stopped before its window: the phasor's window lies outside it
+    # a missing or garbled run file fails in read_columns, as every run's does
+    # (test_block_run_output_missing_or_garbled_fails); a run that stopped before its window: the phasor's window lies outside it
     t = np.arange(0, 300e-9, br.IM2_STEP)
     with pytest.raises(br.BlockRunError):
         br.k_if(t, np.cos(2 * np.pi * br.F_A * t), br.IM2_SETTLE, br.IM2_SETTLE + br.IM2_WINDOW)
