@@ -403,7 +403,8 @@ def test_iip2_figures_need_the_two_tone_runs_and_a_whole_window():
     assert fig["iip2_dbm"] == pytest.approx(65.0 - 6.02, abs=0.01)
     assert fig["iip2_q_high_dbm"] == fig["iip2_fe_q_high_dbm"] == pytest.approx(65.0, abs=0.01)
     # a missing or garbled run file fails in read_columns, as every run's does
-    # (test_block_run_output_missing_or_garbled_fails); a run that stopped before its window: the phasor's window lies outside it
+    # (test_block_run_output_missing_or_garbled_fails); a run that stopped before its
+    # window fails too: the phasor's window lies outside it
     t = np.arange(0, 300e-9, br.IM2_STEP)
     with pytest.raises(br.BlockRunError):
         br.k_if(t, np.cos(2 * np.pi * br.F_A * t), br.IM2_SETTLE, br.IM2_SETTLE + br.IM2_WINDOW)
