@@ -77,21 +77,20 @@ def pin(text, level, x0, y0, x1, y1):
 
 
 # ---------------------------------------------------------------------------------------------
-# Switch array: 2 rows x 4 blocks. A block is one half of a source-sharing pair, 16 fingers of
-# 10 um, interdigitated A A B B B B A A A A B B B B A A around shared source strips
-# (S DA S DB S DB S DA S DA S DB S DB S DA S), so both switches of the pair have one centroid
-# inside the block. Row 2 is row 1 turned 180 degrees
+# Switch array: 2 rows x 4 blocks. A block is one half of a source-sharing pair, 8 fingers of
+# 10 um, interdigitated A A B B B B A A around shared source strips (S DA S DB S DB S DA S), so
+# both switches of the pair have one centroid inside the block. Row 2 is row 1 turned 180 degrees
 # about the origin, so each pair's two halves (SIP_a at row1 col0, SIP_b at row2 col3) and the I
 # and Q quads share the array's centre.
-W_F = 10000                      # finger width (W = 160 um in 16 fingers of 10 um)
+W_F = 10000                      # finger width (W = 80 um in 8 fingers of 10 um, 4 in each half)
 PITCH = 480                      # gate 150 + 2 x 80 licon-to-gate (55 min) + 170 licon: the PCell's
-NF = 16                                            # fingers a block, 8 of each switch
-STRIPS = ["S", "DA", "S", "DB", "S", "DB", "S", "DA"] * (NF // 8) + ["S"]
+STRIPS = ["S", "DA", "S", "DB", "S", "DB", "S", "DA", "S"]
+NF = len(STRIPS) - 1                               # fingers a block, 4 of each switch
 XS = [145 + k * PITCH for k in range(NF + 1)]     # strip centres in a block
-BLOCK_W = XS[-1] + 145                             # 7970: diffusion encloses licon by 60
+BLOCK_W = XS[-1] + 145                             # 4130: diffusion encloses licon by 60
 DUMMY_W, DIFF_SP = 770, 270                        # one dummy finger on its own VSS island; difftap.3
 YD = 6000                                          # row 1 diffusion from YD to YD + 10 um
-ROW_W = 5 * DUMMY_W + 4 * BLOCK_W + 8 * DIFF_SP    # 37890
+ROW_W = 5 * DUMMY_W + 4 * BLOCK_W + 8 * DIFF_SP    # 22530
 X0 = -ROW_W // 2                                   # rows centred on the origin
 # Row 1 blocks (col 0..3): source net, A drain, B drain, A gate, B gate (the schematic's pairs)
 BLOCKS = [("SIP", "IP", "IN", "LOIP", "LOIN"),     # XMI1 (A) and XMI2 (B)
@@ -151,7 +150,7 @@ def block(bx, nets, rot, col):
     for k in range(NF):                                  # gates, endcap 0.13 on the outer side
         gx = bx + XS[k] + 165
         box(POLY, gx, y0 - 130, gx + 150, y0 + W_F + 130, rot)
-    # poly bars join the two gates around each drain strip (A: strips 1, 7, 9, 15; B: 3, 5, 11, 13)
+    # poly bars join the two gates around each drain strip (A: strips 1, 7; B: strips 3, 5)
     for k in range(1, NF, 2):
         x = bx + XS[k]
         box(POLY, x - 315, y0 - 460, x + 315, y0 - 130, rot)
@@ -165,7 +164,7 @@ def block(bx, nets, rot, col):
     box(M[1], bx + XS[1] - 200, y0 - 1450, bx + XS[-2] + 200, y0 - 1050, rot)    # gA
     box(M[1], bx + XS[3] - 200, y0 - 2050, bx + XS[-4] + 200, y0 - 1650, rot)    # gB
     # met2 stubs from the gate lines to their LO lines (strip 1 for A, strip 3 for B; row 2 being
-    # turned, its stubs fall on strips 15 and 13 of the column and never meet row 1's)
+    # turned, its stubs fall on strips 7 and 5 of the column and never meet row 1's)
     for k, ym, lo in ((1, y0 - 1250, ga), (3, y0 - 1850, gb)):
         x = bx + XS[k]
         ly = LO_Y[lo] * (-1 if rot else 1)               # line's y in this block's frame
@@ -227,12 +226,11 @@ for name, y in LO_Y.items():
     else:
         pin(name, 3, X_EAST - 500, y - 250, X_EAST, y + 250)
 
-# p-tap guard ring to VSS around the array: the one substrate tie (VSS is the one ground), with a
-# bar across the channel under the grounded middle LO line that keeps every n-diffusion of the
-# wide rows within 15 um of a tap (LU.2)
+# p-tap guard ring to VSS around the array: the one substrate tie (VSS is the one ground); every
+# n-diffusion of the rows lies within 13.6 um of it (LU.2 asks 15)
 rx0, ry0, rx1, ry1 = RING
 for (a, b, c, d) in ((rx0 - RING_W, ry0 - RING_W, rx1 + RING_W, ry0), (rx0 - RING_W, ry1, rx1 + RING_W, ry1 + RING_W),
-                     (rx0 - RING_W, ry0, rx0, ry1), (rx1, ry0, rx1 + RING_W, ry1), (rx0, -205, rx1, 205)):
+                     (rx0 - RING_W, ry0, rx0, ry1), (rx1, ry0, rx1 + RING_W, ry1)):
     box(TAP, a, b, c, d)
     box(LI, a, b, c, d)
     box(M[1], a, b, c, d)
@@ -242,58 +240,68 @@ for (a, b, c, d) in ((rx0 - RING_W, ry0 - RING_W, rx1 + RING_W, ry0), (rx0 - RIN
 pin("VSS", 1, rx0 - RING_W, ry1, rx0 + 2000, ry1 + RING_W)
 
 # ---------------------------------------------------------------------------------------------
-# RS column (west): res_generic_po w 10 l 7.3, current along x, heads of two columns of 29
-# licons. Order dummy, SIP, SQP, SQN, SIN, dummy: the I units (SIP, SIN) and the Q units
-# (SQP, SQN) share the column's centre; XP feeds the upper pair, XN the lower.
-RS_W, RS_L, GAP = 10000, 7300, 200           # GAP: body edge to the first licon column
-HEAD = GAP + 170 + 170 + 170 + 80            # two licon columns; poly encloses the outer one by 0.08
-RS_XE = -RX - 9900                           # east end of the poly (source heads)
-RS_XB = RS_XE - HEAD - RS_L                  # body's west edge
-RS_ROWS = [("dummy", 26250), ("SIP", 15750), ("SQP", 5250), ("SQN", -5250), ("SIN", -15750), ("dummy", -26250)]
+# RS column (west): res_generic_po w 20 l 7.3, current along y, each head two rows of 58 licons
+# (116 a head) across the 20 um. From north: dummy, SIP, SQP, SQN, SIN, dummy, mirror-symmetric
+# about y = 0, so the I units (SIP, SIN) and the Q units (SQP, SQN) share the column's centre;
+# SIP and SQP turn their X heads to each other under one XP plate, SQN and SIN likewise for XN.
+RS_W, RS_L, GAP = 20000, 7300, 200           # GAP: body edge to the first licon row
+HEAD = GAP + 170 + 170 + 170 + 80            # two licon rows; poly encloses the outer one by 0.08
+RS_X1 = -RX - 9900                           # east edge of the column
+RS_X0 = RS_X1 - RS_W
+RS_P = RS_L + 2 * HEAD + 600                 # unit pitch: 0.6 um between the poly ends
+RS_ROWS = [("dummy", 5 * RS_P // 2), ("SIP", 3 * RS_P // 2), ("SQP", RS_P // 2),
+           ("SQN", -RS_P // 2), ("SIN", -3 * RS_P // 2), ("dummy", -5 * RS_P // 2)]
 
 
 def rs_unit(yc):
-    """One RS unit: POLYRES marks the body (Magic's mrp1); each head holds 2 x 29 licons (NPC over them)."""
-    y0, y1 = yc - RS_W // 2, yc + RS_W // 2
-    box(POLY, RS_XB - HEAD, y0, RS_XE, y1)
-    box(POLYRES, RS_XB, y0, RS_XB + RS_L, y1)
+    """One RS unit: POLYRES marks the body (Magic's mrp1); NPC over each head. Returns the heads'
+    metal, south then north."""
+    y0, y1 = yc - RS_L // 2, yc + RS_L // 2
+    box(POLY, RS_X0, y0 - HEAD, RS_X1, y1 + HEAD)
+    box(POLYRES, RS_X0, y0, RS_X1, y1)
     heads = []
-    for x in (RS_XB + RS_L + GAP, RS_XB - GAP - 510):       # east (source) and west (X) heads
-        for cx in (x, x + 340):
-            for y in fill(y0 + 60, y1 - 60, 170, 170):
-                box(LICON, cx, y, cx + 170, y + 170)
-        box(NPC, x - 100, y0, x + 610, y1)
-        box(LI, x - 80, y0 + 75, x + 590, y1 - 75)
-        cuts(MCON, 170, 190, x - 20, y0 + 135, x + 530, y1 - 135)
-        box(M[1], x - 80, y0 + 75, x + 590, y1 - 75)
-        heads.append((x - 80, y0 + 75, x + 590, y1 - 75))
+    for y in (y0 - GAP - 510, y1 + GAP):
+        for cy in (y, y + 340):
+            for x in fill(RS_X0 + 60, RS_X1 - 60, 170, 170):
+                box(LICON, x, cy, x + 170, cy + 170)
+        box(NPC, RS_X0, y - 100, RS_X1, y + 610)
+        box(LI, RS_X0 + 75, y - 80, RS_X1 - 75, y + 590)
+        cuts(MCON, 170, 190, RS_X0 + 135, y - 20, RS_X1 - 135, y + 530)
+        box(M[1], RS_X0 + 75, y - 80, RS_X1 - 75, y + 590)
+        heads.append((RS_X0 + 75, y - 80, RS_X1 - 75, y + 590))
     return heads
 
 
+XW0 = RS_X0 - 1500                           # west edge: the XP and XN pins
+x_heads = {"XP": [], "XN": []}
 for name, yc in RS_ROWS:
-    (ex0, ey0, ex1, ey1), (wx0, wy0, wx1, wy1) = rs_unit(yc)
+    south, north = rs_unit(yc)
     if name == "dummy":
         # both heads joined over the body and tied to the ring: shorted, on VSS
-        box(M[1], wx0, yc - 1000, ex1, yc + 1000)
-        vy = 22000 if yc > 0 else -23000
-        box(M[1], ex0, vy, RING[0], vy + 1000)
+        box(M[1], RS_X1 - 2075, south[1], RS_X1 - 75, north[3])
+        box(M[1], RS_X1 - 2075, yc - 500, RING[0], yc + 500)
         continue
-    # source head: met2 pad over the head, a 2 um stub east to its met4 riser
-    stack(ex0, ey0, ex1, ey1, 1, 2)
+    # each pair's X heads face each other (SIP south, SQP north; SQN south, SIN north)
+    xh, sh = (south, north) if name in ("SIP", "SQN") else (north, south)
+    x_heads["XP" if name in ("SIP", "SQP") else "XN"].append(xh)
+    # source head: met2 over it and the body's end, then a 2 um stub east to its met4 riser, nearer
+    # the centre than the source lines (its via stack at the riser must meet no other net's line)
+    sy0, sy1 = (sh[1] - 2500, sh[1] - 500) if sh is north else (sh[3] + 500, sh[3] + 2500)
+    stack(*sh, 1, 2)
+    box(M[2], sh[0], min(sy0, sh[1]), sh[2], max(sy1, sh[3]))
     rx = S_RISER[name]
-    box(M[2], ex0, yc - 1000, rx + 1600, yc + 1000)
-    stack(rx, yc - 1000, rx + 1600, yc + 1000, 2, 4)
+    box(M[2], sh[0], sy0, rx + 1600, sy1)
+    stack(rx, sy0, rx + 1600, sy1, 2, 4)
 # the source risers join the line above row 1 to the line below row 2
 for name, rx in S_RISER.items():
     box(M[4], rx, -(N_LINE[3] + 1600), rx + 1600, N_LINE[3] + 1600)
-# XP and XN: 2 um met2 lines over the west heads of their two units (2 mA each)
-XW0 = RS_XB - GAP - 510 - 80 - 1500
-for name, (ya, yb) in (("XP", (5250, 15750)), ("XN", (-15750, -5250))):
-    y0, y1 = ya - 4925, yb + 4925
-    box(M[2], XW0, y0, RS_XB - GAP - 510 + 590, y1)
-    for yc in (ya, yb):
-        stack(RS_XB - GAP - 590, yc - 4925, RS_XB - GAP + 80, yc + 4925, 1, 2)
-    pin(name, 2, XW0, (y0 + y1) // 2 - 1000, XW0 + 1500, (y0 + y1) // 2 + 1000)
+# XP and XN: one met2 plate over the two facing X heads (2 mA each), out to the west edge
+for name, heads in x_heads.items():
+    for h in heads:
+        stack(*h, 1, 2)
+    y0, y1 = min(h[1] for h in heads), max(h[3] for h in heads)
+    box(M[2], XW0, y0, RS_X1 - 75, y1)
+    pin(name, 2, XW0, y0, XW0 + 1500, y1)
 
 # ---------------------------------------------------------------------------------------------
 # RL bank (east): res_high_po 5.73 x 21.5, 16 units in two rows of 8 plus a dummy at each end,
