@@ -9,7 +9,8 @@
 * The run starts from the operating point with the divider started by .ic; 100 ns settle,
 * high-range window 100 to 300 ns, 100 ns discarded after the range switch (design-review
 * R11), low-range window 400 to 600 ns. Each window is one 5 MHz period, fitted with DC.
-* Prints (ngspice): s11_db, lo_swing_v, steer_pct, headroom_mv, vds_sw_min_mv; (chain_post.py): gain_high_db,
+* Prints (ngspice): s11_db (in the LO's switched state), lo_swing_v, steer_pct, headroom_gm_mv,
+* headroom_tail_mv, vds_sw_min_mv, headroom_if_mv, headroom_mv; (chain_post.py): gain_high_db,
 * gain_low_db, gain_step_db, iq_phase_deg, ssb_db.
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice
@@ -25,11 +26,25 @@ Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
 .include benches/inc/loads.spice
 * start the divider: one latch output held low through the operating point
 .ic v(xdut.xlo.lqn)=0.9
+* latch holds for the input match (bench only, open through 1 Tohm otherwise): the divider's
+* latch outputs held 0.4 V apart about their own common mode, so that the LO buffers drive
+* their real levels and one switch of each pair is on, the Gm's drains at their level between
+* the LO's crossings (the switched state, as the model's averaged run)
+VHLIP hlip 0 dc 0
+VHLIN hlin 0 dc 0
+VHLQP hlqp 0 dc 0
+VHLQN hlqn 0 dc 0
+RHLIP hlip xdut.xlo.lip 1e12 noisy=0
+RHLIN hlin xdut.xlo.lin 1e12 noisy=0
+RHLQP hlqp xdut.xlo.lqp 1e12 noisy=0
+RHLQN hlqn xdut.xlo.lqn 1e12 noisy=0
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
+.save v(xdut.xlo.lip) v(xdut.xlo.lin) v(xdut.xlo.lqp) v(xdut.xlo.lqn)
 .save v(xdut.xp) v(xdut.xn) v(xdut.sp) v(rp1) v(rn1) v(srp) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .save v(xdut.xcore.sip) v(xdut.xcore.sin) v(xdut.xcore.sqp) v(xdut.xcore.sqn)
 .save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
@@ -38,13 +53,30 @@ Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
 .save @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
-* input match at the operating point
+* input match in the LO's switched state: the latch outputs' common mode read with the holds
+* open, then the holds closed about it, .ac at 880 MHz, and the holds opened again
 op
+let cmi = (v(xdut.xlo.lip) + v(xdut.xlo.lin))/2
+let cmq = (v(xdut.xlo.lqp) + v(xdut.xlo.lqn))/2
+let hip = cmi + 0.2
+let hin = cmi - 0.2
+let hqp = cmq + 0.2
+let hqn = cmq - 0.2
+alter vhlip dc = $&hip
+alter vhlin dc = $&hin
+alter vhlqp dc = $&hqp
+alter vhlqn dc = $&hqn
+foreach hold rhlip rhlin rhlqp rhlqn
+  alter $hold = 1e-3
+end
 ac lin 1 880e6 880e6
 let zin = v(rp1,rn1)/((v(srp)-v(rp1))/100)
 let s11 = (zin-200)/(zin+200)
 let s11_db = db(mag(s11))
 print s11_db
+foreach hold rhlip rhlin rhlqp rhlqn
+  alter $hold = 1e12
+end
 tran 50p 600n 0 25p
 * LO swing at the quad gates, smallest pk-pk of the four lines, one side
 meas tran hip max v(xdut.loip) from=250n to=300n
@@ -82,104 +114,68 @@ meas tran vi4 find dvi at=$&tc4
 meas tran vq4 find dvq at=$&tc4
 let steer_pct = 25*(vi1/(vi1+vq1) + vi2/(vi2+vq2) + vi3/(vi3+vq3) + vi4/(vi4+vq4))
 print steer_pct
-* Headroom: the least V_DS - V_DSAT over 100 to 600 ns of the
-* Gm pair and of each IF amplifier's input pair and tail, in mV; for the switches, their
-* least V_DS (below)
-let headroom_mv = 1e6
+* Headroom, mV, over 100 to 600 ns: the least V_DS - V_DSAT of the Gm pair (headroom_gm_mv),
+* of its tail (headroom_tail_mv) and of each IF amplifier's input pair and tail
+* (headroom_if_mv); headroom_mv the least of them. A measure that fails reads -1000 mV.
 let headroom_gm_mv = 1e6
-let h_xgm_xm1 = @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xgm_xm1 min h_xgm_xm1 from=100n to=600n
-if 1000*hm_xgm_xm1 lt headroom_gm_mv
-  let headroom_gm_mv = 1000*hm_xgm_xm1
+foreach dev xgm.xm1 xgm.xm2
+  let hdev = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let hmin = -1
+  meas tran hmin min hdev from=100n to=600n
+  if 1000*hmin lt headroom_gm_mv
+    let headroom_gm_mv = 1000*hmin
+  end
 end
-let h_xgm_xm2 = @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xgm_xm2 min h_xgm_xm2 from=100n to=600n
-if 1000*hm_xgm_xm2 lt headroom_gm_mv
-  let headroom_gm_mv = 1000*hm_xgm_xm2
-end
-if headroom_gm_mv lt headroom_mv
-  let headroom_mv = headroom_gm_mv
-end
-* the switches: the extracted core's devices have no schematic names, so their V_DSAT can't
-* be read; the least V_DS of the eight (drain less source node) stands in, printed as
-* vds_sw_min_mv, to be set against the switches' V_DSAT of 0.11 to 0.2 V (gmid nfet_01v8
-* L0.15 rows gm/ID=10 to 14, the full side current and the even split)
-let vds_sw_min_mv = 1e6
-let vds_sw0 = v(xdut.ip) - v(xdut.xcore.sip)
-meas tran vm_sw0 min vds_sw0 from=100n to=600n
-if 1000*vm_sw0 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw0
-end
-let vds_sw1 = v(xdut.in) - v(xdut.xcore.sip)
-meas tran vm_sw1 min vds_sw1 from=100n to=600n
-if 1000*vm_sw1 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw1
-end
-let vds_sw2 = v(xdut.in) - v(xdut.xcore.sin)
-meas tran vm_sw2 min vds_sw2 from=100n to=600n
-if 1000*vm_sw2 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw2
-end
-let vds_sw3 = v(xdut.ip) - v(xdut.xcore.sin)
-meas tran vm_sw3 min vds_sw3 from=100n to=600n
-if 1000*vm_sw3 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw3
-end
-let vds_sw4 = v(xdut.qp) - v(xdut.xcore.sqp)
-meas tran vm_sw4 min vds_sw4 from=100n to=600n
-if 1000*vm_sw4 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw4
-end
-let vds_sw5 = v(xdut.qn) - v(xdut.xcore.sqp)
-meas tran vm_sw5 min vds_sw5 from=100n to=600n
-if 1000*vm_sw5 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw5
-end
-let vds_sw6 = v(xdut.qn) - v(xdut.xcore.sqn)
-meas tran vm_sw6 min vds_sw6 from=100n to=600n
-if 1000*vm_sw6 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw6
-end
-let vds_sw7 = v(xdut.qp) - v(xdut.xcore.sqn)
-meas tran vm_sw7 min vds_sw7 from=100n to=600n
-if 1000*vm_sw7 lt vds_sw_min_mv
-  let vds_sw_min_mv = 1000*vm_sw7
+let headroom_tail_mv = 1e6
+foreach dev xgm.xmt
+  let hdev = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let hmin = -1
+  meas tran hmin min hdev from=100n to=600n
+  if 1000*hmin lt headroom_tail_mv
+    let headroom_tail_mv = 1000*hmin
+  end
 end
 let headroom_if_mv = 1e6
-let h_xifi_xm1 = @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifi.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xifi_xm1 min h_xifi_xm1 from=100n to=600n
-if 1000*hm_xifi_xm1 lt headroom_if_mv
-  let headroom_if_mv = 1000*hm_xifi_xm1
+foreach dev xifi.xota.xm1 xifi.xota.xm2 xifi.xota.xmt xifq.xota.xm1 xifq.xota.xm2 xifq.xota.xmt
+  let hdev = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let hmin = -1
+  meas tran hmin min hdev from=100n to=600n
+  if 1000*hmin lt headroom_if_mv
+    let headroom_if_mv = 1000*hmin
+  end
 end
-let h_xifi_xm2 = @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifi.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xifi_xm2 min h_xifi_xm2 from=100n to=600n
-if 1000*hm_xifi_xm2 lt headroom_if_mv
-  let headroom_if_mv = 1000*hm_xifi_xm2
-end
-let h_xifi_xmt = @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifi.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xifi_xmt min h_xifi_xmt from=100n to=600n
-if 1000*hm_xifi_xmt lt headroom_if_mv
-  let headroom_if_mv = 1000*hm_xifi_xmt
-end
-let h_xifq_xm1 = @m.xdut.xifq.xota.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifq.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xifq_xm1 min h_xifq_xm1 from=100n to=600n
-if 1000*hm_xifq_xm1 lt headroom_if_mv
-  let headroom_if_mv = 1000*hm_xifq_xm1
-end
-let h_xifq_xm2 = @m.xdut.xifq.xota.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifq.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xifq_xm2 min h_xifq_xm2 from=100n to=600n
-if 1000*hm_xifq_xm2 lt headroom_if_mv
-  let headroom_if_mv = 1000*hm_xifq_xm2
-end
-let h_xifq_xmt = @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifq.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hm_xifq_xmt min h_xifq_xmt from=100n to=600n
-if 1000*hm_xifq_xmt lt headroom_if_mv
-  let headroom_if_mv = 1000*hm_xifq_xmt
+let headroom_mv = headroom_gm_mv
+if headroom_tail_mv lt headroom_mv
+  let headroom_mv = headroom_tail_mv
 end
 if headroom_if_mv lt headroom_mv
   let headroom_mv = headroom_if_mv
 end
-print headroom_gm_mv vds_sw_min_mv headroom_if_mv headroom_mv
+* the switches: the extracted core's devices have no schematic names, so their V_DSAT can't
+* be read; their least V_DS (drain less source node) stands in, printed as vds_sw_min_mv, to be
+* set against the switches' V_DSAT of 0.11 to 0.2 V
+let vds_sw_min_mv = 1e6
+foreach s sip sin
+  foreach d ip in
+    let vsw = v(xdut.$d) - v(xdut.xcore.$s)
+    let vmin = -1
+    meas tran vmin min vsw from=100n to=600n
+    if 1000*vmin lt vds_sw_min_mv
+      let vds_sw_min_mv = 1000*vmin
+    end
+  end
+end
+foreach s sqp sqn
+  foreach d qp qn
+    let vsw = v(xdut.$d) - v(xdut.xcore.$s)
+    let vmin = -1
+    meas tran vmin min vsw from=100n to=600n
+    if 1000*vmin lt vds_sw_min_mv
+      let vds_sw_min_mv = 1000*vmin
+    end
+  end
+end
+print headroom_gm_mv headroom_tail_mv vds_sw_min_mv headroom_if_mv headroom_mv
 * baseband outputs on a uniform 50 ps grid for the post's tone fits
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)

@@ -68,10 +68,10 @@ Vhg hg 0 {vdd}
 * ---- the IP's blocks, wired as in pqm_top ----
 XLGP rfp gp pqm_coil L=22n
 XLGN rfn gn pqm_coil L=22n
-XLSP sp 0 pqm_coil L=5.4n
-XLSN sn 0 pqm_coil L=5.4n
+XLSP sp st pqm_coil L=5.4n
+XLSN sn st pqm_coil L=5.4n
 XBIAS vdd 0 ib_gm ib_lo ib_ifi ib_ifq pqm_bias
-XGM vdd 0 gp gn sp sn xp xn ib_gm pqm_gm
+XGM vdd 0 gp gn sp sn st xp xn ib_gm pqm_gm
 XCORE vdd 0 xp xn loip loin loqp loqn ip in qp qn pqm_quad_core
 * sense: the I quad's output current into its pole capacitor
 VSIP ip ipc 0

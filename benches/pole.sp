@@ -10,12 +10,12 @@
 Vdd vdd 0 {vdd}
 Vlh loh 0 {vdd-0.15}
 Vll lol 0 {vdd-0.9}
-XLSP sp 0 pqm_coil L=5.4n
-XLSN sn 0 pqm_coil L=5.4n
+XLSP sp st pqm_coil L=5.4n
+XLSN sn st pqm_coil L=5.4n
 XBIAS vdd 0 ibgm iblo ibifi ibifq pqm_bias
 * the LO path is not in this deck: its bias output ends in a copy of the divider's diode
 XMIB iblo iblo 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XGM vdd 0 gp gn sp sn xp xn ibgm pqm_gm
+XGM vdd 0 gp gn sp sn st xp xn ibgm pqm_gm
 XCORE vdd 0 xp xn loh lol loh lol ip in qp qn pqm_quad_core
 XPCI ip in 0 pqm_polecap
 XPCQ qp qn 0 pqm_polecap

@@ -478,10 +478,11 @@ def front_end_products(t, currents, m, t0, t1):
 # ---------------------------------------------------------------- one sample
 
 
-def avg_deck(blocks, extra, prefix, **parts):
+def avg_deck(blocks, extra, prefix, alters="", **parts):
     """benches/model/avg.sp filled; parts: the optional sections (noise_rf, noise_bb, m_runs,
-    m_sweep, im2_sources, if_im2), each empty unless given, and gm_sweep (True unless given)."""
-    values = {"root": ROOT, "blocks": blocks, "prefix": prefix, "extra": extra,
+    m_sweep, im2_sources, if_im2), each empty unless given, and gm_sweep (True unless given).
+    alters: control lines run before the first analysis (a bench's stand-in on a device)."""
+    values = {"root": ROOT, "blocks": blocks, "prefix": prefix, "extra": extra, "alters": alters,
               "isweep_a": -SWEEP_A, "isweep_b": SWEEP_A, "isweep_step": SWEEP_STEP,
               "gm_sweep": 1 if parts.pop("gm_sweep", True) else 0}
     for key in ("noise_rf", "noise_bb", "m_runs", "m_sweep", "im2_sources", "if_im2"):
@@ -500,11 +501,12 @@ def same_draw(first, second, what, keys=("static_ib_gm", "static_ib_lo"), tol_v=
             raise BlockRunError(f"{what} drew differently: {key} {a:.7g} against {b:.7g} V")
 
 
-def front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm):
+def front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm, alters=""):
     """The front end's two-tone run (the third): front_end_products() of its window."""
     path = pathlib.Path(folder) / "model_rf2.sp"
     path.write_text(deck("model: the front end's two-tone run", header, netlist, fill(BENCH / "core_tran.sp", {
         "root": ROOT, "blocks": blocks_text(p_tone_dbm), "prefix": "rf2", "extra": extra,
+        "alters": alters,
         "tests": "* no test currents: the two RF tones drive the Gm from the source",
         "tstop": f"{RF2_SETTLE + IM2_WINDOW:.9g}",
         **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
@@ -515,7 +517,7 @@ def front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm):
     return front_end_products(t, currents, m, RF2_SETTLE, RF2_SETTLE + IM2_WINDOW)
 
 
-def if_im2_run(folder, header, netlist, blocks, extra, avg, fe):
+def if_im2_run(folder, header, netlist, blocks, extra, avg, fe, alters=""):
     """The IF amplifiers' run (the fourth): {range: (k_I, k_Q)} and the run's phasors. The
     mixer outputs take the currents that the core drove into them in the front end's run
     (fe, from front_end_run), J_p at F_A and F_B; the outputs' tones must come within
@@ -526,7 +528,7 @@ def if_im2_run(folder, header, netlist, blocks, extra, avg, fe):
         currents[(port, "b")] = fe["j"][F_B][n]
     path = pathlib.Path(folder) / "model_im2.sp"
     path.write_text(deck("model: the IF amplifiers' run", header, netlist, avg_deck(
-        blocks, extra, "im2", gm_sweep=False, im2_sources=im2_sources(),
+        blocks, extra, "im2", alters, gm_sweep=False, im2_sources=im2_sources(),
         if_im2=im2_control(currents, "im2"))))
     marks = run_ngspice(path, folder)
     same_draw(avg, marks, "the averaged run and the IF amplifiers' run")
@@ -553,7 +555,7 @@ def if_im2_run(folder, header, netlist, blocks, extra, avg, fe):
 
 
 def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_sweep=False,
-               p_tone_dbm=None):
+               p_tone_dbm=None, alters="", if_run=True):
     """The runs of one sample in `folder`; returns the block parameters as a dict.
 
     tests: [(name, freq, amplitude), ...] for the switching run, names beginning with conv,
@@ -564,7 +566,9 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
     params["bb"] = {range: (f, M_dm)}. p_tone_dbm: the level of the two tones for IIP2 (the
     front end's two-tone run and the IF amplifiers' run), giving params["im2"] = {"fe":
     front_end_products(), "k_if": {range: (k_I, k_Q)}, "p_tone_dbm": level}; None: neither
-    run (no IIP2 figures then)."""
+    run (no IIP2 figures then). alters: control lines run in every deck before its first
+    analysis (a bench's stand-in on a device inside a block). if_run=False leaves out the IF
+    amplifiers' run (params["im2"]["k_if"] zero: the front end's figures alone)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if tests is None:
@@ -572,7 +576,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
     blocks = blocks_text()
     avg_path = folder / "model_avg.sp"
     avg_path.write_text(deck("model: averaged run", header, netlist, avg_deck(
-        blocks, extra, "avg", noise_rf=NOISE_RF if noise else "",
+        blocks, extra, "avg", alters, noise_rf=NOISE_RF if noise else "",
         noise_bb=NOISE_BB if noise else "", m_runs=m_runs("avg"),
         m_sweep=M_SWEEP if m_sweep else "")))
     avg = run_ngspice(avg_path, folder)
@@ -589,7 +593,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
                 raise BlockRunError(f"avg_m_r{r}_{port}.txt: frequencies {freq}, not {F_M}")
             m[(name, port)] = (yi, yq)
     params["m"] = m
-    params["t"] = switching_run(folder, header, netlist, blocks, extra, avg, m, tests) if tests else {}
+    params["t"] = switching_run(folder, header, netlist, blocks, extra, avg, m, tests, alters) if tests else {}
     if m_sweep:
         params["bb"] = {}
         for rng in RANGES:
@@ -597,20 +601,24 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
             params["bb"][rng] = (f, y)
     params["lo"] = {k: avg[k] for k in ("lo_i_hi", "lo_i_lo", "lo_q_hi", "lo_q_lo")}
     if p_tone_dbm is not None:
-        fe = front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm)
-        k_if_found, run = if_im2_run(folder, header, netlist, blocks, extra, avg, fe)
+        fe = front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm, alters)
+        if if_run:
+            k_if_found, run = if_im2_run(folder, header, netlist, blocks, extra, avg, fe, alters)
+        else:
+            k_if_found, run = {rng: (0j, 0j) for rng in RANGES}, {}
         params["im2"] = {"fe": fe, "k_if": k_if_found, "p_tone_dbm": p_tone_dbm, "if_run": run}
     return params
 
 
-def switching_run(folder, header, netlist, blocks, extra, avg, m, tests):
+def switching_run(folder, header, netlist, blocks, extra, avg, m, tests, alters=""):
     """The switching run (the second): {(test, range): (T_I, T_Q), (test, "j"): [J_p]}, each
     test's transfers to the outputs through M and its short-circuit output currents, per
     unit test current."""
     plan = slots(tests)
     tran_path = folder / "model_tran.sp"
     tran_path.write_text(deck("model: switching run", header, netlist, fill(BENCH / "core_tran.sp", {
-        "root": ROOT, "blocks": blocks, "prefix": "tran", "extra": extra, "tests": test_sources(plan),
+        "root": ROOT, "blocks": blocks, "prefix": "tran", "extra": extra, "alters": alters,
+        "tests": test_sources(plan),
         "tstop": f"{plan[-1][5]:.9g}",
         **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
         "v_ib_ifi": f"{avg['v_ib_ifi']:.9g}", "v_ib_ifq": f"{avg['v_ib_ifq']:.9g}"})))
@@ -631,6 +639,44 @@ def switching_run(folder, header, netlist, blocks, extra, avg, m, tests):
             transfers[(name, rng)] = (complex(yi), complex(yq))
         transfers[(name, "j")] = [complex(x / ref) for x in j]
     return transfers
+
+
+def core_device(netlist, drain, gate, source, kind="nfet_01v8"):
+    """The instance name, inside pqm_quad_core, of the switch with these drain, gate and source
+    nets (the core's port or node names, any case; drain and source either way round, as an
+    extraction may write them), read from the netlist that a bench runs (the schematic's XMI1
+    or the extracted core's numbered instance alike). Exactly one must match."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BlockRunError(f"can't read {netlist}: {error}") from None
+    inside, found = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "pqm_quad_core"
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(words) >= 6 \
+                and words[5].lower() == f"sky130_fd_pr__{kind}" \
+                and words[2].lower() == gate.lower() \
+                and sorted(w.lower() for w in (words[1], words[3])) == sorted((drain.lower(), source.lower())):
+            found.append(head)
+    if len(found) != 1:
+        raise BlockRunError(f"{netlist}: {len(found)} switches of pqm_quad_core with drain {drain}, "
+                            f"gate {gate} and source {source}, not one")
+    return found[0]
+
+
+def delvto_shift(device, delta_v):
+    """Control lines that lower a device's threshold by delta_v (its delvto less delta_v) before
+    the first analysis: an offset of delta_v on its gate. device: its path, as xcore.xmi1."""
+    param = f"@m.{device}.msky130_fd_pr__nfet_01v8[delvto]"
+    return "\n".join([f"let vos_was = {param}", f"let vos_now = vos_was - ({delta_v})",
+                      f"alter {param} = $&vos_now"])
 
 
 def signoff_env():

@@ -60,6 +60,7 @@ HDM ndm nda vmxn -0.5
 @@im2_sources@@
 .control
 set num_threads=1
+@@alters@@
 option sparse
 set filetype=ascii
 op

@@ -16,10 +16,10 @@ Vdd vdd 0 {vdd}
 .include @@root@@/benches/inc/clock.spice
 XLGP rfp gp pqm_coil L=22n
 XLGN rfn gn pqm_coil L=22n
-XLSP sp 0 pqm_coil L=5.4n
-XLSN sn 0 pqm_coil L=5.4n
+XLSP sp st pqm_coil L=5.4n
+XLSN sn st pqm_coil L=5.4n
 XBIAS vdd 0 ib_gm ib_lo ib_ifi ib_ifq pqm_bias
-XGM vdd 0 gp gn sp sn gxp gxn ib_gm pqm_gm
+XGM vdd 0 gp gn sp sn st gxp gxn ib_gm pqm_gm
 VMXP xp gxp 0
 VMXN xn gxn 0
 XLO vdd 0 ckp ckn loip loin loqp loqn ib_lo pqm_lo_div2

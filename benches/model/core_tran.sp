@@ -27,6 +27,7 @@ VBIQ ib_ifq 0 dc @@v_ib_ifq@@
 .save i(vhip) i(vhin) i(vhqp) i(vhqn) v(loip) v(loin) v(loqp) v(loqn) v(ib_gm) v(ib_lo)
 .control
 set num_threads=1
+@@alters@@
 op
 let sib_gm = v(ib_gm)
 let sib_lo = v(ib_lo)
