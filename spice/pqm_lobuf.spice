@@ -12,13 +12,13 @@
 .subckt pqm_lobuf VDD VSS INP INN OUTP OUTN IB
 
 * loads
-XRL1 VDD OUTP VSS sky130_fd_pr__res_high_po w=4 l=4.36 $ 455 ohm: 2.94 mA x 455 = 1.34 V pk-pk a side if fully steered, about 1 V at the gates within a half LO period; w 4 for matching
+XRL1 VDD OUTP VSS sky130_fd_pr__res_high_po w=4 l=4.36 $ 455 ohm: 2.45 mA x 455 = 1.11 V pk-pk a side if fully steered, about 0.9 V at the gates within a half LO period; w 4 for matching
 XRL2 VDD OUTN VSS sky130_fd_pr__res_high_po w=4 l=4.36 $ matched to XRL1
 
 * pair
-XM1 OUTN INP T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 1.47 mA a side at the crossing, 15 uA/um: gm/ID 13 row of nfet_01v8 L0.15; wide so that the on side needs little V_GS near triode and the latch's 0.35 V pk-pk a side turns the off side off at 1.62 V
+XM1 OUTN INP T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 1.2 mA a side at the crossing, 13 uA/um: gm/ID 14 row of nfet_01v8 L0.15; wide so that the on side needs little V_GS near triode and the latch's 0.35 V pk-pk a side turns the off side off at 1.62 V
 XM2 OUTP INN T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ matched to XM1
 
 * tail
-XMT T IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=480 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38 $ 120 of the reference's 4 um units, 2.94 mA: gm/ID 12 row of nfet_01v8 L0.5; the current sets the LO's slope at the crossings
+XMT T IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=100 ad=58 as=59.16 pd=429 ps=437.58 $ 100 of the reference's 4 um units, 2.45 mA: gm/ID 12 row of nfet_01v8 L0.5; the current sets the LO's slope at the crossings
 .ends pqm_lobuf

@@ -118,14 +118,15 @@ def test_lo_leak_post_known_power_and_its_checks(tmp_path):
     vd = 0.01 * np.cos(2 * np.pi * 880e6 * t) + 0.002 * np.cos(2 * np.pi * 1.76e9 * t)
     vc = 0.001 * np.cos(2 * np.pi * 880e6 * t)
     write(tmp_path / "lo_leak_out.txt", t, vd, vc)
-    good = "lo_pp 0.7 0.7 0.71 0.69\nif_out 1.0 1.0 1.01 0.99\nvdd 1.8\n"
+    good = "lo_pp 0.7 0.7 0.71 0.69\nif_out 1.0 1.0 1.01 0.99\nvdd 1.8\ngm_tail 0.0052\n"
     (tmp_path / "lo_leak_checks.txt").write_text(good)
     code, figures = run_post("lo_leak_post.py", tmp_path)
     assert code == 0
     assert figures["lo_leak_dbm"] == pytest.approx(10 * math.log10(0.01 ** 2 / 400 / 1e-3), abs=0.01)
     assert figures["lo2_leak_dbm"] == pytest.approx(10 * math.log10(0.002 ** 2 / 400 / 1e-3), abs=0.05)
-    # a dead LO line, an IF output stuck low, a garbled line: no figure
-    for bad in (good.replace("0.69", "0.35"), good.replace("0.99", "0.05"), good.replace("vdd 1.8", "vdd x")):
+    # a dead LO line, an IF output stuck low, a garbled line, a dead tail, no tail line: no figure
+    for bad in (good.replace("0.69", "0.35"), good.replace("0.99", "0.05"), good.replace("vdd 1.8", "vdd x"),
+                good.replace("0.0052", "0.0001"), good.replace("gm_tail 0.0052\n", "")):
         (tmp_path / "lo_leak_checks.txt").write_text(bad)
         code, figures = run_post("lo_leak_post.py", tmp_path)
         assert code != 0 and not figures
