@@ -21,7 +21,7 @@ from pqm import measure  # noqa: E402
 
 CHAIN_DECK = blockruns.ROOT / "benches" / "ssb.sp"
 V_EMF = 0.0126491            # -40 dBm available, as benches/ssb.sp
-WINDOW = (100e-9, 300e-9)    # as benches/ssb.sp's post
+WINDOW = (100e-9, 250e-9)    # as benches/ssb.sp's post
 
 
 def chain_gain_db(folder, header, netlist):

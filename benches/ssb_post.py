@@ -14,7 +14,7 @@ from pqm import measure as m  # noqa: E402
 
 F_IF = 5e6
 V_EMF = 0.0126491   # -40 dBm available from 200 ohm, as in the deck
-WINDOW = (100e-9, 300e-9)
+WINDOW = (100e-9, 250e-9)   # the deck's: 100 ns to settle, then 150 ns (3/4 of a 5 MHz period)
 
 
 def main():

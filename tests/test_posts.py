@@ -75,10 +75,13 @@ def test_chain_post_fails_without_its_record(tmp_path):
     assert code != 0 and not figures
 
 
+SSB_F = 5e6      # the ssb deck's tone less the LO; its record ends at 250 ns
+
+
 def test_ssb_post_known_imbalance(tmp_path):
-    t = np.arange(0, 300.01e-9, 50e-12)
+    t = np.arange(0, 250.01e-9, 50e-12)
     g = 10 ** (0.3 / 20)
-    write(tmp_path / "ssb_out.txt", t, tone(t, 0.1, 0), tone(t, 0.1 * g, -87.0))
+    write(tmp_path / "ssb_out.txt", t, tone(t, 0.1, 0, SSB_F), tone(t, 0.1 * g, -87.0, SSB_F))
     code, figures = run_post("ssb_post.py", tmp_path)
     assert code == 0
     assert figures["ssb_db"] == pytest.approx(m.ssb_db(g, 87.0), abs=0.01)
@@ -86,12 +89,44 @@ def test_ssb_post_known_imbalance(tmp_path):
     assert figures["iq_gain_db"] == pytest.approx(0.3, abs=0.001)
     # the weaker output is I at 0.1 V: 20 log10(0.1 / (0.0126491 / 2)) = 23.979 dB
     assert figures["gain_high_db"] == pytest.approx(23.979, abs=0.01)
+    # Q leading I instead (a swapped LO pair): the image wins, the figure turns negative
+    write(tmp_path / "ssb_out.txt", t, tone(t, 0.1, 0, SSB_F), tone(t, 0.1 * g, 87.0, SSB_F))
+    code, figures = run_post("ssb_post.py", tmp_path)
+    assert code == 0
+    assert figures["iq_phase_deg"] == pytest.approx(-87.0, abs=0.02)
+    assert figures["ssb_db"] == pytest.approx(-m.ssb_db(g, 87.0), abs=0.01)
+
+
+def test_ssb_post_reads_its_own_tone_and_window(tmp_path):
+    # the LO's ripple (132 periods in the window), a DC level and a settling step before the
+    # window's start at 100 ns leave the figures, read over three quarters of a period:
+    # 0.05 V against 0.1 V is -6.021 dB
+    t = np.arange(0, 250.01e-9, 50e-12)
+    extra = 0.4 + 2e-3 * np.cos(2 * np.pi * 880e6 * t) + np.where(t < 99e-9, 0.3, 0.0)
+    write(tmp_path / "ssb_out.txt", t, tone(t, 0.1, 0, SSB_F) + extra, tone(t, 0.05, -90.0, SSB_F) + extra)
+    code, figures = run_post("ssb_post.py", tmp_path)
+    assert code == 0
+    assert figures["gain_high_db"] == pytest.approx(17.959, abs=0.01)
+    assert figures["iq_gain_db"] == pytest.approx(-6.021, abs=0.001)
+
+
+def test_ssb_post_fails_on_missing_short_or_garbled_record(tmp_path):
+    code, figures = run_post("ssb_post.py", tmp_path)
+    assert code != 0 and not figures
+    (tmp_path / "ssb_out.txt").write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    code, figures = run_post("ssb_post.py", tmp_path)
+    assert code != 0 and not figures
+    # a record that stops before the window's end
+    t = np.arange(0, 240e-9, 50e-12)
+    write(tmp_path / "ssb_out.txt", t, tone(t, 0.1, 0, SSB_F), tone(t, 0.1, -90, SSB_F))
+    code, figures = run_post("ssb_post.py", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_ssb_post_gain_is_the_weaker_in_both_orders(tmp_path):
-    t = np.arange(0, 300.01e-9, 50e-12)
+    t = np.arange(0, 250.01e-9, 50e-12)
     for a_i, a_q in ((0.1, 0.05), (0.05, 0.1)):
-        write(tmp_path / "ssb_out.txt", t, tone(t, a_i, 0), tone(t, a_q, -90.0))
+        write(tmp_path / "ssb_out.txt", t, tone(t, a_i, 0, SSB_F), tone(t, a_q, -90.0, SSB_F))
         code, figures = run_post("ssb_post.py", tmp_path)
         assert code == 0
         # 0.05 V against half of 0.0126491 V: 17.959 dB, whichever output is weaker
@@ -236,3 +271,35 @@ def test_pin_sweep_post_fails_on_a_wrong_level_or_a_missing_record(tmp_path):
     write(tmp_path / "pin_sweep_out.txt", t, tone(t, 0.1, 0), tone(t, 0.1, -90), np.full_like(t, 0.1))
     code, figures = run_post("pin_sweep_post.py", tmp_path)
     assert code != 0 and not figures
+
+
+def load_bench_module(name):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def deck_values(name):
+    """The ssb deck's tone (.param frf) and its transient's stop time (s)."""
+    text = (ROOT / "benches" / name).read_text()
+    frf = next(float(line.split("=")[1]) for line in text.splitlines() if line.startswith(".param frf"))
+    tran = next(line.split() for line in text.splitlines() if line.startswith("tran "))
+    return frf, float(tran[2].rstrip("n")) * 1e-9
+
+
+def test_ssb_plan_is_one_plan_in_the_deck_its_post_and_the_model_bench():
+    # the deck's tone at f_LO + 5 MHz and its run to the window's end; the post reads that
+    # tone over that window; the model bench reads the same chain run the same way, and its
+    # conversion test sits at the same frequency
+    from model import blockruns
+    post = load_bench_module("ssb_post")
+    model_bench = load_bench_module("model_bench")
+    frf, t_stop = deck_values("ssb.sp")
+    assert frf - blockruns.F_LO == pytest.approx(post.F_IF) == pytest.approx(blockruns.F_IF)
+    assert post.WINDOW == pytest.approx(model_bench.WINDOW)
+    assert post.WINDOW[1] == pytest.approx(t_stop)
+    # 100 ns to settle, then a whole number of LO periods (132)
+    assert post.WINDOW[0] == pytest.approx(100e-9)
+    assert (post.WINDOW[1] - post.WINDOW[0]) * blockruns.F_LO == pytest.approx(132.0)
