@@ -133,20 +133,61 @@ def test_ssb_post_gain_is_the_weaker_in_both_orders(tmp_path):
         assert figures["gain_high_db"] == pytest.approx(17.959, abs=0.01)
 
 
-def test_p1db_post_known_compression(tmp_path):
-    t = np.arange(0, 1050.01e-9, 50e-12)
-    levels = [-40, -20, -16, -12]
-    gains = [22.5, 22.4, 22.0, 21.5]   # 1 dB down at -12 dBm exactly
-    starts = [0, 300e-9, 550e-9, 800e-9, 1e9]
-    a = np.zeros_like(t)
+def p1db_record(tmp_path, levels, gains_i, gains_q, emf_scale=1.0):
+    """The deck's record: three levels held from 0, 300 and 550 ns, each output's gain per
+    level, and the EMF that ran (emf_scale: a deck whose EMF is not the level it claims)."""
+    t = np.arange(0, 800.01e-9, 50e-12)
+    starts = [0, 300e-9, 550e-9, 1e9]
+    a_i, a_q, emf = (np.zeros_like(t) for _ in range(3))
     for k, level in enumerate(levels):
         inside = (t >= starts[k]) & (t < starts[k + 1])
-        a[inside] = m.emf_for_dbm(level) / 2 * 10 ** (gains[k] / 20)
-    vi = a * np.cos(2 * np.pi * 5e6 * t)
-    write(tmp_path / "p1db_out.txt", t, vi, vi * 1.01)
+        v = m.emf_for_dbm(level)
+        emf[inside] = v * emf_scale
+        a_i[inside] = v / 2 * 10 ** (gains_i[k] / 20)
+        a_q[inside] = v / 2 * 10 ** (gains_q[k] / 20)
+    c = np.cos(2 * np.pi * 5e6 * t)
+    write(tmp_path / "p1db_out.txt", t, a_i * c, -a_q * np.sin(2 * np.pi * 5e6 * t), emf)
+
+
+def test_p1db_post_known_compression_above_16_dbm(tmp_path):
+    # -40, -16, -12 dBm: I 0.4 dB down at -16 and 1.4 at -12 (1 dB at -13.6 dBm); Q 0.5 and
+    # 2.5 dB down (1 dB at -15.0 dBm), the lower
+    p1db_record(tmp_path, [-40, -16, -12], [22.5, 22.1, 21.1], [22.6, 22.1, 20.1])
     code, figures = run_post("p1db_post.py", tmp_path)
     assert code == 0
-    assert figures["p1db_dbm"] == pytest.approx(-12.0, abs=0.05)
+    assert figures["p1db_dbm"] == pytest.approx(-16 + 4 * 0.5 / 2.0, abs=0.02)
+    assert figures["gain_at_12dbm_db"] == pytest.approx(20.1, abs=0.01)
+
+
+def test_p1db_post_known_compression_below_16_dbm(tmp_path):
+    # -40, -16, then -20 dBm: I 1.6 dB down at -16 and 0.4 at -20 (1 dB at -18 dBm); Q only
+    # 0.8 dB down at -16 (its point above -16 dBm): the figure is I's
+    p1db_record(tmp_path, [-40, -16, -20], [22.5, 20.9, 22.1], [22.5, 21.7, 22.3])
+    code, figures = run_post("p1db_post.py", tmp_path)
+    assert code == 0
+    assert figures["p1db_dbm"] == pytest.approx(-18.0, abs=0.02)
+    assert figures["gain_at_20dbm_db"] == pytest.approx(22.1, abs=0.01)
+    # a staircase to -12 dBm on which neither output comes 1 dB down has no figure
+    p1db_record(tmp_path, [-40, -16, -12], [22.5, 22.1, 21.7], [22.5, 22.3, 21.8])
+    code, figures = run_post("p1db_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_p1db_post_fails_on_a_wrong_level_or_a_missing_record(tmp_path):
+    code, figures = run_post("p1db_post.py", tmp_path)
+    assert code != 0 and not figures
+    # an EMF twice the level's (6 dB off), a plan whose second level is not -16 dBm
+    p1db_record(tmp_path, [-40, -16, -12], [22.5, 22.1, 21.1], [22.6, 22.1, 20.1], emf_scale=2.0)
+    code, figures = run_post("p1db_post.py", tmp_path)
+    assert code != 0 and not figures
+    p1db_record(tmp_path, [-40, -20, -12], [22.5, 22.1, 21.1], [22.6, 22.1, 20.1])
+    code, figures = run_post("p1db_post.py", tmp_path)
+    assert code != 0 and not figures
+    # the old four-level record's layout (two traces, no EMF)
+    t = np.arange(0, 800.01e-9, 50e-12)
+    write(tmp_path / "p1db_out.txt", t, np.cos(t), np.sin(t))
+    code, figures = run_post("p1db_post.py", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_lo_leak_post_known_power_and_its_checks(tmp_path):
