@@ -11,7 +11,8 @@
 * at the end of the second window; the control section reads both outputs' tones over the
 * first two windows (the 5 MHz Fourier integral on the simulator's points), sets the third
 * level and resumes. Sources and loads as in chain; HG high. The EMF that ran is written
-* beside the outputs, so the post reads each window's level from it.
+* beside the outputs, so the post reads each window's level from it. The deck prints the Gm
+* pair's and tail's least V_DS - V_DSAT at -16 dBm (headroom_gm_p1db_mv, headroom_tail_p1db_mv).
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice
 .include spice/pqm_ifamp.spice
@@ -38,6 +39,9 @@ Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top
 .include benches/inc/loads.spice
 .ic v(xdut.xlo.lqn)=0.9
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(env)
+.save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 stop when time > 550n
@@ -76,6 +80,22 @@ else
 end
 delete all
 resume
+* the Gm's room at the -16 dBm level (within 2 dB of P1dB at every corner), 350 to 550 ns: the
+* least V_DS - V_DSAT of its pair and of its tail, mV (a measure that fails reads -1000 mV)
+let headroom_gm_p1db_mv = 1e6
+foreach dev xgm.xm1 xgm.xm2
+  let hdev = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let hmin = -1
+  meas tran hmin min hdev from=350n to=550n
+  if 1000*hmin lt headroom_gm_p1db_mv
+    let headroom_gm_p1db_mv = 1000*hmin
+  end
+end
+let htail = @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hmin = -1
+meas tran hmin min htail from=350n to=550n
+let headroom_tail_p1db_mv = 1000*hmin
+print headroom_gm_p1db_mv headroom_tail_p1db_mv
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)
 let emf = v(env)
