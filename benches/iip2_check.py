@@ -24,8 +24,8 @@ the IF amplifier's product (iip2_model_fe_dbm), the quasi-static form's
 
 With --gate (the bench iip2_gate: mismatch samples, no bench imbalance): the same
 comparison on the sample's own mismatch, both ranges (the high range's window 300 to
-700 ns, HG low from 700 ns, the low range's window 900 to 1300 ns: 300 and 200 ns to
-settle, for the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
+700 ns, HG low from 700 ns, the low range's window 1000 to 1400 ns: 300 ns to settle in
+each, for the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
 (gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, the model's without the IF
 amplifier's product, gate_<out>_<range>_model_fe_dbm, and the quasi-static form's front end,
 gate_<out>_<range>_model_sweep_fe_dbm), and iip2_gate_tr_dbm (the
@@ -45,21 +45,37 @@ from model import blockruns, pqm_model  # noqa: E402
 from pqm import measure  # noqa: E402
 
 DECK = blockruns.ROOT / "benches" / "iip2_check.sp"
+F1, F2 = blockruns.F_B, blockruns.F_A   # the tones' outputs, 7.5 and 12.5 MHz; the product at 5 MHz
+WINDOW_S = blockruns.IM2_WINDOW         # 400 ns: a whole period of 2.5 MHz
+# the gate's chain transient: the high range from the operating point, HG falls at the high
+# window's end, then the low range. Each settle is the shortest of 100, 200 and 300 ns whose
+# difference products read within 0.1 dB of 300 ns's in samples 1 and 2 at ss_cold: in the
+# high range 200 ns read them up to 4.5 dB off, in the low range up to 1.9 dB
+GATE_SETTLE_HIGH = 300e-9
+GATE_SETTLE_LOW = 300e-9
+GATE_SWITCH = GATE_SETTLE_HIGH + WINDOW_S
+GATE_END = GATE_SWITCH + GATE_SETTLE_LOW + WINDOW_S
+GATE_WINDOWS = {"high": (GATE_SETTLE_HIGH, GATE_SWITCH),
+                "low": (GATE_SWITCH + GATE_SETTLE_LOW, GATE_END)}
+
+
+def ns(t):
+    return f"{t * 1e9:.6g}n"
+
+
 # the gate's changes to the deck: no bench imbalance, -35 dBm tones, both ranges
 GATE_EDITS = {
     ".param vemf = 0.0400000": ".param vemf = 0.0224937",
     "RSHT vdd xdut.ip 15.68k": "* (the gate: no bench imbalance, the sample's mismatch alone)",
     "Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top":
-        "Vhg hg 0 pwl(0 {vdd} 700n {vdd} 700.1n 0)\n"
+        f"Vhg hg 0 pwl(0 {{vdd}} {ns(GATE_SWITCH)} {{vdd}} {ns(GATE_SWITCH + 0.1e-9)} 0)\n"
         "Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top",
-    "tran 50p 500n 0 25p": "tran 50p 1300n 0 25p",
+    "tran 50p 500n 0 25p": f"tran 50p {ns(GATE_END)} 0 25p",
 }
 GATE_P_TONE_DBM = blockruns.P_TONE_DBM     # -35 dBm, as the IF amplifiers' run
-GATE_WINDOWS = {"high": (300e-9, 700e-9), "low": (900e-9, 1300e-9)}
 SHUNT = "* the stated test imbalance (bench only): RL at IP shunted 2 %\nRSHT vdd ip 15.68k"
 P_TONE_DBM = -30.0
-F1, F2 = blockruns.F_B, blockruns.F_A   # the tones' outputs, 7.5 and 12.5 MHz; the product at 5 MHz
-WINDOW = (100e-9, 500e-9)       # a whole period of 2.5 MHz
+WINDOW = (100e-9, 500e-9)       # the deck's: 100 ns to settle, then a whole period of 2.5 MHz
 
 
 def edited(text, edits):

@@ -76,15 +76,19 @@ TIMEOUT_S = 900
 # IM2 (the front end's two-tone run and the IF amplifiers' run): two tones at the rows' level
 F_A, F_B = 12.5e6, 7.5e6   # the tones' outputs (f_LO + 12.5 and f_LO + 7.5 MHz at the input);
                            # their difference product at F_A - F_B = 5 MHz. All three are in F_M.
+                           # Their third-order products fall at 2.5 and 17.5 MHz, off the product.
+                           # Tones at 10 and 15 MHz (a 200 ns period) would put 2 F_B - F_A on
+                           # it: in samples 1, 2 and 25 at ss_cold the front end's third-order
+                           # product there is 9 to 23 dB above its mismatch IM2
 P_TONE_DBM = -35.0         # each tone's available power at the input: the test level of the rows
 R_SOURCE_OHM = 200.0       # the RF source, differential
 RF2_SETTLE = 30e-9         # the front end's run from its operating point: the divider's start
                            # from .ic and the input network (Q of about 1, a few ns)
 IM2_STEP = 0.5e-9          # no RF in this run, 25 MHz at most: at tt without mismatch (products
                            # 100 dB under the tones) 0.25 ns read k_if within 2 %, 1 ns 13 % off
-IM2_SETTLE = 300e-9        # from the operating point: the 15 MHz pole and the amplifiers' loops
-                           # (100 ns read a low range's product up to 21 dB high, 300 and 500 ns
-                           # the same to 0.1 dB)
+IM2_SETTLE = 200e-9        # from the operating point: the 15 MHz pole and the amplifiers' loops
+                           # (in samples 1, 2 and 25 at ss_cold 100 ns read the products up to
+                           # 20 dB off, 200 ns within 0.1 dB of 300 ns in every output and range)
 IM2_WINDOW = 400e-9        # one period of 2.5 MHz: whole periods of 5, 7.5 and 12.5 MHz and of
                            # every product of the two tones up to the third order
 IM2_TONE_TOL = 0.1         # the IF run's output tones against the front end's run's (the drive's check): 0.8 dB

@@ -422,3 +422,52 @@ def test_each_test_window_holds_whole_periods_of_its_output():
     assert abs(br.phasor(t, y, 7.5e6, 0, 400e-9)) == pytest.approx(1e-6, rel=1e-3)
     with pytest.raises(br.BlockRunError):
         br.window_for(7.3e6)
+
+
+def test_the_tone_plan():
+    # two tones at 12.5 and 7.5 MHz, their product at 5 MHz, the conversion test at 5 MHz
+    # (the ssb bench's tone): each is a point of M
+    assert (br.F_A, br.F_B, br.F_IF) == (12.5e6, 7.5e6, 5e6)
+    assert br.F_A - br.F_B == br.F_IF
+    for f in (br.F_A, br.F_B, br.F_A - br.F_B, br.F_IF):
+        assert min(abs(x - f) for x in br.F_M) < 1.0
+    assert "ac lin 4 5e+06 1.25e+07" in br.m_runs("avg")
+    # the two-tone runs' window holds whole periods of the tones, of every product up to the
+    # third order and of the LO (352 periods)
+    products = [br.F_A, br.F_B, br.F_A - br.F_B, br.F_A + br.F_B, 2 * br.F_A, 2 * br.F_B,
+                2 * br.F_A - br.F_B, 2 * br.F_B - br.F_A, br.F_LO, br.F_LO + br.F_A]
+    for f in products:
+        cycles = f * br.IM2_WINDOW
+        assert cycles == pytest.approx(round(cycles), abs=1e-6) and round(cycles) > 0
+    # no third-order product on the difference product or on a tone (tones at 10 and 15 MHz
+    # would put 2 x 10 - 15 = 5 MHz on the product)
+    for f3 in (abs(2 * br.F_B - br.F_A), abs(2 * br.F_A - br.F_B)):
+        assert min(abs(f3 - f) for f in (br.F_A - br.F_B, br.F_A, br.F_B)) > 1e6
+    # the IF amplifiers' run: both ranges, each settle and window long (test_k_if reads its
+    # synthetic product over the same window)
+    text = br.im2_control({(p, t): 1e-6 for p in br.PORTS for t in "ab"}, "im2")
+    assert text.count(f"tran {br.IM2_STEP:.6g} {br.IM2_SETTLE + br.IM2_WINDOW:.9g} ") == 2
+    assert br.IM2_SETTLE == pytest.approx(200e-9)
+
+
+def test_the_gate_plan_fits_its_deck():
+    # the gate's edits each find their line in benches/iip2_check.sp once; the high window
+    # ends where HG falls, the low window starts a settle later and ends with the run; each
+    # window is the two-tone runs' 400 ns (whole periods of the tones and the product)
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("iip2_check", br.ROOT / "benches" / "iip2_check.py")
+    check = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(check)
+    text = check.edited(check.DECK.read_text(), check.GATE_EDITS)
+    (h0, h1), (l0, l1) = check.GATE_WINDOWS["high"], check.GATE_WINDOWS["low"]
+    assert h1 - h0 == pytest.approx(br.IM2_WINDOW) and l1 - l0 == pytest.approx(br.IM2_WINDOW)
+    assert h0 == pytest.approx(check.GATE_SETTLE_HIGH) and l0 - h1 == pytest.approx(check.GATE_SETTLE_LOW)
+    assert f"pwl(0 {{vdd}} {h1 * 1e9:.6g}n {{vdd}}" in text
+    assert f"tran 50p {l1 * 1e9:.6g}n 0 25p" in text
+    assert "RSHT" not in text.split("* (the gate")[1]
+    # the deck's tones are the model's: f_LO + F_B and f_LO + F_A
+    assert f".param f1 = {(br.F_LO + br.F_B) / 1e6:g}e6" in text
+    assert f".param f2 = {(br.F_LO + br.F_A) / 1e6:g}e6" in text
+    # an edit whose line is missing fails
+    with pytest.raises(br.BlockRunError):
+        check.edited(text, check.GATE_EDITS)
