@@ -1,7 +1,7 @@
 * startup: pqm_bias alone from a supply ramp, 1 us and 100 us, two copies in one transient
 * Each copy has its own supply: an ideal PWL ramp from 0 to {vdd} behind 1 ohm (source
 * impedance). Loads: each output into a copy of its receiver (pqm_gm's gate lift, high_po
-* w 5.73 l 17.6, over its tail's reference diode, nfet_01v8 W=200 L=0.5; pqm_lo_div2's diode
+* w 5.73 l 17.7, over its tail's reference diode, nfet_01v8 W=280 L=0.5; pqm_lo_div2's diode
 * W=16 L=0.5; each pqm_ota's W=4 L=0.5). Zero-volt
 * sources read each output's current and the supply current.
 * Writes (wrdata, in the run folder): startup_fast.txt and startup_slow.txt, each with the
@@ -19,8 +19,8 @@ Va1 gm1 dgm1 0
 Vb1 lo1 dlo1 0
 Vc1 ifi1 difi1 0
 Vd1 ifq1 difq1 0
-XRa1 dgm1 tgm1 0 sky130_fd_pr__res_high_po w=5.73 l=17.6
-XLa1 tgm1 tgm1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+XRa1 dgm1 tgm1 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
+XLa1 tgm1 tgm1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=280 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 XLb1 dlo1 dlo1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XLc1 difi1 difi1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLd1 difq1 difq1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,8 +33,8 @@ Va2 gm2 dgm2 0
 Vb2 lo2 dlo2 0
 Vc2 ifi2 difi2 0
 Vd2 ifq2 difq2 0
-XRa2 dgm2 tgm2 0 sky130_fd_pr__res_high_po w=5.73 l=17.6
-XLa2 tgm2 tgm2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+XRa2 dgm2 tgm2 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
+XLa2 tgm2 tgm2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=280 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 XLb2 dlo2 dlo2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XLc2 difi2 difi2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLd2 difq2 difq2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

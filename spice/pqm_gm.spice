@@ -16,9 +16,9 @@ XM1 XP GP SP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=
 XM2 XN GN SN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ matched to XM1
 
 * tail and its reference
-XMT ST TB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=3000 nf=300 ad=435 as=437.9 pd=3087 ps=3107.58 $ 5.0 mA at tt, 1.7 uA/um: gm/ID 17 row of nfet_01v8 L0.5, V_DSAT about 0.09 V; L 0.5 so that its current holds at 0.2 V of V_DS against its diode's 0.65 V
-XMTD TB TB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=210 nf=21 ad=31.9 as=31.9 pd=226.38 ps=226.38 $ tail's reference diode, 392 uA (IB): 21 of its 10 um fingers to the tail's 300, 5.0 mA in the running chain at tt
-XRLS IB TB VSS sky130_fd_pr__res_high_po w=5.73 l=17.6 $ gate lift, about 1.05 kohm x 392 uA = 0.41 V: ST = V(TB) + lift - V_GS(pair), which splits the drains' room between the pair and the tail (each 60 mV or more over V_DSAT at every corner)
+XMT ST TB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4000 nf=400 ad=580 as=582.9 pd=4116 ps=4136.58 $ 5.0 mA at tt, 1.25 uA/um: gm/ID 18 row of nfet_01v8 L0.5, V_DSAT about 0.09 V; L 0.5 so that its current holds at 0.2 V of V_DS against its diode's 0.65 V
+XMTD TB TB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=280 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7 $ tail's reference diode, 392 uA (IB): 28 of its 10 um fingers to the tail's 400, 5.0 mA in the running chain at tt
+XRLS IB TB VSS sky130_fd_pr__res_high_po w=5.73 l=17.7 $ gate lift, about 1.05 kohm x 392 uA = 0.41 V: ST = V(TB) + lift - V_GS(pair), which splits the drains' room between the pair and the tail (each 60 mV or more over V_DSAT at every corner)
 
 * gate bias
 XRBP IB GP VSS sky130_fd_pr__res_high_po w=0.69 l=44 $ 21 kohm, far above the gate's resonant impedance (about 64 ohm), so little noise
