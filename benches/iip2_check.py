@@ -2,14 +2,19 @@
 the gate on mismatch samples.
 
 Default (the project's row iip2_check, at one corner): both sides see the same circuit, the
-whole IP with RL at IP shunted 2 % by a bench resistor (RSHT, 15.68 kohm from VDD to IP;
-never in the product), high range, I output. A convention slip in the model (IM2 halved
-or doubled) reads 6 dB.
+whole IP with a stated test imbalance applied by the bench, never in the product: an offset
+of 4 mV on the gate of the I quad's switch from SIP to IP (gate LOIP), its threshold
+lowered by the same through its delvto before the first analysis, the switch found by its
+nets in the netlist that runs (XMI1 in the schematic, a numbered instance in the extracted
+core); high range, I output. A switch's offset acts on the RF current and on what is left
+of the Gm's common-mode product, as mismatch does; its product stands well over the
+circuit's own floor at tt. A convention slip in the model (IM2 halved or doubled) reads
+6 dB.
 - Transistors: benches/iip2_check.sp, two tones of -30 dBm each at f_LO + 7.5 and
   f_LO + 12.5 MHz; IIP2 = P + 20 log10(A_tone / A_IM2) (pqm/measure.py, iip2_dbm), with
   A_tone the geometric mean of the two tones' outputs (7.5 and 12.5 MHz) and A_IM2 the
   difference product's (5 MHz).
-- Model: the block runs of model/blockruns.py with the same shunt: the front end's two-tone
+- Model: the block runs of model/blockruns.py with the same offset: the front end's two-tone
   run at the same tone plan and level (its held outputs' currents through M: each output's
   tones and the front end's own product) and the IF amplifiers' run driven by those tones
   (k_if); IIP2 from model/pqm_model.py's two-tone form, the tones' geometric mean against
@@ -48,11 +53,12 @@ DECK = blockruns.ROOT / "benches" / "iip2_check.sp"
 F1, F2 = blockruns.F_B, blockruns.F_A   # the tones' outputs, 7.5 and 12.5 MHz; the product at 5 MHz
 WINDOW_S = blockruns.IM2_WINDOW         # 400 ns: a whole period of 2.5 MHz
 # the gate's chain transient: the high range from the operating point, HG falls at the high
-# window's end, then the low range. Each settle is the shortest of 100, 200 and 300 ns whose
-# difference products read within 0.1 dB of 300 ns's in samples 1 and 2 at ss_cold: in the
-# high range 200 ns read them up to 4.5 dB off, in the low range up to 1.9 dB
+# window's end, then the low range. In samples 1 and 2 at ss_cold the high range's products
+# after 200 ns of settling read up to 4.5 dB off those after 300 ns; in the low range, products
+# of a few uV wander by 0.3 to 4 dB between settles of 200 and 500 ns, so no settle reads
+# them within 0.1 dB of a longer one, and 200 ns is kept there
 GATE_SETTLE_HIGH = 300e-9
-GATE_SETTLE_LOW = 300e-9
+GATE_SETTLE_LOW = 200e-9
 GATE_SWITCH = GATE_SETTLE_HIGH + WINDOW_S
 GATE_END = GATE_SWITCH + GATE_SETTLE_LOW + WINDOW_S
 GATE_WINDOWS = {"high": (GATE_SETTLE_HIGH, GATE_SWITCH),
@@ -66,14 +72,13 @@ def ns(t):
 # the gate's changes to the deck: no bench imbalance, -35 dBm tones, both ranges
 GATE_EDITS = {
     ".param vemf = 0.0400000": ".param vemf = 0.0224937",
-    "RSHT vdd xdut.ip 15.68k": "* (the gate: no bench imbalance, the sample's mismatch alone)",
     "Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top":
         f"Vhg hg 0 pwl(0 {{vdd}} {ns(GATE_SWITCH)} {{vdd}} {ns(GATE_SWITCH + 0.1e-9)} 0)\n"
         "Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top",
     "tran 50p 500n 0 25p": f"tran 50p {ns(GATE_END)} 0 25p",
 }
 GATE_P_TONE_DBM = blockruns.P_TONE_DBM     # -35 dBm, as the IF amplifiers' run
-SHUNT = "* the stated test imbalance (bench only): RL at IP shunted 2 %\nRSHT vdd ip 15.68k"
+SWITCH_OFFSET_V = 0.004        # the stated test imbalance: the I quad's switch from SIP to IP
 P_TONE_DBM = -30.0
 WINDOW = (100e-9, 500e-9)       # the deck's: 100 ns to settle, then a whole period of 2.5 MHz
 
@@ -87,11 +92,25 @@ def edited(text, edits):
     return text
 
 
+def switch_offset(netlist, where):
+    """Control lines that put the stated offset on the I quad's switch from SIP to IP, its
+    instance found in the netlist; where: the core's path ("xcore." in the block runs,
+    "xdut.xcore." in the chain)."""
+    device = blockruns.core_device(netlist, "ip", "loip", "sip")
+    return blockruns.delvto_shift(f"{where}{device}", SWITCH_OFFSET_V)
+
+
 def transistor_iip2(folder, header, netlist, gate=False):
-    """{(output, range): (IIP2 dBm, tone amplitude, IM2 amplitude)} from the two-tone chain."""
+    """{(output, range): (IIP2 dBm, tone amplitude, IM2 amplitude)} from the two-tone chain:
+    the gate's plan, or the check's with its stated offset."""
     path = pathlib.Path(folder) / "iip2_check_chain.sp"
     text = blockruns.bench_deck(DECK, header, netlist)
-    path.write_text(edited(text, GATE_EDITS) if gate else text)
+    if gate:
+        text = edited(text, GATE_EDITS)
+    else:
+        text = edited(text, {"set num_threads=1": "set num_threads=1\n"
+                             + switch_offset(netlist, "xdut.xcore.")})
+    path.write_text(text)
     blockruns.run_ngspice(path, folder, marks=False)
     t, outputs = measure.read_wrdata(os.path.join(folder, "iip2_check_out.txt"), 2)
     windows = GATE_WINDOWS if gate else {"high": WINDOW}
@@ -105,7 +124,7 @@ def transistor_iip2(folder, header, netlist, gate=False):
     return found
 
 
-def model_iip2(folder, header, netlist, extra, p_tone_dbm):
+def model_iip2(folder, header, netlist, alters, p_tone_dbm):
     """{(output, range): (IIP2 dBm, the front end's alone, the quasi-static form's front end)}
     from the block runs at the check's tone plan and level: the model's two-tone form (the
     front end's two-tone run and the IF amplifiers' run), and, for the record, the
@@ -114,7 +133,7 @@ def model_iip2(folder, header, netlist, extra, p_tone_dbm):
     tests = [("conv1", blockruns.F_LO + F1, 20e-6), ("conv2", blockruns.F_LO + F2, 20e-6),
              ("dd", F2 - F1, 50e-6), ("cd", F2 - F1, 100e-6)]
     params = blockruns.run_sample(pathlib.Path(folder) / "model", header, netlist,
-                                  tests=tests, extra=extra, p_tone_dbm=p_tone_dbm)
+                                  tests=tests, alters=alters, p_tone_dbm=p_tone_dbm)
     params["t"][("conv", "high")] = params["t"][("conv1", "high")]
     params["t"][("conv", "low")] = params["t"][("conv1", "low")]
     fig = pqm_model.figures(params)
@@ -152,8 +171,8 @@ def main():
         return
     if sys.argv[1:]:
         raise blockruns.BlockRunError(f"unknown arguments {sys.argv[1:]}")
-    model = {rng: v for (name, rng), v in model_iip2(folder, header, netlist, SHUNT, P_TONE_DBM).items()
-             if name == "i"}
+    model = {rng: v for (name, rng), v in model_iip2(
+        folder, header, netlist, switch_offset(netlist, "xcore."), P_TONE_DBM).items() if name == "i"}
     tr, a_tone, a_im2 = transistor_iip2(folder, header, netlist)[("i", "high")]
     print(f"iip2_tone_out_v = {a_tone:.5f}")
     print(f"iip2_im2_out_v = {a_im2:.4e}")

@@ -1,13 +1,14 @@
 * iip2_check: the chain's IIP2 from a two-tone transient, with a stated test imbalance
 *
 * The whole IP (pqm_top) at one corner, high range, as the chain bench, with one change that
-* is the bench's, never the product's: the I side's positive load, RL at IP (320 ohm), is
-* shunted by RSHT = 49 x 320 ohm = 15.68 kohm, so that it reads 2 % low (design-review M3).
+* is the bench's, never the product's: benches/iip2_check.py puts a 4 mV offset on the gate
+* of the I quad's switch from SIP to IP (its threshold lowered through delvto in the control
+* section, before the first analysis).
 * Two tones, each -30 dBm available from the 200 ohm source, at f_LO + 7.5 MHz and
 * f_LO + 12.5 MHz: the I output holds them at 7.5 and 12.5 MHz and their difference product
 * at 5 MHz (the third-order products fall at 2.5 and 17.5 MHz). 100 ns to settle from the
 * operating point, then one 400 ns window (a whole period of each). benches/iip2_check.py runs
-* this deck beside the model's block runs with the same shunt and prints both IIP2s.
+* this deck beside the model's block runs with the same offset and prints both IIP2s.
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice
 .include spice/pqm_ifamp.spice
@@ -27,8 +28,6 @@ Can rn1 rfn 100p
 .include benches/inc/clock.spice
 Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top
 .include benches/inc/loads.spice
-* the stated test imbalance (bench only): RL at IP shunted 2 %
-RSHT vdd xdut.ip 15.68k
 .ic v(xdut.xlo.lqn)=0.9
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 .control

@@ -464,10 +464,34 @@ def test_the_gate_plan_fits_its_deck():
     assert h0 == pytest.approx(check.GATE_SETTLE_HIGH) and l0 - h1 == pytest.approx(check.GATE_SETTLE_LOW)
     assert f"pwl(0 {{vdd}} {h1 * 1e9:.6g}n {{vdd}}" in text
     assert f"tran 50p {l1 * 1e9:.6g}n 0 25p" in text
-    assert "RSHT" not in text.split("* (the gate")[1]
+    assert "alter @m" not in text    # the gate has no bench imbalance
     # the deck's tones are the model's: f_LO + F_B and f_LO + F_A
     assert f".param f1 = {(br.F_LO + br.F_B) / 1e6:g}e6" in text
     assert f".param f2 = {(br.F_LO + br.F_A) / 1e6:g}e6" in text
     # an edit whose line is missing fails
     with pytest.raises(br.BlockRunError):
         check.edited(text, check.GATE_EDITS)
+
+
+def test_the_check_finds_its_switch_by_its_nets(tmp_path):
+    # the stated offset goes on the switch from SIP to IP with its gate on LOIP: XMI1 in the
+    # schematic, a numbered instance in an extracted core whose drain and source may be
+    # written either way round; none or two such switches, or no file, fail
+    assert br.core_device(br.ROOT / "spice" / "pqm_quad_core.spice", "ip", "loip", "sip") == "xmi1"
+    assert br.core_device(br.ROOT / "spice" / "pqm_quad_core.spice", "in", "loin", "sip") == "xmi2"
+    core = (".subckt pqm_quad_core VDD VSS XP XN LOIP LOIN LOQP LOQN IP IN QP QN\n"
+            "X7 sip LOIP IP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8\n"
+            "X8 IN LOIP sin VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8\n"
+            "X9 XP sip sky130_fd_pr__res_generic_po w=20 l=7.3\n.ends pqm_quad_core\n")
+    (tmp_path / "one.spice").write_text(core)
+    assert br.core_device(tmp_path / "one.spice", "ip", "loip", "sip") == "x7"
+    (tmp_path / "two.spice").write_text(core.replace("X8 IN LOIP sin", "X8 IP LOIP sip"))
+    (tmp_path / "outside.spice").write_text(core.replace(".subckt pqm_quad_core", ".subckt other"))
+    for bad in ("two.spice", "outside.spice", "missing.spice"):
+        with pytest.raises(br.BlockRunError):
+            br.core_device(tmp_path / bad, "ip", "loip", "sip")
+    # the offset lowers the threshold: delvto less the offset, before the first analysis
+    lines = br.delvto_shift("xcore.x7", 0.004).splitlines()
+    assert lines[0] == "let vos_was = @m.xcore.x7.msky130_fd_pr__nfet_01v8[delvto]"
+    assert lines[1] == "let vos_now = vos_was - (0.004)"
+    assert lines[2] == "alter @m.xcore.x7.msky130_fd_pr__nfet_01v8[delvto] = $&vos_now"
