@@ -10,7 +10,7 @@
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 25 uA diode, 3.1 uA/um, gm/ID 15 row of nfet_01v8 L0.5: the unit of every tail
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=112 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7 $ stage-1 tail, 14 units, 350 uA; with XMTQ 470 uA, V_DSAT 0.105 V
 XMTQ TAIL TQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ tail's other 5 units, 120 uA, gm 1.8 mS: XCQ1/2 drive its gate with the stage-1 drains' CM, so from 2 MHz up the tail holds that CM near 1 kohm
-XRQ IB TQ VSS sky130_fd_pr__res_high_po w=0.35 l=215 $ about 200 kohm (high_po: the kit's xhigh_po loses its temperature coefficient in ngspice): XMTQ's DC gate at IB's, the CM coupling's corner near 1.5 MHz
+XRQ IB TQ VSS sky130_fd_pr__res_high_po w=0.35 l=215 $ about 200 kohm: XMTQ's DC gate at IB's, the CM coupling's corner near 1.5 MHz
 XMTF CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ CMFB tail, fixed half, 10 uA from IB
 XMTC CTAIL NR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ CMFB tail, tracking half, 12 uA: XMRD's mirror, gm/ID 18 row of nfet_01v8 L1
 
