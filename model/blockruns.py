@@ -416,10 +416,18 @@ def im2_sources():
     return "\n".join(lines)
 
 
-def im2_control(currents, prefix):
+def im2_control(currents, prefix, held_dc=None, hold_v=None):
     """The third run's transients. currents: {(port, tone): phasor (A)} pushed into each mixer
     output (i = Re(c e^{j w t})). A SIN source of amplitude |c| and phase arg c + 90 degrees
-    is |c| sin(w t + arg c + pi/2) = Re(c e^{j w t})."""
+    is |c| sin(w t + arg c + pi/2) = Re(c e^{j w t}).
+
+    held_dc, hold_v: {port: A} and {port: V}, the mean current that the running core gave each
+    held output in the front end's run and the holds' levels there. With them the sinks are
+    set so that each mixer output takes, at that level, what the running core gives it: an
+    operating point with the outputs held at hold_v reads what the core's loads give each
+    node (its switches off), i(vcxx), and each sink draws that less held_dc. The DC offset
+    that the switches' offsets leave at the IF amplifiers' inputs with the LO running is then
+    in this run, where M's sinks (half a side's current each) would leave it out."""
     tstop = IM2_SETTLE + IM2_WINDOW
     lines = ["* the IF amplifiers' own IM2: M's state (switches off, DC in the sinks), the bench",
              "* clock held at its level of time zero (no edges: the time step is the tones' own),",
@@ -427,6 +435,18 @@ def im2_control(currents, prefix):
              "* its own operating point",
              "alter @vckp[pulse] = [ 0.6 0.6 0 40p 40p 1 2 ]",
              "alter @vckn[pulse] = [ 0.6 0.6 0 40p 40p 1 2 ]"]
+    if (held_dc is None) != (hold_v is None):
+        raise BlockRunError("the IF amplifiers' run needs both the held currents and the holds' levels")
+    if held_dc is not None:
+        lines.append("* the sinks: what the loads give each output at the holds' level less what the running core gave it")
+        for port in PORTS:
+            lines += [f"alter vmh{port} dc = {hold_v[port]:.9g}", f"alter rmh{port} = 1e-3"]
+        lines.append("op")
+        for port in PORTS:
+            lines += [f"let sink_{port} = i(vc{port}) - ({held_dc[port]:.9g})",
+                      f"echo \"mb if_sink_{port} $&sink_{port}\""]
+        for port in PORTS:
+            lines += [f"alter is{port} dc = $&sink_{port}", f"alter rmh{port} = 1e12"]
     for port in PORTS:
         for tone, freq in (("a", F_A), ("b", F_B)):
             c = complex(currents[(port, tone)])
@@ -467,15 +487,17 @@ def to_outputs(m, j, f):
 
 
 def front_end_products(t, currents, m, t0, t1):
-    """The front end's two-tone run read: {"j": {f: [J_p]}, "y_a", "y_b", "p_fe": {range:
-    (I, Q)}}: each held output's current at F_A, F_B and F_A - F_B over [t0, t1], and their
-    outputs through M."""
+    """The front end's two-tone run read: {"j": {f: [J_p]}, "dc": [mean J_p], "y_a", "y_b",
+    "p_fe": {range: (I, Q)}}: each held output's current at F_A, F_B and F_A - F_B over
+    [t0, t1] and its mean there (half the phasor at zero frequency), and their outputs
+    through M."""
     j = {f: [complex(phasor(t, c, f, t0, t1)) for c in currents] for f in (F_A, F_B, F_A - F_B)}
+    dc = [float(phasor(t, c, 0.0, t0, t1).real) / 2 for c in currents]
     for f in (F_A, F_B):
         largest = max(abs(x) for x in j[f])
         if not largest > 0 or min(abs(x) for x in j[f]) < 0.01 * largest:
             raise BlockRunError(f"the front end's run: a held output without its tone at {f:.4g} Hz")
-    return {"j": j, "y_a": to_outputs(m, j[F_A], F_A), "y_b": to_outputs(m, j[F_B], F_B),
+    return {"j": j, "dc": dc, "y_a": to_outputs(m, j[F_A], F_A), "y_b": to_outputs(m, j[F_B], F_B),
             "p_fe": to_outputs(m, j[F_A - F_B], F_A - F_B)}
 
 
@@ -533,7 +555,8 @@ def if_im2_run(folder, header, netlist, blocks, extra, avg, fe, alters=""):
     path = pathlib.Path(folder) / "model_im2.sp"
     path.write_text(deck("model: the IF amplifiers' run", header, netlist, avg_deck(
         blocks, extra, "im2", alters, gm_sweep=False, im2_sources=im2_sources(),
-        if_im2=im2_control(currents, "im2"))))
+        if_im2=im2_control(currents, "im2", {p: fe["dc"][n] for n, p in enumerate(PORTS)},
+                           {p: avg["v_" + p] for p in PORTS}))))
     marks = run_ngspice(path, folder)
     same_draw(avg, marks, "the averaged run and the IF amplifiers' run")
     # the IF amplifiers' draw shows in M's operating point: the mixer outputs sit on R1 into

@@ -495,3 +495,29 @@ def test_the_check_finds_its_switch_by_its_nets(tmp_path):
     assert lines[0] == "let vos_was = @m.xcore.x7.msky130_fd_pr__nfet_01v8[delvto]"
     assert lines[1] == "let vos_now = vos_was - (0.004)"
     assert lines[2] == "alter @m.xcore.x7.msky130_fd_pr__nfet_01v8[delvto] = $&vos_now"
+
+
+def test_the_if_run_takes_the_running_cores_dc():
+    # with the front end's held currents and the holds' levels, the IF amplifiers' run first
+    # reads what the loads give each output at that level and sets each sink to that less the
+    # held current (sign: a larger held current, a smaller sink); one without the other fails
+    cur = {(p, t): 1e-6 for p in br.PORTS for t in "ab"}
+    held = {"ip": 1.5e-4, "in": -2.5e-4, "qp": 0.0, "qn": 1e-5}
+    hold = {"ip": 1.31, "in": 1.32, "qp": 1.33, "qn": 1.34}
+    text = br.im2_control(cur, "im2", held, hold)
+    assert "alter vmhip dc = 1.31" in text and "alter vmhqn dc = 1.34" in text
+    assert "let sink_ip = i(vcip) - (0.00015)" in text
+    assert "let sink_in = i(vcin) - (-0.00025)" in text
+    assert text.index("alter isip dc = $&sink_ip") < text.index("tran ")
+    assert text.index("alter rmhip = 1e-3") < text.index("\nop\n") < text.index("alter rmhip = 1e12")
+    plain = br.im2_control(cur, "im2")
+    assert "sink_" not in plain and "vmh" not in plain
+    with pytest.raises(br.BlockRunError):
+        br.im2_control(cur, "im2", held, None)
+    # the front end's run gives each held output's mean current over its window
+    t = np.linspace(0, 400e-9, 4001)
+    ys = [3e-4 + 1e-6 * np.cos(2 * np.pi * br.F_A * t) + 1e-6 * np.cos(2 * np.pi * br.F_B * t)
+          - k * 1e-4 for k in range(4)]
+    m = {(rng, p): (np.ones(len(br.F_M)), np.ones(len(br.F_M))) for rng in br.RANGES for p in br.PORTS}
+    fe = br.front_end_products(t, ys, m, 0.0, 400e-9)
+    assert fe["dc"] == pytest.approx([3e-4, 2e-4, 1e-4, 0.0], abs=1e-9)

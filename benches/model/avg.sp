@@ -47,6 +47,16 @@ ISIP ip 0 dc 0
 ISIN in 0 dc 0
 ISQP qp 0 dc 0
 ISQN qn 0 dc 0
+* mixer output holds for the IF amplifiers' run (open until used): each output held at the
+* level of the front end's two-tone run's holds, to read what the loads give it there
+VMHIP mhip 0 dc 0
+VMHIN mhin 0 dc 0
+VMHQP mhqp 0 dc 0
+VMHQN mhqn 0 dc 0
+RMHIP mhip ip 1e12 noisy=0
+RMHIN mhin in 1e12 noisy=0
+RMHQP mhqp qp 1e12 noisy=0
+RMHQN mhqn qn 1e12 noisy=0
 * test currents into each mixer output (M), one at a time, AC only
 IPIP 0 ip dc 0 ac 0
 IPIN 0 in dc 0 ac 0

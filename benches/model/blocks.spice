@@ -8,7 +8,8 @@
 * AC 1 V differential for the input network's transfer; or, in the front end's two-tone run,
 * two tones of the test level behind the same 2 x 100 ohm and 100 pF), the bench clock
 * (benches/inc/clock.spice), and 0 V ammeters VMXP/VMXN between the Gm's drains and the
-* core: i(vmxp) is the current drawn from the node XP by the Gm's P drain.
+* core: i(vmxp) is the current drawn from the node XP by the Gm's P drain; and VCIP..VCQN
+* between the core's outputs and the mixer output nodes.
 .param vemf = 0
 .param frf = 885e6
 Vdd vdd 0 {vdd}
@@ -23,6 +24,12 @@ XGM vdd 0 gp gn sp sn st gxp gxn ib_gm pqm_gm
 VMXP xp gxp 0
 VMXN xn gxn 0
 XLO vdd 0 ckp ckn loip loin loqp loqn ib_lo pqm_lo_div2
-XCORE vdd 0 xp xn loip loin loqp loqn ip in qp qn pqm_quad_core
+XCORE vdd 0 xp xn loip loin loqp loqn cip cin cqp cqn pqm_quad_core
+* 0 V ammeters between the core's outputs and the mixer output nodes: i(vcip) is the current
+* that the core (its loads less its switches) gives the node IP
+VCIP cip ip 0
+VCIN cin in 0
+VCQP cqp qp 0
+VCQN cqn qn 0
 XPCI ip in 0 pqm_polecap
 XPCQ qp qn 0 pqm_polecap
