@@ -472,3 +472,89 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   Every sample at 40 dBm would need the front end's product about 8 dB smaller (46 dBm at
   3 sigma: 52 dBm mean): more than any lever tried gives.
 :Status: on signoff/pending with its best figure (spec:iip2 and iip2_yield).
+
+30. The front end's own IIP2: the stand-ins, and the tail, RS and the switches
+-------------------------------------------------------------------------------
+:Seen: the front end's stand-in bench (benches/fe_im2_sus.py: the model's front-end
+  two-tone run at ss_cold without mismatch, schematic core, the IF amplifiers' product left
+  out; each stand-in's own product read as its run's product less the no-stand-in run's)
+  on the tree of 6d64a60: an offset of 2 mV on one switch's gate gave 47.2 dBm at the
+  affected output (4 mV: 41.3 dBm, 5.9 dB lower), RL 0.2 % low 53.7 dBm, 2 mV on one Gm
+  gate 57.0 and 58.9 dBm (I, Q), RS 2 % high 73.1 and 74.8 dBm, 10 mV on one LO line 99.9
+  and 76.0 dBm; the circuit's own floor 68.8 (I) and 58.5 dBm (Q).
+:Cause: the switches' offsets act on the RF current and on the pseudo-differential Gm's
+  common-mode IM2 current, which its coils to VSS left undegenerated; RL's mismatch acts on
+  the latter alone.
+:Fix: pqm_gm a differential pair on a tail (the coils to ST; an L 0.5 tail mirrored from
+  IB_GM, the gates lifted over its reference), RS halved at twice the area (w 20, l 7.3),
+  the switches back to W 80. The same bench on the new circuit: the switch's 2 mV 63.7 dBm
+  (+16.5 dB), 4 mV 56.9 dBm, RL 0.2 % 94.5 dBm, the Gm's 2 mV 66.2 dBm, RS 2 % 67.3 dBm, the
+  LO line 81.2 dBm; the floor 78.3 (I) and 69.6 dBm (Q). The iip2 bench's 30 samples at
+  ss_cold read the front end alone at 48.06 dBm at worst (median 56.3), against 36.3 dBm
+  before.
+
+31. No room for the tail at 1.62 V
+----------------------------------
+:Seen: the chain at 1.62 V, schematic core. The first tail (W 2000, L 0.5, gates lifted
+  0.16 V over its reference) sat in triode at every corner (its node 0.06 to 0.10 V, the
+  Gm's current 12 to 20 % low); lifted 0.33 V, the tail kept 30 and 47 mV of V_DS - V_DSAT
+  at ss_hot and ff_hot, the pair 57 mV at ff_hot.
+:Cause: the drains' room (the LO's high level less the switches' V_GS and I RS) is shared
+  by the pair and the tail; lifting the gates only moves it between them, and the tail's
+  V_DSAT (about 0.11 V) is largest at the hot corners.
+:Fix: the tail at W 4000 (V_DSAT about 0.09 V), the LO buffers' loads hung from VDD (the
+  LO's high level 0.09 V nearer the supply), the lift at about 0.41 V. The chain at both
+  supply ends of every corner: the pair 116 mV and more, the tail 60.6 mV and more (ss_hot,
+  1.62 V); at -16 dBm (the p1db bench) the pair 113 mV (ss_cold) and the tail 61 mV (ss_hot)
+  and more.
+
+32. The supply over 16 mA with the tail
+---------------------------------------
+:Seen: the supply bench at tt: 16.54 mA with the first tail at 5.2 mA, against 15.21 mA
+  (schematic) on the tree before.
+:Cause: the old Gm's mirror ran its L 0.15 pair at the drains' running level (0.62 V at tt):
+  1.9 mA a side in the chain, not the 2.6 mA that the gmbias bench reads with the drains at
+  1.2 V. The tail holds its current whatever the drains do.
+:Fix: the tail at 5.0 mA (its reference's ratio 14.3) and the LO buffers' tails from 2.94 to
+  2.45 mA with the switches' lighter gate load: 15.40 mA at tt. The high-range gain at
+  ff_hot, 1.62 V, reads 24.21 dB (extracted core), 0.55 dB over the tree before.
+
+33. lo_leak measured the leakage with the Gm off
+-----------------------------------------------
+:Seen: with a check of the Gm's tail current added to lo_leak (the whole IP from a supply
+  ramp), the tail read 0.01 to 0.02 mA at the end of the 350 ns run at every corner.
+:Cause: the bench's RF sources are AC-coupled by 100 pF a side, and the Gm's gates reach
+  their bias through 21 kohm: a 2.1 us time constant to charge the coupling capacitors, so
+  the pair stayed off through the run, as it had on every earlier tree (the leak was read
+  with the Gm's pair off).
+:Fix: the bench's RF sources sit at the gates' DC level, read from an operating point of
+  the same deck at the full supply first (as a DC-coupled driver would); the post fails on
+  a tail under 3 mA. The datasheet states the gates' settling with an AC-coupled source.
+
+34. The IF amplifiers' run left out the running core's DC offset
+----------------------------------------------------------------
+:Seen: iip2_check restated with a 4 mV offset on one switch's gate, at tt: the transistors
+  54.78 dBm, the model 78.59 dBm (23.8 dB over); without the offset 70.92 against 94.37 dBm.
+  The chain's I output sat 12.1 mV off at the IF output in the high range with the offset;
+  the model's IF run's mixer outputs 0.35 mV apart.
+:Cause: the IF amplifiers' run sits in M's state, its sinks at half a side's current each:
+  the DC offset that a switch's offset leaves at the mixer outputs with the LO running is not
+  there, and the IF amplifier's product depends on its input's offset.
+:Fix: the IF run's sinks are set so that, at the holds' level, each mixer output takes what
+  the running core gave it in the front end's run (model/blockruns.py, im2_control); its
+  output then sits 7.9 mV off. The model read 63.67 dBm against the chain's 53.41 dBm
+  (10.3 dB over; entry 36).
+
+35. Shorter tone plans that read higher
+---------------------------------------
+:Seen: for CI's time, tones at f_LO + 10 and 15 MHz (a 200 ns period) read the iip2 row's
+  samples 1, 2 and 25 at ss_cold 10 to 18 dB low; the ssb bench at f_LO + 10 MHz in a 100 ns
+  window after 60 ns read samples 17 and 30 1.54 and 0.78 dB higher than at 5 MHz.
+:Cause: with f2 = 1.5 f1 the third-order product 2 f1 - f2 falls on the difference
+  product; at 10 MHz the settle leaves about 0.15 degree of phase, and the pole's I/Q
+  mismatch weighs more.
+:Fix: none taken for either: IIP2 keeps f_LO + 7.5 and 12.5 MHz in 400 ns windows (the IF
+  amplifiers' settle cut from 300 to 200 ns, within 0.1 dB in three samples); ssb keeps
+  5 MHz with a 150 ns least-squares window after 100 ns (no sample of the row's 30 more
+  than 0.19 dB higher). A test guards the tone plan against third-order products on the
+  tones or the product.
