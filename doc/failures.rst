@@ -558,3 +558,45 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   5 MHz with a 150 ns least-squares window after 100 ns (no sample of the row's 30 more
   than 0.19 dB higher). A test guards the tone plan against third-order products on the
   tones or the product.
+
+36. The IF amplifier's second pass: better on its bench, not in the chain
+-------------------------------------------------------------------------
+:Seen: the pass on pqm_ota (stage-1 loads lvt at L 2, 1120 um fixed on a 56 kohm lag with
+  160 um on the CM sense; the cross-coupled pair removed; stage 2 sized from the loads' gate,
+  its sinks at L 0.5; half of the CMFB tail from a replica of stage 2, a range trim on HG;
+  the stage-1 drains' CM coupled onto part of the tail through 0.2 pF and 200 kohm) raised
+  ifamp_im2's worst of 16 samples at ss_cold from 49.4 to 60.2 dBm (high range) and from 52.4
+  to 60.9 dBm (low), held the output CM within -6 to +8 mV of its target and the margins at
+  63.7 deg (differential) and 54.7 deg (CM) at worst. In the chain, on the front end before
+  the tail, the iip2 row's high-range |k_if| fell by 0.9 dB RMS only and its largest rose;
+  with the tail, the gate's transistors read 44.22 and 41.81 dBm (samples 1 and 2, the low
+  range the lowest), and the model's IF run read the low range 12 to 29 dB higher than the
+  chain.
+:Cause: the block bench drives pure differential tones with no DC at the inputs; in the chain
+  the front end leaves a DC offset there, and the pass made the product's sensitivity to an
+  input offset 5.5 dB worse (1.4 mV: 64.9 against 70.4 dBm), stage 1 having lost the
+  cross-coupled pair's cancellation. What the IF run misses of the low range with this OTA
+  was not found; its lag (1.2 us) and CM coupling (about 0.1 us) are slower than the IF run's
+  200 ns settle, which may be it (not shown).
+:Fix: not taken: pqm_ota stays as before. With it and the tail the gate's samples 1 and 2
+  read 41.67 and 43.58 dBm on the transistors and the model within -0.04 and +0.35 dB.
+
+37. iip2_check restated on a switch's offset: the model 14 dB over the chain at tt
+---------------------------------------------------------------------------------
+:Seen: at tt, 4 mV on the gate of the I quad's switch from SIP to IP (the largest offset the
+  restatement allows): the chain 54.78 dBm, the model 68.75 dBm; without the offset the chain
+  70.92 dBm and the model 94.37 dBm. The offset's product stands 16 dB over the chain's own
+  floor, not the 20 dB aimed at. On mismatch samples at ss_cold the gate's model agrees
+  within 0.4 dB (entry 36).
+:Cause: the model holds the mixer outputs for the front end's run. In the chain they swing,
+  with a common-mode part: in the Bixer each quad's share of a side's current follows the
+  other quad's LO, so each quad's common-mode current carries the other channel's baseband
+  (the IF run's mixer nodes: 3.5 mV of common mode beside 27 mV differential a tone). Any
+  even-order term at the outputs (the switches' output conductance, their threshold against
+  V_DS at L 0.15) turns common mode times differential into a differential product, with no
+  mismatch at all: the chain's floor. A front-end run with the holds swinging as the IF
+  run's mixer nodes do read the product 40 times larger (47.1 dBm, 7 dB under the chain), so
+  the held run reads it too small and a swinging one too large; neither is yet right.
+:Status: open, on signoff/pending (spec:iip2_check). The model's front-end run with its
+  outputs driven by their own load, and a stated imbalance whose product clears the floor,
+  are what is left.
