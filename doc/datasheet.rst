@@ -24,10 +24,10 @@ Corners (locked): tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, poly and MIM high); 
 (1.62 V, 85 C, high); ff_hot (1.98 V, 85 C, low); sf_cold (slow nfet, fast pfet, 1.62 V,
 -20 C, high). The gain rows also run at 1.62 and 1.98 V at every corner.
 
-Unless a figure names another, it comes from the run **CI, dcd093e**: ``bash .ci/run`` on a
-clean clone of commit dcd093e (2026-12-20, 8 cores), which ran ``signoff run`` on both
-configurations (SIGNOFF OPEN on the IP, its iip2 row unmet and on signoff/pending;
-SIGNOFF PASS on the drawn core); its figures are in that clone's
+Unless a figure names another, it comes from the run **CI, 5de5c5e**: ``bash .ci/run`` on a
+clean clone of commit 5de5c5e (2026-12-20, 8 cores), which ran ``signoff run`` on both
+configurations (SIGNOFF FAIL on the IP on two of the project's own rows, iip2_check and
+iip2_gate_model, which now stand on signoff/pending; SIGNOFF PASS on the drawn core); its figures are in that clone's
 ``build/signoff/ponquadmixer/spec/values.csv`` and the run folders beside it.
 
 Pins
@@ -68,7 +68,7 @@ Operating conditions
 Supply 1.62 to 1.98 V; temperature -20 to 85 C; RF at 880 MHz +- the channel (the
 figures use a tone at f_LO + 5 MHz, 885 MHz); clock 1.76 GHz (f_LO = f_CK / 2), 0.3 to
 1 V pk-pk a side, 45 to 55 % duty (at 45 and 55 % the SSB is down to 28.0 to 28.3 dB
-without mismatch, below, so mismatch needs the duty nearer 50 %). Input power up to the 1 dB point (-16.66 to -14.73 dBm over the corners in the high
+without mismatch, below, so mismatch needs the duty nearer 50 %). Input power up to the 1 dB point (-17.91 to -14.75 dBm over the corners in the high
 range).
 
 Characteristics
@@ -90,118 +90,118 @@ median of the samples).
      - over; run; source
    * - conversion_gain_high (dB)
      - >= 20
-     - 23.66 (ff_hot, 1.62 V)
-     - 25.84 (tt, 1.8 V)
-     - 26.66 (sf_cold, 1.98 V)
-     - 5 corners x 2 supply ends (tt at 1.8 V from the chain's function_tt run); CI, dcd093e;
+     - 24.21 (ff_hot, 1.62 V)
+     - 26.28 (tt, 1.8 V)
+     - 27.03 (sf_cold, 1.98 V)
+     - 5 corners x 2 supply ends (tt at 1.8 V from the chain's function_tt run); CI, 5de5c5e;
        extracted
    * - gain_step (dB)
      - 14.5 to 17.5
-     - 16.34 (ff_hot, 1.62 V)
+     - 16.35 (ff_hot, 1.62 V)
      - 16.43
-     - 16.48 (sf_cold, 1.62 V)
+     - 16.49 (ss_hot, 1.98 V)
      - the same runs; extracted
    * - input_p1db_high (dBm)
      - >= -22
-     - -16.66 (ss_cold)
-     - -15.58
-     - -14.73 (ff_hot)
-     - 5 corners; CI, dcd093e; extracted
+     - -17.91 (sf_cold)
+     - -15.94
+     - -14.75 (ff_hot)
+     - 5 corners; CI, 5de5c5e; extracted
    * - sideband_suppression (dB)
      - >= 28, every sample
-     - 34.49 (sf_cold, sample 1)
-     - 44.8 / 43.3 (means at ss_cold / sf_cold)
-     - 62.53
-     - 30 samples at each of ss_cold and sf_cold, 1.62 V; CI, dcd093e; extracted
+     - 36.29 (sf_cold, sample 3)
+     - 47.1 / 47.3 (means at ss_cold / sf_cold)
+     - 59.13
+     - 30 samples at each of ss_cold and sf_cold, 1.62 V; CI, 5de5c5e; extracted
    * - lo_leakage (dBm)
      - <= -60
-     - -149.6 (ss_hot)
-     - -140.1
-     - -136.9 (ff_hot)
-     - 5 corners, no mismatch; CI, dcd093e; extracted (mismatch spread below)
+     - -157.6 (ss_hot)
+     - -135.5
+     - -123.6 (ff_hot)
+     - 5 corners, no mismatch, the Gm running; CI, 5de5c5e; extracted
    * - iip2 (dBm)
      - >= 40, every sample
-     - **36.32, unmet** (ss_cold, sample 25; 4 of 60 samples under 40)
-     - 44.6 / 45.0 (means)
-     - 53.26
+     - 40.55 (sf_cold, sample 1)
+     - 50.3 / 50.5 (means)
+     - 58.28
      - 30 samples at each of ss_cold and sf_cold, 1.62 V, the lowest of I, Q and both ranges;
-       CI, dcd093e; model, with the IF amplifiers' product and the front end's from a
+       CI, 5de5c5e; model, with the IF amplifiers' product and the front end's from a
        two-tone run (see IIP2 below, and the transistors' own figures beside it)
    * - supply_current (mA)
      - <= 16 at tt
      - 
-     - 15.19 (the larger range)
+     - 15.38 (the larger range)
      - 
-     - tt; CI, dcd093e; extracted
+     - tt; CI, 5de5c5e; extracted
    * - noise_figure_dsb (dB), stretch
      - <= 12
-     - 10.34 (ss_cold)
-     - 10.90
-     - 12.76 (ss_hot)
-     - 5 corners; CI, dcd093e; extracted, an estimate (below); unmet at ss_hot and ff_hot
-       (12.42)
+     - 10.08 (ss_cold)
+     - 10.80
+     - 12.67 (ff_hot)
+     - 5 corners; CI, 5de5c5e; extracted, an estimate (below); unmet at ff_hot and ss_hot
+       (12.24)
    * - function_tt, function (deg)
      - 85 to 95
-     - 90.05
-     - 90.05
-     - 90.07 (ss_hot, 1.62 V)
-     - 5 corners x 2 supply ends and tt at 1.8 V; CI, dcd093e; extracted
+     - 90.03
+     - 90.04
+     - 90.05 (ff_hot)
+     - 5 corners x 2 supply ends and tt at 1.8 V; CI, 5de5c5e; extracted
    * - ifamp_stability (deg)
      - >= 60
      - 66.56 (sf_cold)
      - 67.44
      - 72.05 (ss_hot)
-     - 5 corners, the worse range; CI, dcd093e; schematic (the IF amplifier alone); 66.56
-       at worst at both supply ends too
+     - 5 corners, the worse range; CI, 5de5c5e; schematic (the IF amplifier alone); 66.56
+       at worst at both supply ends too (CI, dcd093e: the same IF amplifier)
    * - ifamp_cmfb_stability (deg)
      - >= 45
      - 52.83 (ff_hot)
      - 59.05
      - 63.23 (ss_cold)
-     - the same; schematic; 51.24 at worst at both supply ends (ss_hot, 1.98 V)
+     - the same; schematic; 51.24 at worst at both supply ends (ss_hot, 1.98 V; CI, dcd093e)
    * - bias_startup (us)
      - <= 5
-     - 0.10 (ff_hot)
-     - 0.33
-     - 0.52 (ss_cold)
-     - 5 corners, the worse of a 1 us and a 100 us ramp; CI, dcd093e; schematic (pqm_bias)
+     - 0.09 (ff_hot)
+     - 0.34
+     - 0.56 (ss_cold)
+     - 5 corners, the worse of a 1 us and a 100 us ramp; CI, 5de5c5e; schematic (pqm_bias
+       with its receivers)
    * - model_agreement (dB)
      - -1 to 1
-     - -0.33 (sf_cold)
-     - -0.20
-     - -0.03 (ff_hot)
-     - 5 corners; CI, dcd093e; model against extracted
+     - -0.29 (ss_hot)
+     - -0.07
+     - 0.18 (ff_hot)
+     - 5 corners; CI, 5de5c5e; model against extracted
    * - iip2_check (dB), the project's own
      - -2 to 2
-     - -0.52
-     - -0.52
-     - -0.52
-     - tt; CI, dcd093e; model (35.15 dBm) against extracted (35.66 dBm), RL at IP shunted 2 %
-       by a bench resistor
+     - **13.97, unmet**
+     - 
+     - 
+     - tt; CI, 5de5c5e; model (68.75 dBm) against extracted (54.78 dBm), a 4 mV offset on the
+       gate of the I quad's switch from SIP to IP set by the bench (signoff/pending)
    * - iip2_gate_transistors (dBm), the project's own
      - >= 40, every sample
-     - 40.97 (sample 1)
-     - 46.49 (mean)
-     - 49.86
-     - 4 samples at ss_cold, 1.62 V, the lowest of I, Q and both ranges; CI, dcd093e;
+     - 41.67 (sample 1)
+     - 48.7 (mean)
+     - 56.04
+     - 4 samples at ss_cold, 1.62 V, the lowest of I, Q and both ranges; CI, 5de5c5e;
        extracted (the chain's own two-tone transient)
    * - iip2_gate_model (dB), the project's own
      - -3 to 3
-     - -1.99 (sample 2)
-     - -0.96 (mean)
-     - +0.66
-     - the same samples; CI, dcd093e; model against extracted
+     - **-5.02, unmet** (sample 4)
+     - -1.3 (mean)
+     - +0.35
+     - the same samples; CI, 5de5c5e; model against extracted (signoff/pending)
    * - core_iq_gain_balance (dB), the drawn core's own
      - <= 0.05
-     - 0.0018 (ff_hot)
-     - 0.0020
-     - 0.0021 (ss_cold)
-     - tt, ss_cold, ff_hot; CI, dcd093e; extracted (the core alone)
+     - 0.0064 (ff_hot)
+     - 0.0073
+     - 0.0080 (ss_cold)
+     - tt, ss_cold, ff_hot; CI, 5de5c5e; extracted (the core alone)
 
-The model's other figures (model bench, CI, dcd093e, no mismatch): gain in the high range
-24.57 to 25.65 dB and in the low range 8.12 to 9.23 dB, step 16.36 to 16.47 dB, SSB 61.6 to
-63.9 dB (I/Q gain 0.005 to 0.009 dB, phase 90.06 to 90.08 deg); DSB noise figure 10.05 to
-12.39 dB (an estimate, the switches' and the LO's noise left out).
+The model's other figures (model bench, CI, 5de5c5e, no mismatch): gain in the high range
+24.96 to 26.47 dB and in the low range 8.60 to 10.00 dB, SSB 62.0 to 64.4 dB; DSB noise
+figure 9.37 to 11.69 dB (an estimate, the switches' and the LO's noise left out).
 
 Curves
 ------
@@ -221,13 +221,13 @@ bdee15e).
 The I and Q outputs over one 5 MHz period, and the Bixer's four branch currents of the Gm's
 P side over two LO periods, with the LO lines: each switch conducts for about a quarter of
 the LO period, and a quad carries almost nothing around its own crossing (tt, ``make plots``
-on the tree of dcd093e, benches/bixer_plot.sp, schematic).
+on the tree of 5de5c5e, benches/bixer_plot.sp, schematic).
 
 .. image:: iq_outputs.png
 .. image:: bixer_currents.png
 
-The drawn core (136.24 x 76.40 um, 10409 um^2; ``make plots``, layout/plot_core.py, the GDS
-built from commit dcd093e's script):
+The drawn core (132.00 x 76.40 um, 10085 um^2; layout/plot_core.py, the GDS built from
+commit 5de5c5e's script):
 
 .. image:: pqm_quad_core_layout.png
 
@@ -273,15 +273,15 @@ chain's source impedance (benches/iip2_bench.py, model/blockruns.py, model/pqm_m
 The block runs of each sample come from one deck of every block, so that every device has
 its own draw.
 
-- The row (CI, dcd093e): 30 samples at each of ss_cold and sf_cold, 1.62 V: **unmet**, 4 of
-  60 under 40 dBm: 36.32 dBm at worst (ss_cold, sample 25, the Q output in both ranges),
-  39.50 and 39.94 dBm at ss_cold, 37.78 dBm at sf_cold (sample 25); means 44.6 and
-  45.0 dBm. It stands on signoff/pending (doc/failures.rst 29).
-- The records over 200 samples (``make iip2-mc``, doc/iip2_mc.py, this tree, the row's 30
-  among them with the same figures): **169 of 200 at 40 dBm or more at ss_cold (84.5 %)**,
-  the worst 35.79 dBm (sample 41, the I output), median 43.95 dBm, sigma 4.06 dB; **178 of
-  200 at sf_cold (89.0 %)**, the worst 36.50 dBm (sample 41), median 44.52 dBm. The low
-  range's outputs are the lowest in 22 of the 31 samples under 40 dBm at ss_cold.
+- The row (CI, 5de5c5e): 30 samples at each of ss_cold and sf_cold, 1.62 V: met in all 60,
+  **40.55 dBm at worst** (sf_cold, sample 1), 41.64 dBm at ss_cold (sample 1); means 50.3
+  and 50.5 dBm, sigma 4.6 and 5.0 dB. The front end alone reads 48.51 dBm at worst at
+  ss_cold and 50.04 dBm at sf_cold (medians 56.7 and 59.2): the IF amplifiers' own product
+  sets every low sample. The model's IF run now starts from the running core's DC offset
+  at the IF amplifiers' inputs (doc/failures.rst 34).
+- The records over 200 samples (``make iip2-mc``) were not run again on this tree; the
+  histograms below are the tree of dcd093e's, before the tail (169 of 200 at 40 dBm or more
+  at ss_cold, 178 of 200 at sf_cold).
 
 .. image:: iip2_hist_ss_cold.png
 .. image:: iip2_hist_sf_cold.png
@@ -291,64 +291,52 @@ own mismatch, no bench imbalance, the same tones; the high range's window 300 to
 the low range's 900 to 1300 ns after the range switch at 700 ns):
 
 - Gating (rows iip2_gate_transistors and iip2_gate_model, 4 samples at ss_cold; CI,
-  dcd093e): the transistors' lowest 40.97 to 49.86 dBm, the model's lowest within -1.99 to
-  +0.66 dB of it.
-- ``make iip2-check`` (the same bench, 8 samples at ss_cold, this tree), transistors /
-  model (dBm):
+  5de5c5e), transistors / model, dBm:
 
   ======  ======  ===================  ===================
   sample  output  high range           low range
   ======  ======  ===================  ===================
-  1       I       45.13 / 43.38        40.97 / 40.22
-  1       Q       45.61 / 44.54        44.84 / 43.25
-  2       I       49.06 / 46.88        57.19 / 49.88
-  2       Q       60.53 / 51.93        48.87 / 53.06
-  3       I       46.62 / 46.94        46.28 / 47.69
-  3       Q       58.78 / 61.57        61.55 / 58.35
-  4       I       60.20 / 51.42        51.23 / 48.11
-  4       Q       49.86 / 54.10        58.66 / 59.52
-  5       I       45.59 / 45.80        52.43 / 54.01
-  5       Q       61.58 / 55.53        60.43 / 52.58
-  6       I       50.96 / 47.12        52.66 / 48.46
-  6       Q       57.86 / 60.29        65.76 / 58.79
-  7       I       45.43 / 44.76        44.99 / 44.77
-  7       Q       66.80 / 50.75        56.35 / 52.71
-  8       I       47.62 / 45.02        45.30 / 43.36
-  8       Q       55.74 / 55.67        56.14 / 54.34
+  1       I       47.89 / 47.10        54.47 / 53.07
+  1       Q       41.67 / 41.64        44.73 / 44.77
+  2       I       69.51 / 64.32        60.36 / 67.34
+  2       Q       43.58 / 43.93        45.83 / 46.44
+  3       I       57.44 / 55.65        65.76 / 64.53
+  3       Q       56.04 / 57.48        59.99 / 62.83
+  4       I       51.32 / 46.30        58.35 / 49.58
+  4       Q       53.32 / 56.73        54.41 / 58.25
   ======  ======  ===================  ===================
 
-  The transistors' lowest of each sample: 40.97, 48.87, 46.28, 49.86, 45.59, 50.96, 44.99
-  and 45.30 dBm, all at 40 dBm or more; the model's lowest less the transistors': -0.75,
-  -1.99, +0.66, -1.75, +0.21, **-3.84**, -0.23 and -1.94 dB: within 3 dB in 7 of 8 samples,
-  the model lower (on the safe side) in sample 6 by 3.84 dB. The quasi-static form of the
-  front end (the DC sweep) reads the front end alone 48.77 to 56.68 dBm at its lowest in
-  these samples, 5 to 15 dB over the chain.
+  The transistors' lowest: 41.67, 43.58, 56.04 and 51.32 dBm, all at 40 dBm or more; the
+  model's lowest less the transistors': -0.04, +0.35, -0.39 and **-5.02 dB**: within 3 dB
+  in 3 of 4, the model lower (on the safe side) in sample 4 (signoff/pending).
+- ``make iip2-check`` (8 samples) was not run again on this tree.
+- Gating at tt (row iip2_check): the whole chain with a 4 mV offset on the gate of the I
+  quad's switch from SIP to IP, set by the bench, against the model with the same offset:
+  54.78 dBm against 68.75 dBm, **13.97 dB, unmet** (CI, 5de5c5e); without the offset the
+  chain reads 70.92 dBm and the model 94.37 dBm. The model holds the mixer outputs in its
+  front-end run and so misses the product that their common-mode and differential swings
+  make together (doc/failures.rst 37; signoff/pending).
 
-- Sample 25 of the row, run apart on its own draw at ss_cold: the chain reads 36.19 dBm
-  (Q, high range) and 36.89 dBm (Q, low range) against the model's 36.32 and 36.48 dBm, and
-  over 60 dBm on the I output on both sides: the row's worst sample misses on the
-  transistors too.
-- Gating at tt (row iip2_check): the whole chain with RL at IP shunted 2 % by a bench
-  resistor, against the model with the same shunt: 35.66 dBm against 35.15 dBm, -0.52 dB
-  (CI, dcd093e).
-
-Before this round (the tree of bdee15e) the model left out the IF amplifier's own product
-and took the front end's from the Gm's DC sweep; the row then read 41.62 dBm at worst and
-the record 199 of 200, while the chain's own two-tone record read the high range at 22.5
-to 46.4 dBm. The IF amplifier's product was found and cut (doc/failures.rst 23, 24), and
-the front end's product from the DC sweep turned out 5 to 15 dB too small against the
-chain (27). What sets the worst samples now is the front end's own product on one side:
-the switches' second-order response to the RF current and the Gm's common-mode product
-that their offsets turn differential (29).
+Before the tail (the tree of dcd093e) the row missed in 4 of 60 samples (36.32 dBm at worst)
+and the chain's own transient confirmed it (36.19 dBm): the switches' offsets acting on the
+RF current and on the pseudo-differential Gm's common-mode product (doc/failures.rst 29).
+The tail, RS halved and the switches at W 80 took the front end alone from 36.3 to 48.5 dBm
+at worst over the row's samples (doc/failures.rst 30); the IF amplifier's second pass,
+better on its own bench, was not taken (36).
 
 LO leakage and its spread
 -------------------------
 
 Power at 880 MHz in the 200 ohm source at the RF pins with no EMF, the whole IP started from
-a supply ramp (lo_leak bench, extracted core): -149.6 to -136.9 dBm (CI, dcd093e) over the corners without mismatch.
-The drawing's own asymmetry sets these. Over 8 mismatch samples at ss_cold (``make
-leak-mc``, extracted core, this tree): -143.9 to -137.9 dBm differential (sigma 2.1 dB),
--162.1 to -145.6 dBm at 1.76 GHz, and -103.9 to -97.3 dBm common mode, against -60 dBm.
+a supply ramp, the bench's RF sources at the Gm gates' DC level so that the Gm runs (lo_leak
+bench, extracted core): -157.6 to -123.6 dBm over the corners without mismatch; the
+1.76 GHz line -111.5 to -101.2 dBm and the common mode -94.6 to -80.3 dBm (CI, 5de5c5e).
+The drawing's own asymmetry sets these. On earlier trees the run ended with the Gm's pair
+still off (doc/failures.rst 33), so ``make leak-mc``'s record (8 samples at ss_cold, the tree
+of dcd093e: -143.9 to -137.9 dBm) was read without it; it was not run again.
+
+With a source AC-coupled by 100 pF a side, the Gm's gates reach their bias through 21 kohm
+with a 2.1 us time constant after the supply comes up.
 
 Noise figure (an estimate)
 --------------------------
@@ -357,16 +345,15 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 noise figure here is an estimate, and is labelled so.
 
 - The noise bench (benches/noise.sp, extracted core): DSB at a 1 MHz offset, high range,
-  from .noise at 16 frozen LO phases with the corner's own LO levels: 10.90 dB at tt,
-  10.34 (ss_cold), 10.57 (sf_cold), 12.76 (ss_hot) and 12.42 dB (ff_hot) (CI, dcd093e)
+  from .noise at 16 frozen LO phases with the corner's own LO levels: 10.80 dB at tt,
+  10.08 (ss_cold), 10.27 (sf_cold), 12.24 (ss_hot) and 12.67 dB (ff_hot) (CI, 5de5c5e)
   (stretch row, 12 dB; unmet at ss_hot and ff_hot after three recorded attempts,
-  doc/failures.rst 15). On the tree of bdee15e, before this round's changes to the IF
-  amplifier, the core and the LO buffers: 11.24, 10.46, 10.71, 12.81 and 13.35 dB.
+  doc/failures.rst 15). On the tree of dcd093e, before the tail: 10.90, 10.34, 10.57, 12.76
+  and 12.42 dB.
 - The model (model bench): the front end's noise at the Gm's drains (.noise with the LO
   frozen in a switched state) times its conversion, plus the loads' and IF amplifiers'
   noise at the output (.noise at 1 MHz with the switches off); the switches' and the LO's
-  noise are left out, so it reads lower: 10.40 dB at tt, 10.05 to 12.39 dB over the corners
-  (CI, dcd093e).
+  noise are left out, so it reads lower: 9.37 to 11.69 dB over the corners (CI, 5de5c5e).
 
 Crossed corners
 ---------------

@@ -4,7 +4,10 @@ Design review: findings and where each is covered
 The plan (kept in the steering notes, outside this repository) was reviewed before design work, by
 reviewers who had only the specification and the plan; findings R1 to R11 came from that
 round. A second reading of the plan raised cases S1 to S3. A review of the first circuit
-raised F1 to F8, and a review of the revised plan (corners, layout, model) M1 to M5. For
+raised F1 to F8, a review of the revised plan (corners, layout, model) M1 to M5, a review
+of the signed-off circuit G1 to G5, one of the third round's plan T1 to T5 and lesser
+cases, one of the completed model's miss H1 to H4, and one of the fourth round's plan V1 to
+V5. For
 each: the failing case, its severity, the fix (or the reason for none), the test or run
 that covers it, and its result now. Unless a row says otherwise, results come from the
 sign-off run of this tree (``make signoff``: ``signoff run`` on signoff/ponquadmixer.toml
@@ -371,3 +374,116 @@ power-down and CI time) concern parts not built yet, which stand in signoff/pend
        completed model ``make iip2-mc`` holds 169 of 200 samples at 40 dBm or more at
        ss_cold (worst 35.79 dBm) and 178 of 200 at sf_cold (worst 36.50 dBm), this tree;
        the front end's own product sets it (doc/failures.rst 29; signoff/pending).
+
+Review of the completed model's miss and of the fourth round's plan
+-------------------------------------------------------------------
+
+A review of the circuit whose completed model missed the iip2 row raised H1 to H4, and a
+reading of the fourth round's plan V1 to V5. Results name their runs: chain, p1db, iip2,
+iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 17 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result now
+   * - H1
+     - The iip2 row missed in 4 of 60 samples (36.32 dBm); the switches' offsets acted on
+       the RF current and on the pseudo-differential Gm's common-mode IM2, RL's mismatch on
+       the latter.
+     - serious
+     - pqm_gm a differential pair on a tail (coils to ST, an L 0.5 tail mirrored from
+       IB_GM, the gates lifted over its reference), RS halved at twice the area, the
+       switches back to W 80, the core redrawn; the front end's stand-in bench
+       (benches/fe_im2_sus.py) reproduced the finding's table first (doc/failures.rst 30).
+       The IF amplifier's second pass was made and not taken (doc/failures.rst 36).
+     - The iip2 row (60 samples); the gate rows; fe_im2_sus at ss_cold; ``make iip2-mc``.
+     - fe_im2_sus on the tree before (schematic core): a switch's 2 mV 47.2 dBm (finding:
+       47.0), 4 mV 5.9 dB lower (6.1), RL 0.2 % 53.7 (52.8), a Gm gate's 2 mV 57.0 / 58.9
+       dBm I / Q (56 to 57), RS 2 % 73.1 / 74.8 (71 to 73), an LO line 99.9 / 76.0 (no
+       product above the floor); on this tree 63.7, 56.9, 94.5, 66.2, 67.3 and 81.2 dBm.
+       The iip2 row: see the README's results (CI, 5de5c5e); the front end alone 48.06 dBm at
+       worst of the 30 samples at ss_cold (iip2 bench, this tree). ``make iip2-mc`` not
+       run on this tree (signoff/pending, iip2_yield).
+   * - H2
+     - CI took 38 min 36 s and 258 CPU minutes; on 2 cores that is over CI's limit.
+     - serious
+     - Simulated time cut where the figures held (chain settles 60 ns, ssb a 150 ns
+       least-squares window, p1db three levels, the IF run's settle 200 ns); the shorter
+       tone plans read higher and were not taken (doc/failures.rst 35).
+     - ``time bash .ci/run`` on a clean clone with an empty HOME.
+     - See the README's simulation time (CI, 5de5c5e).
+   * - H3
+     - pqm_quad_core said the kit's res_generic_po draws no mismatch.
+     - moderate
+     - The netlist states the model's draw (1.0 %, 1 sigma, for RS at w 20, l 7.3).
+     - Reading; the ssb samples draw it.
+     - Stated in spice/pqm_quad_core.spice.
+   * - H4
+     - S11 read at the frozen divider's operating point, where the tail's pair sits in
+       triode.
+     - moderate
+     - The chain reads S11 at 880 MHz in the LO's switched state (the latch outputs held
+       apart about their common mode, as the model's averaged run).
+     - The chain's s11_db at every corner and supply end.
+     - -29.2 to -18.1 dB over the corners at 1.62 and 1.98 V (chain runs of this tree,
+       extracted core); the README's results (CI, 5de5c5e).
+   * - V1
+     - The Gm's stack had too little room for the tail (72 mV in all at ff_hot, 1.62 V).
+     - serious
+     - Budgeted by the chain at every corner and supply end: the tail wide (W 4000, L 0.5),
+       the LO's high level at VDD (the buffers' loads from VDD), the gate lift at about
+       0.41 V (doc/failures.rst 31). The chain prints headroom_tail_mv beside
+       headroom_gm_mv; p1db prints both at -16 dBm.
+     - The chain's headroom figures at every corner and supply end; p1db's at every corner.
+     - Pair 116 mV and tail 60.6 mV at worst in the switched state (chain runs of this
+       tree); at -16 dBm the pair 113 mV (ss_cold) and the tail 61 mV (ss_hot); the
+       README's results (CI, 5de5c5e). The tail's current starts with the reference from a supply
+       ramp (lo_leak fails on a tail under 3 mA; bias_startup).
+   * - V2
+     - Settles and steps could not bring CI within 180 CPU minutes.
+     - serious
+     - The tone plans of the finding were tried on the row's samples and read higher (the
+       10 and 15 MHz tones put a third-order product on the 5 MHz one; ssb at 10 MHz read
+       up to 1.54 dB higher): not taken (doc/failures.rst 35); the shorter windows that
+       held were taken.
+     - ``time bash .ci/run``.
+     - See H2.
+   * - V3
+     - iip2_check's 2 % RL shunt acts only through the Gm's common-mode product, which the
+       tail removes.
+     - serious
+     - The stated imbalance is now a 4 mV offset on one switch's gate, set by the bench
+       through the switch's delvto in both the chain and the model's runs.
+     - The iip2_check row at tt.
+     - Unmet: the chain 54.78 dBm, the model 68.75 dBm (13.97 dB); the offset's product
+       clears the chain's own floor (70.92 dBm) by 16 dB, not 20. The model holds the
+       mixer outputs and misses the product of their common-mode and differential swing
+       (doc/failures.rst 37; signoff/pending). On mismatch samples at ss_cold the gate's
+       model agrees within 0.4 dB.
+   * - V4
+     - The IF amplifier's low range spreads as much as the front end; both ranges must
+       gain.
+     - moderate
+     - The second pass judged in both ranges through the chain's source: its own bench
+       gained 8 to 11 dB in both, but in the chain its sensitivity to the input offset that
+       the front end leaves was 5.5 dB worse and the model's IF run no longer matched the
+       low range; not taken (doc/failures.rst 36).
+     - ifamp_im2 (16 samples); the iip2 bench (30 samples); the gate (2 samples).
+     - The gate's samples 1 and 2 at ss_cold: 41.67 and 43.58 dBm on the transistors with
+       the OTA kept, 44.22 and 41.81 dBm with the pass; signoff/pending
+       (ifamp_second_pass).
+   * - V5
+     - P1dB falls with the tail.
+     - minor
+     - Allowed up to 1 dB.
+     - The p1db row at every corner.
+     - -17.9 dBm at worst (sf_cold) against -16.66 before: 1.24 dB down, over the 1 dB
+       allowed. The IF output's swing sets it at the cold corners, and the high-range gain
+       rose 0.5 to 0.9 dB there with the tail's current; cutting the current would cost
+       the noise estimate at ff_hot, already 0.28 dB up. Limit -22 dBm, met by 4.1 dB.

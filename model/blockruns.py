@@ -26,7 +26,9 @@ drawn core extracted):
 4. The IF amplifiers' run (benches/model/avg.sp again, its transient part): the averaged
    run's deck in M's state (the switches off, their DC in the sinks, the bench clock held
    still), with the two baseband tones that the front end's run found, J_p at F_A and F_B,
-   pushed into the four mixer outputs. The source impedance that the IF amplifiers see is
+   pushed into the four mixer outputs, its sinks first set so that each mixer output takes,
+   at the front end's run's hold level, what the running core gave it there (the DC offset
+   that the switches leave at the IF amplifiers' inputs). The source impedance that the IF amplifiers see is
    the chain's (RL, R1, the pole capacitors). High range, then low; each output's tones
    Y_a, Y_b and difference product P (at F_A - F_B) over one window give
    k_if = P / (Y_a conj(Y_b)) (1/V), the IF amplifier's own second-order product per pair of

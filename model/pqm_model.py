@@ -46,10 +46,13 @@ the two-tone form.
 I/Q: g = |T_conv,Q| / |T_conv,I|, phase = arg T_conv,I - arg T_conv,Q; sideband
 suppression from g and the phase less 90 degrees (pqm/measure.py, ssb_db).
 Noise: F = (N_source + sum of the others) / N_source, each an output density (V^2/Hz).
-Left out, and so not in any figure here: the core's output conductance against the swing of
-the mixer outputs (the front end's two-tone run holds them; their swing at the test level
-makes a product under a tenth of the IF amplifier's in a sample at ss_cold), and (noise) the
-switches' noise and the LO's. The switches' own IM2 and self-mixing are in the front end's
+Left out, and so not in any figure here: the core's response to the swing of the mixer
+outputs (the front end's two-tone run holds them). In the Bixer each quad's common-mode
+current carries the other channel's baseband, so the outputs swing in common mode beside
+their differential tones, and the core's even-order terms at its outputs turn the two into a
+differential product of their own; at tt with a 4 mV offset on one switch it puts the
+chain 14 dB under this model, while on mismatch samples at ss_cold the two agree within
+0.4 dB (doc/failures.rst). And (noise) the switches' noise and the LO's. The switches' own IM2 and self-mixing are in the front end's
 two-tone run.
 """
 

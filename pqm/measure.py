@@ -4,7 +4,7 @@ Each function takes plain arrays (as ngspice's wrdata writes them) and returns a
 the unit that the specification uses, or raises MeasureError. A measurement that cannot be
 made is an error, never a zero or a default.
 
-Conventions (architecture.md, 'Frequency plan and figures'):
+Conventions (the plan's frequency plan and figures):
 - A tone is fitted with DC over one whole window: y = dc + A cos(2 pi f t + phi).
 - Conversion gain is 20 log10(A_out / (V_emf / 2)), V_emf the open-circuit differential
   amplitude of the 200 ohm source.

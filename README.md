@@ -4,8 +4,8 @@ ponquadmixer is the 880 MHz quadrature downconversion front end of the sub-GHz r
 wearable health monitor, in SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). It takes a
 200 ohm differential RF input to differential I and Q baseband outputs, with two gain ranges
 chosen by one pin (HG). Its mark is the Bixer: one inductively degenerated MOS
-transconductor feeds both switching quads through splitting resistors, which steer each
-side's current away from the quad that is in transition. A CML divide-by-two makes the
+transconductor, a differential pair on a tail, feeds both switching quads through splitting
+resistors, which steer each side's current away from the quad that is in transition. A CML divide-by-two makes the
 quadrature LO from a 1.76 GHz clock, resistive loads with capacitors set a pole near 15 MHz,
 a two-stage fully differential IF amplifier switches between 0 and +16 dB, and a
 self-biased reference with its start-up feeds every block. Every block is a hand-written
@@ -17,7 +17,7 @@ extracted netlist in every bench that holds it.
 ```
 RFP o-Lg-+ pqm_gm      XP,XN   pqm_quad_core (drawn)             pqm_polecap  pqm_ifamp x2
 RFN o-Lg-+ CS pair  ---------> RS -> I quad -> IP,IN (RL to VDD) ---||-----> IOUTP/IOUTN
-           Ls to VSS           RS -> Q quad -> QP,QN (RL to VDD) ---||-----> QOUTP/QOUTN
+           Ls to ST, tail      RS -> Q quad -> QP,QN (RL to VDD) ---||-----> QOUTP/QOUTN
 CKP/CKN 1.76 GHz -> pqm_ckbuf -> 2 pqm_cml_latch (/2) -> 2 pqm_lobuf -> LOIP/LOIN, LOQP/LOQN
 pqm_bias (threshold-difference beta multiplier, start-up) -> IB_GM IB_LO IB_IFI IB_IFQ
 HG (range pin) -> pqm_iffb (R1 fixed; R2, or R2 par R2b through a transmission gate)
@@ -26,128 +26,130 @@ HG (range pin) -> pqm_iffb (R1 fixed; R2, or R2 par R2b through a transmission g
 ## Results
 
 Every row of the locked limits (`signoff/ponquadmixer.limits.toml`) and the project's own
-rows, from the run **"CI, dcd093e"**: `bash .ci/run` (pip, the tests, `make check`: the
+rows, from the run **"CI, 5de5c5e"**: `time bash .ci/run` (pip, the tests, `make check`: the
 drawn core built and extracted, `signoff run` on `signoff/ponquadmixer.toml` and
-`signoff/pqm_quad_core.toml`) on a clean clone of commit dcd093e, 2026-12-20, with an empty
+`signoff/pqm_quad_core.toml`) on a clean clone of commit 5de5c5e, 2026-12-20, with an empty
 HOME, 8 cores, with no `shared/` beside it (so its lock check had no lock to compare and
-read not applicable; a `signoff run` of the same design in the working tree, beside
-`shared/`, passed the lock and gave the same figures to the last digit); its figures are in
-that clone's `build/signoff/ponquadmixer/spec/values.csv`.
-`signoff/ponquadmixer.toml` ended **SIGNOFF OPEN**: every row met but iip2, which misses in
-4 of its 60 samples and stands on `signoff/pending` (below); both planted circuit faults
-caught. `signoff/pqm_quad_core.toml` ended **SIGNOFF PASS**. **Extracted** means: the drawn
-core's extracted netlist (Magic, wiring capacitance, its fingers merged: `make extract`) with
-every other block as its schematic (hand-written netlists; the Gm-to-core route keeps an
-estimated 20 fF a side). signoff's own table labels these rows "schematic", since most
-blocks are; the run folders' netlists hold the extracted core. **Model** means
-model/pqm_model.py fed by block runs (the drawn core extracted in them). Corners: tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, res/cap high), ss_hot (1.62 V, 85 C, high), ff_hot
-(1.98 V, 85 C, low), sf_cold (slow nfet, fast pfet, 1.62 V, -20 C, high). Where a row runs
-at both supply ends, a cell gives the value at 1.62 V / 1.98 V.
+read not applicable); its figures are in that clone's
+`build/signoff/ponquadmixer/spec/values.csv`. Every locked row was met, the iip2 row among
+them in all 60 samples. `signoff/ponquadmixer.toml` ended **SIGNOFF FAIL** in that run: two
+of the project's own rows missed, iip2_check (13.97 dB against 2 dB) and iip2_gate_model
+(-5.02 dB in one of 4 samples, the model on the safe side), neither then on
+`signoff/pending`; both stand there now with their analysis (below), so the same figures
+read SIGNOFF OPEN (the closing run below). Both planted circuit faults were caught.
+`signoff/pqm_quad_core.toml` ended **SIGNOFF PASS**. **Extracted** means: the drawn core's
+extracted netlist (Magic, wiring capacitance, its fingers merged: `make extract`) with every
+other block as its schematic (hand-written netlists; the Gm-to-core route keeps an estimated
+20 fF a side). signoff's own table labels these rows "schematic", since most blocks are; the
+run folders' netlists hold the extracted core. **Model** means model/pqm_model.py fed by
+block runs (the drawn core extracted in them). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, res/cap high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 C, low), sf_cold (slow
+nfet, fast pfet, 1.62 V, -20 C, high). Where a row runs at both supply ends, a cell gives the
+value at 1.62 V / 1.98 V.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | from |
 |---|---|---|---|---|---|---|---|
-| conversion_gain_high (dB) | >= 20 | 25.44 / 26.17 | 25.89 / 26.61 | 24.78 / 25.55 | **23.66** / 24.74 | 25.79 / 26.66 | extracted |
-| gain_step (dB) | 14.5 to 17.5 | 16.41 / 16.44 | 16.46 / 16.48 | 16.45 / 16.47 | **16.34** / 16.38 | **16.48** / 16.47 | extracted |
-| input_p1db_high (dBm) | >= -22 | -15.58 | **-16.66** | -15.58 | -14.73 | -16.59 | extracted |
-| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 36.19 (sample 1), mean 44.8, sd 6.5 | | | worst **34.49** (sample 1), mean 43.3, sd 6.9 | extracted |
-| lo_leakage (dBm) | <= -60 | -140.1 | -146.8 | -149.6 | **-136.9** | -143.7 | extracted, no mismatch |
-| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | **36.32 unmet** (sample 25), then 39.50 and 39.94; mean 44.6, sd 3.7 | | | 37.78 unmet (sample 25); mean 45.0, sd 3.2 | model |
-| supply_current (mA) | <= 16 at tt | 15.19 (the larger range) | | | | | extracted |
-| noise_figure_dsb (dB), stretch | <= 12 | 10.90 | 10.34 | **12.76 unmet** | 12.42 unmet | 10.57 | extracted, an estimate from .noise at frozen LO phases |
-| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.05 | | | | | extracted |
-| function (deg) | 85 to 95 | 90.05 / 90.05 | 90.05 / 90.05 | 90.07 / 90.06 | 90.06 / 90.06 | 90.05 / 90.05 | extracted |
+| conversion_gain_high (dB) | >= 20 | 26.10 / 26.41 | 26.63 / 26.97 | 25.67 / 26.05 | **24.21** / 24.77 | 26.72 / 27.03 | extracted |
+| gain_step (dB) | 14.5 to 17.5 | 16.42 / 16.44 | 16.47 / 16.49 | 16.47 / 16.49 | **16.35** / 16.38 | 16.49 / 16.48 | extracted |
+| input_p1db_high (dBm) | >= -22 | -15.94 | -17.83 | -16.90 | -14.75 | **-17.91** | extracted |
+| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 36.43 (sample 3), mean 47.1, sd 5.2 | | | worst **36.29** (sample 3), mean 47.3, sd 5.7 | extracted |
+| lo_leakage (dBm) | <= -60 | -135.5 | -148.9 | -157.6 | **-123.6** | -140.3 | extracted, no mismatch |
+| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | worst 41.64 (sample 1), then 43.27, 43.93; mean 50.3, sd 4.6 | | | worst **40.55** (sample 1), then 43.53; mean 50.5, sd 5.0 | model |
+| supply_current (mA) | <= 16 at tt | 15.38 (the larger range) | | | | | extracted |
+| noise_figure_dsb (dB), stretch | <= 12 | 10.80 | 10.08 | **12.24 unmet** | 12.67 unmet | 10.27 | extracted, an estimate from .noise at frozen LO phases |
+| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.04 | | | | | extracted |
+| function (deg) | 85 to 95 | 90.04 / 90.04 | 90.03 / 90.04 | 90.03 / 90.04 | 90.05 / 90.05 | 90.04 / 90.04 | extracted |
 | ifamp_stability (deg) | >= 60 | 67.44 | 68.32 | 72.05 | 67.19 | **66.56** | schematic (the IF amplifier alone) |
 | ifamp_cmfb_stability (deg) | >= 45 | 59.05 | 63.23 | 63.22 | **52.83** | 62.19 | schematic |
-| bias_startup (us) | <= 5 | 0.33 | **0.52** | 0.51 | 0.10 | 0.51 | schematic (pqm_bias alone) |
-| model_agreement (dB): model less chain | -1 to 1 | -0.20 | -0.25 | -0.21 | -0.03 | **-0.33** | model against extracted |
-| iip2_check (dB), the project's own: model less transistors, RL at IP shunted 2 % | -2 to 2 | -0.52 | | | | | model against extracted |
-| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **40.97** (sample 1) to 49.86 | | | | extracted (transistors) |
-| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | **-1.99** (sample 2) to +0.66 | | | | model against extracted |
+| bias_startup (us) | <= 5 | 0.34 | **0.56** | 0.53 | 0.09 | 0.49 | schematic (pqm_bias with its receivers) |
+| model_agreement (dB): model less chain | -1 to 1 | -0.07 | -0.24 | **-0.29** | 0.18 | -0.25 | model against extracted |
+| iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | **13.97 unmet** | | | | | model against extracted |
+| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **41.67** (sample 1) to 56.04 | | | | extracted (transistors) |
+| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | **-5.02 unmet** (sample 4), then -0.39 to +0.35 | | | | model against extracted |
 
-Bold: the worst value of the row. The stability rows run at each corner's own supply; the
-stab bench at both supply ends of every corner (`signoff sim signoff/ponquadmixer.toml stab
---at vdd=1.62,1.98`, this tree) reads 66.56 deg differential (sf_cold, 1.62 V) and 51.24 deg
-common mode (ss_hot, 1.98 V) at worst. The drawn core's own configuration
-(`signoff/pqm_quad_core.toml`, same run) ended **SIGNOFF PASS**: DRC clean in KLayout's deck
-and Magic's full rules, LVS matched (28 devices, 12 ports), 850 fF of wiring capacitance,
-and its row core_iq_gain_balance (the I/Q gain imbalance that the drawing adds, the core
-alone from bench sources, limit 0.05 dB) read 0.0020 (tt), 0.0021 (ss_cold) and 0.0018 dB
-(ff_hot), extracted. Its planted layout fault was caught. The core's area is
-**10409 um^2** (136.24 x 76.40 um; `pqm_quad_core.area_um2`).
+Bold: the worst value of the row. The stability rows run at each corner's own supply (the IF
+amplifier is the one of the CI run of dcd093e, unchanged). The drawn core's own
+configuration (`signoff/pqm_quad_core.toml`, same run) ended **SIGNOFF PASS**: DRC clean in
+KLayout's deck and Magic's full rules, LVS matched (28 devices, 12 ports), and its row
+core_iq_gain_balance (the I/Q gain imbalance that the drawing adds, the core alone from bench
+sources, limit 0.05 dB) read 0.0073 (tt), 0.0080 (ss_cold) and 0.0064 dB (ff_hot),
+extracted (a run of this tree's core; the CI run's figures in its clone's
+`build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
+**10085 um^2** (132.00 x 76.40 um; `pqm_quad_core.area_um2`).
 
-**IIP2, the unmet row.** The model now holds the IF amplifiers' own second-order product
-and takes the front end's from a two-tone run of its blocks (section The model); with it, 4
-of the iip2 row's 60 samples read under 40 dBm, the worst 36.32 dBm (ss_cold, sample 25, the
-Q output; the same sample reads 37.78 dBm at sf_cold). The chain's own two-tone transient on
-that sample reads 36.19 dBm against the model's 36.32 (doc/failures.rst 29): the circuit
-misses there, not the model. The earlier figures for this row (41.62 dBm at worst) came
-from a model that left the IF amplifier's product out and took the front end's from the Gm's
-DC sweep, 5 to 15 dB too small (doc/failures.rst 21, 27). What sets the worst samples is the
-front end's own product on one side (the switches' second-order response to the RF current,
-and the Gm's common-mode product that the switches' offsets turn differential); the IF
-amplifier's product, which set the chain's IIP2 at 22.5 to 46.4 dBm before, is now a small
-part of it (doc/failures.rst 23, 24). The row stands on `signoff/pending` with its best
-figure; the records over 200 samples are in the datasheet.
+**The front end, redesigned for IIP2.** The Gm is now a differential pair on a tail (the
+degeneration coils to the tail's node ST, an L 0.5 tail of W 4000 mirrored from IB_GM at
+5.0 mA, the gates lifted about 0.41 V over its reference), RS is halved at twice the area
+(20 ohm), the switches are back at W 80 and the core is redrawn, and the LO buffers' loads
+hang from VDD with 2.45 mA tails. The front end's stand-in bench (`fe_im2_sus`, schematic
+core, ss_cold, no mismatch) reproduced the table that set the work on the tree before
+(doc/failures.rst 30) and reads on this tree: 2 mV on one switch's gate 63.7 dBm (47.2
+before), RL 0.2 % 94.5 dBm (53.7), 2 mV on one Gm gate 66.2 dBm (57.0), RS 2 % 67.3 dBm
+(73.1), 10 mV on an LO line 81.2 dBm; its floor 78.3 / 69.6 dBm (I / Q). In the iip2 row's
+samples the front end alone reads 48.51 dBm at worst at ss_cold and 50.04 dBm at sf_cold
+(medians 56.7 and 59.2), against 36.3 dBm before: what is left is the IF amplifiers' own
+product, which now sets every low sample.
+
+**What is open.** (1) iip2_check, restated on a switch's offset: the model reads the chain
+13.97 dB too well at tt. The model holds the mixer outputs in its front-end run; in the chain
+they swing, with a common-mode part that the Bixer puts there (each quad's common-mode
+current carries the other channel's baseband), and common mode times differential makes a
+product of its own at any even-order term of the outputs, mismatch or none (doc/failures.rst
+37). On mismatch samples at ss_cold the gate's model agrees within 0.4 dB in 3 of 4; in
+sample 4 it reads 5.02 dB under the transistors, on the safe side. (2) The IF amplifier's
+second pass was made and not taken: better on its own bench, worse through the chain
+(doc/failures.rst 36). (3) P1dB fell 1.24 dB at worst (-17.91 against -16.66 dBm), more than
+the 1 dB allowed for the tail: the high-range gain rose 0.5 to 0.9 dB at the cold corners,
+where the IF output's swing sets the 1 dB point; the limit (-22 dBm) holds by 4.1 dB. The
+noise estimate moved by -0.52 to +0.25 dB per corner. (4) `make iip2-mc` and `make
+iip2-check` were not run again on this tree.
+
+Headroom, the Gm's pair and tail, the LO swing and the match (the chain bench, same run,
+extracted core; targets from the plan, not rows), at 1.62 V / 1.98 V:
+
+| figure | target | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| gain_low_db (dB): the front end, IF at 0 dB | about 7 | 9.69 / 9.97 | 10.17 / 10.49 | 9.21 / 9.57 | 7.86 / 8.40 | 10.24 / 10.55 |
+| steer_pct (%): current in a quad at its own crossing | < 20 | -0.3 / -0.7 | -1.3 / -1.7 | 1.1 / 0.1 | 3.0 / 2.1 | -2.2 / -2.7 |
+| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.981 / 1.063 | 1.000 / 1.082 | 0.879 / 0.971 | 0.891 / 0.977 | 1.013 / 1.092 |
+| headroom_gm_mv (mV): the Gm pair's least V_DS - V_DSAT | >= 100 | 215 / 517 | 201 / 498 | 232 / 534 | 206 / 509 | 220 / 519 |
+| headroom_tail_mv (mV): the Gm tail's | >= 60 | 111 / 138 | 119 / 142 | 65 / 85 | 85 / 125 | 155 / 184 |
+| headroom_if_mv (mV): IF input pair and tail | >= 150 | 189 / 378 | 212 / 403 | 226 / 418 | 163 / 347 | 243 / 436 |
+| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 446 / 437 | 505 / 503 | 522 / 515 | 427 / 409 | 419 / 414 |
+| s11_db (dB), in the LO's switched state | <= -10 | -29.2 / -24.6 | -24.9 / -25.8 | -18.1 / -19.2 | -20.9 / -18.5 | -25.7 / -25.5 |
+
+At tt and 1.8 V: gain_high_db 26.28, gain_low_db 9.85, LO swing 1.025 V, S11 -26.5 dB. At
+-16 dBm (the p1db bench, each corner's own supply) the pair keeps 108 mV (ss_cold) and more
+and the tail 65.6 mV (ss_hot) and more. The tail starts with the reference: lo_leak, which
+starts the whole IP from a supply ramp, now fails unless the tail carries 3 mA by the end
+of its run (its RF sources sit at the Gm gates' DC level, doc/failures.rst 33).
 
 Mismatch spread in the sideband_suppression samples (the ssb bench, 30 samples at each of
 ss_cold and sf_cold, 1.62 V, extracted core, same run):
 
 | figure | ss_cold | sf_cold |
 |---|---|---|
-| I/Q gain error (dB): range, sigma | -0.210 to 0.268, 0.141 | -0.254 to 0.326, 0.171 |
-| I/Q phase (deg): range, sigma | 89.67 to 90.44, 0.18 | 89.63 to 90.36, 0.17 |
-| high-range gain (dB): range, sigma | 25.50 to 26.04, 0.15 | 25.42 to 25.91, 0.13 |
-| LO swing at the quad gates (V pk-pk a side): range, sigma | 0.908 to 0.966, 0.016 | 0.893 to 0.942, 0.012 |
-
-The I/Q phase's spread fell from 0.82 to 0.18 deg (1 sigma) with the switches at twice the
-area and the LO buffers' wider pair. The Gm's DC current spreads 4.1 % at ss_cold and 3.8 %
-at sf_cold (1 sigma, 30 samples, `make gm-mc`, schematic pqm_bias and pqm_gm, commit
-37b2cc3's tree; those blocks are unchanged since).
-
-Extra figures of the chain bench (same run, extracted core; targets from the plan, not
-rows), at 1.62 V / 1.98 V:
-
-| figure | target | tt | ss_cold | ss_hot | ff_hot | sf_cold |
-|---|---|---|---|---|---|---|
-| gain_low_db (dB): the front end, IF at 0 dB | about 7 | 9.02 / 9.73 | 9.42 / 10.14 | 8.33 / 9.08 | 7.32 / 8.36 | 9.31 / 10.19 |
-| steer_pct (%): current in a quad at its own crossing | < 20 | -1.8 / -1.6 | -4.5 / -4.5 | 0.2 / -0.9 | 3.3 / 4.1 | -5.7 / -4.7 |
-| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.899 / 0.971 | 0.946 / 1.03 | 0.800 / 0.889 | 0.776 / 0.840 | 0.927 / 0.995 |
-| headroom_gm_mv (mV): Gm pair's least V_DS - V_DSAT | > 0 | 321 / 603 | 288 / 570 | 288 / 575 | 332 / 600 | 335 / 611 |
-| headroom_if_mv (mV): IF input pair and tail | >= 150 | 242 / 411 | 261 / 436 | 263 / 443 | 224 / 377 | 264 / 384 |
-| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 699 / 667 | 736 / 714 | 734 / 713 | 703 / 647 | 690 / 658 |
-| s11_db (dB) | | -17.3 / -26.2 | -13.6 / -18.7 | -12.4 / -15.1 | -15.1 / -21.5 | -13.4 / -18.0 |
-
-At tt and 1.8 V: gain_high_db 25.84, gain_low_db 9.42, steer_pct -1.9, LO swing 0.939 V,
-S11 -21.3 dB. steer_pct reads slightly negative at the cold corners since the switches
-doubled in width: the chain's reading of a quad's current at its own crossing, less its
-zero, comes out a few percent under zero; its cause was not examined (it is a plan target,
-not a row, and the Bixer's steering holds, well under 20 %). The pole bench (`signoff sim
-signoff/ponquadmixer.toml pole`, commit 37b2cc3's tree, extracted core) gave the mixer pole
-at 16.8 MHz at tt (12.5 at ss_hot to 22.2 MHz at ff_hot) and the baseband bandwidth at
-11.3 MHz at tt (7.6 to 14.3 MHz); the core and the OTA have changed since and it was not
-run again.
+| I/Q gain error (dB): range, sigma | -0.258 to 0.126, 0.088 | -0.263 to 0.133, 0.092 |
+| I/Q phase (deg): range, sigma | 89.41 to 90.54, 0.28 | 89.45 to 90.44, 0.25 |
+| high-range gain (dB): range, sigma | 26.41 to 26.70, 0.075 | 26.49 to 26.80, 0.078 |
+| LO swing at the quad gates (V pk-pk a side): range, sigma | 0.938 to 1.030, 0.025 | 0.959 to 1.041, 0.023 |
 
 Notes on what these figures are:
-- **LO leakage**: on the extracted core with no mismatch, the leak comes from the drawing's
-  own asymmetry: -149.6 to -136.9 dBm. `make leak-mc` (`signoff sim
-  signoff/ponquadmixer.toml lo_leak --corner ss_cold --samples 8`, extracted core, this
-  tree) gives its mismatch spread: -143.9 to -137.9 dBm differential (sigma 2.1 dB),
-  -162.1 to -145.6 dBm at 1.76 GHz and -103.9 to -97.3 dBm common mode over 8 samples at
-  ss_cold: more than 70 dB inside the limit.
+- **LO leakage**: on the extracted core with no mismatch, and now with the Gm's pair running
+  (on earlier trees the 100 pF bench coupling kept the pair off through the run:
+  doc/failures.rst 33); -157.6 to -123.6 dBm, with the 1.76 GHz line at -111.5 to -101.2 dBm
+  and the common mode at -94.6 to -80.3 dBm. `make leak-mc` was not run again.
 - **Noise figure** is an estimate from `.noise` at 16 frozen LO phases with the corner's own
   LO levels (`benches/noise.sp` says how), not a periodic noise analysis, which ngspice
-  lacks. It is a stretch row: printed, gating nothing. It meets 12 dB at tt, ss_cold and
-  sf_cold and misses at ss_hot and ff_hot after three recorded attempts
-  (doc/failures.rst, 15); it reads 0.05 to 0.93 dB lower at every corner than on the tree
-  of bdee15e.
+  lacks. It is a stretch row: printed, gating nothing; it misses 12 dB at ss_hot and ff_hot
+  after three recorded attempts (doc/failures.rst, 15).
 - **IIP2** is the model's, as the specification defines it (the iip2 bench): in each
   sample, the lowest of the I and Q outputs in both ranges, at the rows' test level of two
   -35 dBm tones. The gate rows hold it against the chain's own two-tone transients in 4
-  samples; `make iip2-check` runs 8 (doc/datasheet.rst).
+  samples.
 - **model_agreement and iip2_check** hold the model against transistor runs: the first on
-  the high-range gain at every corner, the second on IIP2 with a stated 2 % imbalance of one
-  load (a bench resistor), at tt.
+  the high-range gain at every corner, the second on IIP2 with a stated 4 mV offset on one
+  switch's gate (set by the bench), at tt.
 
 ## The model
 
@@ -180,14 +182,19 @@ every block in pqm_top's order (`benches/model/blocks.spice`), in up to four ngs
   and 5 MHz, carried through M, give each output's tones Y_a, Y_b and the front end's own
   difference product P_fe: the Gm at RF behind its input network, the switches' own
   second-order response and the LO, as the chain has them.
-- **IF amplifiers' run** (`benches/model/avg.sp` again, in M's state: switches off, their DC
-  in the sinks, the bench clock held still): the currents that the core drove into the
-  mixer outputs in the two-tone run, pushed in at 12.5 and 7.5 MHz. The IF amplifiers see
-  the chain's source impedance (RL, R1, the pole capacitors). High range, then low, each
-  over one 400 ns window after 300 ns: each output's tones and 5 MHz product give
+- **IF amplifiers' run** (`benches/model/avg.sp` again, in M's state: switches off, the bench
+  clock held still): the currents that the core drove into the mixer outputs in the two-tone
+  run, pushed in at 12.5 and 7.5 MHz. Its sinks are first set so that each mixer output takes,
+  at the two-tone run's hold level, what the running core gave it there (the mean held
+  current, against what the loads give the node at that level, read with the node held):
+  the DC offset that the switches' offsets leave at the IF amplifiers' inputs with the LO
+  running is then in this run (doc/failures.rst 34). The IF amplifiers see the chain's
+  source impedance (RL, R1, the pole capacitors). High range, then low, each over one 400 ns
+  window after 200 ns: each output's tones and 5 MHz product give
   k_if = P / (Y_a conj(Y_b)), the IF amplifier's own second-order product with its phase.
-  With no RF in it the run takes a 0.5 ns step; its operating point must match the averaged
-  run's (the mixer outputs, the IF amplifiers' bias) or the sample fails.
+  With no RF in it the run takes a 0.5 ns step; its operating point before the sinks move
+  must match the averaged run's (the mixer outputs, the IF amplifiers' bias) or the sample
+  fails.
 
 IIP2 is then P_tone + 20 log10(sqrt(|Y_a| |Y_b|) / |P_fe + k_if Y_a conj(Y_b)|) at each
 output in each range, the lowest over I, Q and both ranges. The quasi-static form (b2 and
@@ -195,26 +202,36 @@ c2 from the DC sweep through T_cd and T_dd) read the front end's product 5 to 15
 small in mismatch samples, since it holds no RF in the core (doc/failures.rst 27); the gate
 prints it for the record.
 
-Five command benches use it: `model` (gain_err_db, the model's high-range gain less a
+Six command benches use it: `model` (gain_err_db, the model's high-range gain less a
 chain transient's, `benches/ssb.sp` at the same corner; beside it the model's gain in both
 ranges, SSB, I/Q errors and DSB noise figure), `iip2` (each sample's iip2_dbm and beside it
 each output's and range's figure, the front end's alone, |k_fe| and |k_if|; about 45 s a
 sample here), `iip2_check` (the model's IIP2 against a two-tone chain transient for a
-stated test imbalance, RL at IP shunted 2 % by a bench resistor; the project's own row
-iip2_check holds them within 2 dB), `iip2_gate` (the same two-tone comparison on each
-sample's own mismatch, no shunt, both ranges, I and Q, 4 samples at ss_cold: the project's
-own rows iip2_gate_transistors, the transistors' lowest at least 40 dBm, and
-iip2_gate_model, the model's lowest within 3 dB of it) and `model_bb` (the gain against
-baseband frequency, for the record). Each exits non-zero when a run or a fit fails. What
-the model leaves out is named in its docstring: the core's output conductance against the
-outputs' swing (under a tenth of the IF amplifier's product in the sample that was run)
-and, for noise, the switches' and the LO's noise. `tests/test_model.py` holds its
-known-answer tests (an IIP2 from a known IM2 coefficient, the first circuit's RL mismatch
-worked by hand, an IIP2 from a known two-tone run, the two products adding in phase and
-cancelling in antiphase, a conjugate slip, k_if and the front end's products from synthetic
-runs, the two-tone source's level, SSB from a known gain and phase error, noise densities
-that add to a known figure, the window's rejection of the LO, the Gm sweep's fit, and
-garbled or missing run outputs, which must fail).
+stated test imbalance, a 4 mV offset on the gate of the I quad's switch from SIP to IP, set
+by the bench through the switch's delvto, the switch found by its nets in the netlist that
+runs; the project's own row iip2_check would hold them within 2 dB and is unmet, below),
+`iip2_gate` (the same two-tone comparison on each sample's own mismatch, no bench offset,
+both ranges, I and Q, 4 samples at ss_cold: the project's own rows iip2_gate_transistors,
+the transistors' lowest at least 40 dBm, and iip2_gate_model, the model's lowest within 3 dB
+of it), `fe_im2_sus` (the front end's own IIP2 at one corner without mismatch, once bare and
+once with each bench-side stand-in for a mismatch: 2 and 4 mV on one switch's gate, RL of
+one output 0.2 % low, 2 mV on one Gm gate, RS of one branch 2 % high, about 10 mV on one LO
+line; each stand-in's own product read apart from the circuit's floor; on the schematic
+core, whose devices it names) and `model_bb` (the gain against baseband frequency, for the
+record). Each exits non-zero when a run or a fit fails. What the model leaves out is named
+in its docstring: the core's response to its outputs' swing (the front end's run holds
+them), which in the chain makes a product of its own from the outputs' common-mode swing
+times their differential swing and, at tt with the check's 4 mV offset, reads the chain
+13.97 dB under the model (doc/failures.rst 37), while on the gate's mismatch samples at
+ss_cold the two agree within 0.4 dB; and, for noise, the switches' and the LO's noise.
+`tests/test_model.py` holds its known-answer tests (an IIP2 from a known IM2 coefficient,
+the first circuit's RL mismatch worked by hand, an IIP2 from a known two-tone run, the two
+products adding in phase and cancelling in antiphase, a conjugate slip, k_if and the front
+end's products from synthetic runs, the two-tone source's level, SSB from a known gain and
+phase error, noise densities that add to a known figure, the window's rejection of the LO,
+the Gm sweep's fit, the tone plan clear of third-order products, the IF run's sinks from the
+held currents with their sign, the check's switch found by its nets whichever way the
+extraction writes it, and garbled or missing run outputs, which must fail).
 
 ## The two commands
 
@@ -245,42 +262,39 @@ project writes the circuits, the layout script, benches, posts and measurement c
 drawn core (DRC, LVS, extraction), and judges each figure against the locked limits. Its
 last line is the verdict. **Only SIGNOFF PASS is signed off.** In the run above
 `signoff/pqm_quad_core.toml` ended SIGNOFF PASS and `signoff/ponquadmixer.toml` SIGNOFF
-OPEN: every row met but iip2, which stands on `signoff/pending` (4 of its 60 samples under
-40 dBm, 36.32 dBm at worst; doc/failures.rst 29), and every planted fault caught. **The IP
-is not signed off.** `signoff/pending` also holds the project's own open items: the stretch
-noise row (unmet at the hot corners after three recorded attempts, doc/failures.rst 15),
-the IIP2 yield over 200 samples, and the parts not built yet (the clock's duty corrector,
-the LO path's drawing, power-down, the DC-offset loop, and the netlists not yet in their
-final form).
+FAIL, on two of the project's own rows (iip2_check and iip2_gate_model), which now stand on
+`signoff/pending` with their analysis; every locked row was met and every planted fault
+caught. **The IP is not signed off.** `signoff/pending` also holds the stretch noise row
+(unmet at the hot corners after three recorded attempts, doc/failures.rst 15), the IF
+amplifier's second pass (not taken), the IIP2 yield over 200 samples (not run again on this
+tree), and the parts not built yet (the clock's duty corrector, the LO path's drawing,
+power-down, the DC-offset loop, and the netlists not yet in their final form).
 
 Planted faults, each a patch under `tests/faults/` whose first lines say it is a
 deliberate test bug:
 - `swap_q_lo.patch` swaps the Q quad's LO pair at the top; function_tt catches it (one tt
   chain run reads iq_phase_deg near -90).
 - `gm_cap_to_drain.patch` ties pqm_gm's two gate-source capacitors to the drains, a
-  one-letter slip on each line. By hand (the patch's comment) it costs about 5 dB of gain,
-  which takes the worst corner (ff_hot, 1.62 V) under 20 dB; the model's transconductor has
-  no gate-to-drain path, so model_agreement catches it (in the CI run the chain read 20.01
-  to 21.25 dB at the five corners' own supply, and the model 7.4 to 9.1 dB under it).
+  one-letter slip on each line. By hand (the patch's comment) it costs about 5 dB of gain;
+  the model's transconductor has no gate-to-drain path, so model_agreement catches it (a
+  run of the model bench at tt on this tree with the patch applied read gain_err_db
+  -7.65 dB).
 - `rl_order_typo.patch` types one load unit of the RL bank's second row as QP instead of
   QN in the layout script's common-centroid table; the rebuilt core fails LVS.
 
 ## Plots
 
-Made by `make plots` on this tree (2026-12-20): `doc/plots.py` runs `benches/bixer_plot.sp`
+Made by `make plots` on the tree of 5de5c5e (2026-12-20): `doc/plots.py` runs `benches/bixer_plot.sp`
 at tt on the **schematic** (it reads the switch currents by device name, which the
 extracted core renumbers), and `layout/plot_core.py` draws the built GDS.
 
 ![Bixer branch currents](doc/bixer_currents.png)
 
-The four switch currents of the Gm's P side over two LO periods. With the switches at twice
-the area the LO lines carry twice the gate load, and the LO comes out nearer a sine (0.94 V
-pk-pk a side at tt): at any moment one I gate and one Q gate are high, but rarely at the
-same level, and through the splitting resistors the switch whose gate is higher takes
-nearly all of its side's current. Each switch then conducts for about a quarter of the LO
-period, and a quad carries almost nothing around its own crossing: the splitting at work,
-now close to a quarter-period steering. On the tree of bdee15e, with a squarer LO, one I
-and one Q switch shared the side's current between crossings.
+The four switch currents of the Gm's P side over two LO periods (2.6 mA a side at tt). At
+any moment one I gate and one Q gate are high, but rarely at the same level, and through
+the splitting resistors the switch whose gate is higher takes nearly all of its side's
+current: each switch conducts for about a quarter of the LO period and a quad carries
+almost nothing around its own crossing, a quarter-period steering.
 
 ![I and Q outputs](doc/iq_outputs.png)
 
@@ -289,20 +303,21 @@ I by 90 degrees (iq_phase_deg = phase(I) - phase(Q) = +90).
 
 ![The drawn core](doc/pqm_quad_core_layout.png)
 
-The drawn core, 136.24 x 76.40 um (`make plots` on this tree). West: XP and XN enter on the
-four splitting resistors (one column, dummies at both ends). Middle: the eight switches (W
-160 um, L 0.15 um each) in a 2 x 4 array inside one p-tap guard ring, each switch split into
-halves placed point-symmetric about the centre (row 1 SIP SQP SIN SQN, row 2 the same turned
-180 degrees), the two switches of a pair sharing their source strips, dummy fingers at the
-row ends, and a p-tap bar across the channel that keeps the wide rows within reach of a tap;
-the LO bundle runs on metal 3 through the channel between the rows, shielded by grounded
-lines, each line the same length with the same crossings (its extracted wiring capacitance
-49.2 to 49.8 fF a line, each net's capacitors summed from `make extract`). East: the sixteen
-RL units in two rows in common-centroid order (A B C D D C B A over its mirror, dummies at
-the ends) under a metal-4 VDD plate; IP, IN, QP and QN leave east. The outputs' wiring
-capacitance differs with the order of the drain tracks (IP 145, IN 161, QP 162, QN 153 fF):
-at most 16 fF against the 18.7 pF pole capacitor, which core_iq_gain_balance shows costs
-under 0.01 dB.
+The drawn core, 132.00 x 76.40 um (`layout/plot_core.py` on this tree's GDS). West: XP
+and XN enter on the four splitting resistors (res_generic_po w 20, l 7.3, each head two
+rows of 58 licons; one column, current along y, dummies at both ends, each pair's X heads
+facing each other under one plate). Middle: the eight switches (W 80 um in 8 fingers, L
+0.15 um each) in a 2 x 4 array inside one p-tap guard ring, each switch split into halves
+placed point-symmetric about the centre (row 1 SIP SQP SIN SQN, row 2 the same turned 180
+degrees), the two switches of a pair sharing their source strips, dummy fingers at the row
+ends; every n-diffusion lies within 13.6 um of the ring. The LO bundle runs on metal 3
+through the channel between the rows, shielded by grounded lines, each line the same length
+with the same crossings (its extracted wiring capacitance 35.7 to 36.7 fF a line, each net's
+capacitors summed from `make extract`). East: the sixteen RL units in two rows in
+common-centroid order (A B C D D C B A over its mirror, dummies at the ends) under a
+metal-4 VDD plate; IP, IN, QP and QN leave east. The outputs' wiring capacitance differs with
+the order of the drain tracks (IP 101, IN 116, QP 117, QN 107 fF): at most 15 fF against the
+18.7 pF pole capacitor.
 
 ## Datasheet
 
@@ -313,13 +328,13 @@ PNG is in `doc/`:
 
 - `make iip2-mc`: IIP2 over 200 mismatch samples at each of ss_cold and sf_cold, from the
   model (doc/iip2_mc.py): yield and worst, `doc/iip2_hist_ss_cold.png` and
-  `doc/iip2_hist_sf_cold.png`. On this tree: 169 of 200 at 40 dBm or more at ss_cold (worst
-  35.79 dBm, median 43.95 dBm) and 178 of 200 at sf_cold (worst 36.50 dBm, median
-  44.52 dBm), about 16 minutes a corner on 8 cores.
+  `doc/iip2_hist_sf_cold.png`. Last run on the tree of dcd093e, before the tail (169 of 200
+  at 40 dBm or more at ss_cold, 178 of 200 at sf_cold; the histograms are that tree's); not
+  run again on this tree (signoff/pending, iip2_yield).
 - `make iip2-check`: the gate bench (iip2_gate), the model against the transistors'
   two-tone chain on 8 mismatch samples at ss_cold, both ranges, I and Q
-  (benches/iip2_check.py --gate; the rows run it on 4): on this tree the transistors' lowest reads 40.97 to 50.96 dBm in all 8,
-  and the model's lowest within 3 dB of it in 7 (sample 6: -3.84 dB, the model lower).
+  (benches/iip2_check.py --gate; the rows run it on 4). Last run on the tree of dcd093e;
+  not run again on this tree.
 - `make bb-gain`: the model's gain against baseband frequency at tt, ss_cold and ff_hot
   (doc/bb_gain.py, `doc/bb_gain.png`; the tree of bdee15e, not run again).
 - `make pin-sweep`: the high-range gain against input power with its 1 dB point at tt
@@ -341,29 +356,32 @@ whole). The transient benches take a largest time step of 25 ps.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| chain (0.6 us of the whole IP) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 75 to 118 | 1146 |
-| p1db (1.05 us, four levels) | 5 | 173 to 208 | 929 |
-| ssb (0.3 us) | 60 samples | 39 to 61 | 3062 |
-| iip2 (the model's averaged run, the front end's two-tone run of 0.43 us and the IF amplifiers' run) | 60 samples | 26 to 48 | 2226 |
-| iip2_gate (the model's four block runs and a 1.3 us two-tone chain transient) | 4 samples | 275 to 291 | 1127 |
-| model (block runs, noise runs and a 0.3 us chain transient) | 5 | 73 to 85 | 401 |
-| iip2_check (the model's four block runs and a 0.5 us two-tone chain transient) | 1 | 189 | 189 |
-| lo_leak (0.35 us from a supply ramp) | 5 | 56 to 82 | 330 |
-| supply (0.4 us) | 1 | 51 | 51 |
-| noise (an LO run, then .noise at 16 phases) | 5 | 106 to 126 | 573 |
+| chain (0.52 us of the whole IP: 60 ns settles) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 65 to 95 | 866 |
+| p1db (0.8 us, three levels) | 5 | 94 to 148 | 636 |
+| ssb (0.25 us: a 150 ns window after 100 ns) | 60 samples | 37 to 58 | 2882 |
+| iip2 (the model's averaged run, the front end's two-tone run of 0.43 us and the IF amplifiers' run, 200 ns settles) | 60 samples | 26 to 54 | 2663 |
+| iip2_gate (the model's four block runs and a 1.3 us two-tone chain transient) | 4 samples | 232 to 259 | 994 |
+| model (block runs, noise runs and a 0.25 us chain transient) | 5 | 52 to 80 | 341 |
+| iip2_check (the model's four block runs and a 0.5 us two-tone chain transient) | 1 | 160 | 160 |
+| lo_leak (an operating point, then 0.35 us from a supply ramp) | 5 | 84 to 92 | 444 |
+| supply (0.4 us) | 1 | 59 | 59 |
+| noise (an LO run, then .noise at 16 phases) | 5 | 129 to 142 | 675 |
 | stab (.ac) | 5 | under 1 | 3 |
-| startup (150 us, pqm_bias alone) | 5 | 2 to 3 | 11 |
-| the two planted circuit faults (function_tt at tt; model_agreement at five corners) | 6 | | 133 of wall time |
-| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 26 |
+| startup (150 us, pqm_bias with its receivers) | 5 | 2 to 3 | 14 |
+| the two planted circuit faults (function_tt at tt; model_agreement at five corners) | 6 | | 126 of wall time |
+| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 25 |
 
-The sign-off rows took 1369 s of wall time (22.8 min), the faults 133 s, the drawn core
-about half a minute. The whole CI, `bash .ci/run` on the clean clone of dcd093e with an
-empty HOME, took **26 min 23 s** on 8 cores (pip, 59 tests, the drawn core's build and
-extraction, both sign-off runs with their faults), under the 30 minutes it aims at; no
-window or step was shortened for it. The IIP2 gate's four samples (1127 CPU s) and the
-model's longer runs were about paid for by the iip2 bench, which no longer needs the
-switching run's tests (about 45 s a sample alone here, 26 to 48 s as the CI run packed
-it).
+The benches' runs add up to 9,737 s (162 CPU minutes). The whole CI, `time bash .ci/run` on
+the clean clone of 5de5c5e with an empty HOME, took **25 min 6 s** on 8 cores and **165 CPU
+minutes** (162 min 50 s user, 2 min 28 s sys): pip, 68 tests, the drawn core's build and
+extraction, both sign-off runs with their faults. That is within the 30 minutes and the 180
+CPU minutes that CI may take (on 2 cores about 83 minutes of wall time, under CI's 120).
+Against the run of dcd093e's tree the chain, ssb and p1db benches lost 13, 17 and 24 % of
+their time points with their shorter settles, windows and levels (each shown once against
+the longer plan: ssb no sample more than 0.19 dB higher over the row's 30 at ss_cold; iip2
+no sample more than 0.04 dB higher; chain and p1db within 0.003 dB and 0.04 dB); the tone
+plans that would have halved the ssb and iip2 windows read higher and were not taken
+(doc/failures.rst 35).
 
 ## Layout of the repository
 

@@ -43,7 +43,7 @@ model bench (not built), sf at the crossings, and tt or fs at 1.98 V.
 
 The configuration's rows carry the locked bars (conversion gain >= 20 dB, step 14.5 to 17.5
 dB, I/Q phase 85 to 95 deg, PM 60 and 45 deg, start-up <= 5 us); the plan's targets
-(architecture.md) are stretch rows. Every locked bar held at every crossing. The startup
+(the plan's) are stretch rows. Every locked bar held at every crossing. The startup
 post and the ifamp start-up check voided no run.
 
 | crossing | gain_high dB | step dB | iq_phase deg | ssb dB | steer % | LO chain V | hr Gm mV | Vds sw mV | hr IF mV | S11 dB | LO blk V | LO high V | LO quad deg | f_LO MHz | IF step dB | IF hr mV | IF vocm V | IF start | PM dm deg | PM cm deg | settle us | IB_IF uA | I_Gm mA | pole MHz | BW MHz | IDD mA |
