@@ -18,22 +18,21 @@ circuit's own floor at tt. A convention slip in the model (IM2 halved or doubled
   run at the same tone plan and level (its held outputs' currents through M: each output's
   tones and the front end's own product) and the IF amplifiers' run driven by those tones
   (k_if); IIP2 from model/pqm_model.py's two-tone form, the tones' geometric mean against
-  the sum of the two products, so that both sides read the same definition. Beside it, for
-  the record, the quasi-static form of the front end's product (the Gm's DC sweep with
-  T_cd and T_dd at 5 MHz, |T_conv| the geometric mean of the conversion tests at the two
-  tones).
+  the sum of the two products, so that both sides read the same definition. (The model's
+  switching run, whose tests gave the quasi-static form of the front end's product for the
+  record, is not run here: that form read 5 to 15 dB off the chain, and its run cost a
+  third of each sample's time.)
 Prints iip2_tr_dbm, iip2_model_dbm and iip2_diff_db (model less transistors; the row holds
 it within 2 dB), the tones' and the product's output amplitudes, the model's figure without
-the IF amplifier's product (iip2_model_fe_dbm), the quasi-static form's
-(iip2_model_sweep_fe_dbm) and the low range's (iip2_model_low_dbm), for the record.
+the IF amplifier's product (iip2_model_fe_dbm) and the low range's (iip2_model_low_dbm),
+for the record.
 
 With --gate (the bench iip2_gate: mismatch samples, no bench imbalance): the same
 comparison on the sample's own mismatch, both ranges (the high range's window 300 to
-700 ns, HG low from 700 ns, the low range's window 1000 to 1400 ns: 300 ns to settle in
-each, for the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
-(gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, the model's without the IF
-amplifier's product, gate_<out>_<range>_model_fe_dbm, and the quasi-static form's front end,
-gate_<out>_<range>_model_sweep_fe_dbm), and iip2_gate_tr_dbm (the
+700 ns, HG low from 700 ns, the low range's window 900 to 1300 ns: 300 and 200 ns to settle,
+for the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
+(gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, and the model's without the IF
+amplifier's product, gate_<out>_<range>_model_fe_dbm), and iip2_gate_tr_dbm (the
 transistors' lowest over I, Q and both ranges), iip2_gate_model_dbm (the model's lowest) and
 iip2_gate_diff_db (the model's lowest less the transistors' lowest).
 
@@ -125,27 +124,14 @@ def transistor_iip2(folder, header, netlist, gate=False):
 
 
 def model_iip2(folder, header, netlist, alters, p_tone_dbm):
-    """{(output, range): (IIP2 dBm, the front end's alone, the quasi-static form's front end)}
-    from the block runs at the check's tone plan and level: the model's two-tone form (the
-    front end's two-tone run and the IF amplifiers' run), and, for the record, the
-    quasi-static form of the front end (the Gm's DC sweep, |T_conv| the geometric mean of
-    the two tones' conversion transfers, T_cd and T_dd at the product's 5 MHz)."""
-    tests = [("conv1", blockruns.F_LO + F1, 20e-6), ("conv2", blockruns.F_LO + F2, 20e-6),
-             ("dd", F2 - F1, 50e-6), ("cd", F2 - F1, 100e-6)]
+    """{(output, range): (IIP2 dBm, the front end's alone)} from the block runs at the check's
+    tone plan and level: the model's two-tone form (the front end's two-tone run and the IF
+    amplifiers' run)."""
     params = blockruns.run_sample(pathlib.Path(folder) / "model", header, netlist,
-                                  tests=tests, alters=alters, p_tone_dbm=p_tone_dbm)
-    params["t"][("conv", "high")] = params["t"][("conv1", "high")]
-    params["t"][("conv", "low")] = params["t"][("conv1", "low")]
+                                  tests=[], alters=alters, p_tone_dbm=p_tone_dbm)
     fig = pqm_model.figures(params)
-    t, h, g1, b2, c2 = params["t"], params["h"], params["g1"], params["b2"], params["c2"]
-    out = {}
-    for rng in ("high", "low"):
-        for k, name in enumerate("iq"):
-            conv = math.sqrt(abs(t[("conv1", rng)][k]) * abs(t[("conv2", rng)][k]))
-            out[(name, rng)] = (
-                fig[f"iip2_{name}_{rng}_dbm"], fig[f"iip2_fe_{name}_{rng}_dbm"],
-                pqm_model.iip2_dbm(h, g1, conv, b2, t[("cd", rng)][k], c2, t[("dd", rng)][k]))
-    return out
+    return {(name, rng): (fig[f"iip2_{name}_{rng}_dbm"], fig[f"iip2_fe_{name}_{rng}_dbm"])
+            for rng in ("high", "low") for name in "iq"}
 
 
 def gate(header, netlist, folder):
@@ -156,7 +142,6 @@ def gate(header, netlist, folder):
         print(f"gate_{name}_{rng}_tr_dbm = {p:.2f}")
         print(f"gate_{name}_{rng}_model_dbm = {model[(name, rng)][0]:.2f}")
         print(f"gate_{name}_{rng}_model_fe_dbm = {model[(name, rng)][1]:.2f}")
-        print(f"gate_{name}_{rng}_model_sweep_fe_dbm = {model[(name, rng)][2]:.2f}")
     _, tr_low = pqm_model.lowest({key: v[0] for key, v in tr.items()})
     _, model_low = pqm_model.lowest({key: v[0] for key, v in model.items()})
     print(f"iip2_gate_tr_dbm = {tr_low:.2f}")
@@ -179,7 +164,6 @@ def main():
     print(f"iip2_tr_dbm = {tr:.2f}")
     print(f"iip2_model_dbm = {model['high'][0]:.2f}")
     print(f"iip2_model_fe_dbm = {model['high'][1]:.2f}")
-    print(f"iip2_model_sweep_fe_dbm = {model['high'][2]:.2f}")
     print(f"iip2_model_low_dbm = {model['low'][0]:.2f}")
     print(f"iip2_diff_db = {model['high'][0] - tr:.2f}")
 

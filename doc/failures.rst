@@ -558,6 +558,12 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   5 MHz with a 150 ns least-squares window after 100 ns (no sample of the row's 30 more
   than 0.19 dB higher). A test guards the tone plan against third-order products on the
   tones or the product.
+:Then: the closing CI run of the same figures took 186 CPU minutes and 30 min 20 s, against
+  165 and 25 min 6 s the run before: the machine's time for the same runs moved by 15 %
+  (the gate's samples 232 to 259 s, then 393 to 402 s). The gate and iip2_check dropped the
+  model's switching run, whose tests only gave the quasi-static form for the record (about
+  a third of each sample's time), and the planted model fault moved to a row of the
+  model's agreement at tt alone (one run where it reran five).
 
 36. The IF amplifier's second pass: better on its bench, not in the chain
 -------------------------------------------------------------------------

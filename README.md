@@ -63,6 +63,7 @@ value at 1.62 V / 1.98 V.
 | ifamp_cmfb_stability (deg) | >= 45 | 59.05 | 63.23 | 63.22 | **52.83** | 62.19 | schematic |
 | bias_startup (us) | <= 5 | 0.34 | **0.56** | 0.53 | 0.09 | 0.49 | schematic (pqm_bias with its receivers) |
 | model_agreement (dB): model less chain | -1 to 1 | -0.07 | -0.24 | **-0.29** | 0.18 | -0.25 | model against extracted |
+| model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.07 (the closing run) | | | | | model against extracted |
 | iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | **13.97 unmet** | | | | | model against extracted |
 | iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **41.67** (sample 1) to 56.04 | | | | extracted (transistors) |
 | iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | **-5.02 unmet** (sample 4), then -0.39 to +0.35 | | | | model against extracted |
@@ -199,8 +200,8 @@ every block in pqm_top's order (`benches/model/blocks.spice`), in up to four ngs
 IIP2 is then P_tone + 20 log10(sqrt(|Y_a| |Y_b|) / |P_fe + k_if Y_a conj(Y_b)|) at each
 output in each range, the lowest over I, Q and both ranges. The quasi-static form (b2 and
 c2 from the DC sweep through T_cd and T_dd) read the front end's product 5 to 15 dB too
-small in mismatch samples, since it holds no RF in the core (doc/failures.rst 27); the gate
-prints it for the record.
+small in mismatch samples, since it holds no RF in the core (doc/failures.rst 27); the model
+keeps its equation, and no bench runs it now.
 
 Six command benches use it: `model` (gain_err_db, the model's high-range gain less a
 chain transient's, `benches/ssb.sp` at the same corner; beside it the model's gain in both
@@ -276,7 +277,8 @@ deliberate test bug:
   chain run reads iq_phase_deg near -90).
 - `gm_cap_to_drain.patch` ties pqm_gm's two gate-source capacitors to the drains, a
   one-letter slip on each line. By hand (the patch's comment) it costs about 5 dB of gain;
-  the model's transconductor has no gate-to-drain path, so model_agreement catches it (a
+  the model's transconductor has no gate-to-drain path, so model_agreement_tt (the project's
+  own row: model_agreement at tt alone, one run) catches it (a
   run of the model bench at tt on this tree with the patch applied read gain_err_db
   -7.65 dB).
 - `rl_order_typo.patch` types one load unit of the RL bank's second row as QP instead of
