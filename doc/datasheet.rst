@@ -27,7 +27,8 @@ Corners (locked): tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, poly and MIM high); 
 Unless a figure names another, it comes from the run **CI, 5de5c5e**: ``bash .ci/run`` on a
 clean clone of commit 5de5c5e (2026-12-20, 8 cores), which ran ``signoff run`` on both
 configurations (SIGNOFF FAIL on the IP on two of the project's own rows, iip2_check and
-iip2_gate_model, which now stand on signoff/pending; SIGNOFF PASS on the drawn core); its figures are in that clone's
+iip2_gate_model, which now stand on signoff/pending; SIGNOFF PASS on the drawn core; the
+closing run, CI, e4376cb, gave every figure the same and ended SIGNOFF OPEN on the IP); its figures are in that clone's
 ``build/signoff/ponquadmixer/spec/values.csv`` and the run folders beside it.
 
 Pins

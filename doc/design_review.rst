@@ -417,7 +417,9 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
        least-squares window, p1db three levels, the IF run's settle 200 ns); the shorter
        tone plans read higher and were not taken (doc/failures.rst 35).
      - ``time bash .ci/run`` on a clean clone with an empty HOME.
-     - See the README's simulation time (CI, 5de5c5e).
+     - 23 min 45 s on 8 cores and 160 CPU minutes (CI, e4376cb); 165 CPU minutes in the run
+       of 5de5c5e and 186 in a run between them (the machine varies); the README's
+       simulation time.
    * - H3
      - pqm_quad_core said the kit's res_generic_po draws no mismatch.
      - moderate

@@ -362,7 +362,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   at ss_cold for no more IIP2 (96 ohm now).
 
 24. A switched-out compensation branch floated and rectified the output's swing
---------------------------------------------------------------------------------
+-------------------------------------------------------------------------------
 :Seen: with entry 23's OTA, the model's IF amplifiers' run read the Q output's product in
   the high range at 150 to 180 uV in every one of 8 samples at ss_cold (26 to 30 dBm), the
   I output's at 2 to 15 uV; without mismatch it stayed at 182 uV (I: 0.5 uV), and it
@@ -474,7 +474,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
 :Status: on signoff/pending with its best figure (spec:iip2 and iip2_yield).
 
 30. The front end's own IIP2: the stand-ins, and the tail, RS and the switches
--------------------------------------------------------------------------------
+------------------------------------------------------------------------------
 :Seen: the front end's stand-in bench (benches/fe_im2_sus.py: the model's front-end
   two-tone run at ss_cold without mismatch, schematic core, the IF amplifiers' product left
   out; each stand-in's own product read as its run's product less the no-stand-in run's)
@@ -520,7 +520,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   ff_hot, 1.62 V, reads 24.21 dB (extracted core), 0.55 dB over the tree before.
 
 33. lo_leak measured the leakage with the Gm off
------------------------------------------------
+------------------------------------------------
 :Seen: with a check of the Gm's tail current added to lo_leak (the whole IP from a supply
   ramp), the tail read 0.01 to 0.02 mA at the end of the 350 ns run at every corner.
 :Cause: the bench's RF sources are AC-coupled by 100 pF a side, and the Gm's gates reach
@@ -588,7 +588,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   read 41.67 and 43.58 dBm on the transistors and the model within -0.04 and +0.35 dB.
 
 37. iip2_check restated on a switch's offset: the model 14 dB over the chain at tt
----------------------------------------------------------------------------------
+----------------------------------------------------------------------------------
 :Seen: at tt, 4 mV on the gate of the I quad's switch from SIP to IP (the largest offset the
   restatement allows): the chain 54.78 dBm, the model 68.75 dBm; without the offset the chain
   70.92 dBm and the model 94.37 dBm. The offset's product stands 16 dB over the chain's own

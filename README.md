@@ -35,8 +35,11 @@ read not applicable); its figures are in that clone's
 them in all 60 samples. `signoff/ponquadmixer.toml` ended **SIGNOFF FAIL** in that run: two
 of the project's own rows missed, iip2_check (13.97 dB against 2 dB) and iip2_gate_model
 (-5.02 dB in one of 4 samples, the model on the safe side), neither then on
-`signoff/pending`; both stand there now with their analysis (below), so the same figures
-read SIGNOFF OPEN (the closing run below). Both planted circuit faults were caught.
+`signoff/pending`; both stand there now with their analysis (below). The closing run,
+**"CI, e4376cb"** (the same command on a clean clone of e4376cb, after the changes for CI's
+time below: every figure equal to the last digit, and the project's row model_agreement_tt
+beside them), ended **SIGNOFF OPEN** on the IP and SIGNOFF PASS on the core, exit 0. Both
+planted circuit faults were caught in both runs.
 `signoff/pqm_quad_core.toml` ended **SIGNOFF PASS**. **Extracted** means: the drawn core's
 extracted netlist (Magic, wiring capacitance, its fingers merged: `make extract`) with every
 other block as its schematic (hand-written netlists; the Gm-to-core route keeps an estimated
@@ -63,7 +66,7 @@ value at 1.62 V / 1.98 V.
 | ifamp_cmfb_stability (deg) | >= 45 | 59.05 | 63.23 | 63.22 | **52.83** | 62.19 | schematic |
 | bias_startup (us) | <= 5 | 0.34 | **0.56** | 0.53 | 0.09 | 0.49 | schematic (pqm_bias with its receivers) |
 | model_agreement (dB): model less chain | -1 to 1 | -0.07 | -0.24 | **-0.29** | 0.18 | -0.25 | model against extracted |
-| model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.07 (the closing run) | | | | | model against extracted |
+| model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.07 (CI, e4376cb) | | | | | model against extracted |
 | iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | **13.97 unmet** | | | | | model against extracted |
 | iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **41.67** (sample 1) to 56.04 | | | | extracted (transistors) |
 | iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | **-5.02 unmet** (sample 4), then -0.39 to +0.35 | | | | model against extracted |
@@ -351,39 +354,43 @@ PNG is in `doc/`:
 
 ## Simulation time (design-review R9)
 
-Each bench's run time in the CI run above: the wall time of each ngspice run (or command
-bench), one thread each, eight at once on 8 cores; the figures come from the run folders'
-time stamps (from the first file a run writes to its last, so a few seconds short of the
-whole). The transient benches take a largest time step of 25 ps.
+Each bench's run time in the closing run (CI, e4376cb): the wall time of each ngspice run
+(or command bench), one thread each, eight at once on 8 cores; the figures come from the run
+folders' time stamps (from the first file a run writes to its last, so a few seconds short
+of the whole). The transient benches take a largest time step of 25 ps.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| chain (0.52 us of the whole IP: 60 ns settles) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 65 to 95 | 866 |
-| p1db (0.8 us, three levels) | 5 | 94 to 148 | 636 |
-| ssb (0.25 us: a 150 ns window after 100 ns) | 60 samples | 37 to 58 | 2882 |
-| iip2 (the model's averaged run, the front end's two-tone run of 0.43 us and the IF amplifiers' run, 200 ns settles) | 60 samples | 26 to 54 | 2663 |
-| iip2_gate (the model's four block runs and a 1.3 us two-tone chain transient) | 4 samples | 232 to 259 | 994 |
-| model (block runs, noise runs and a 0.25 us chain transient) | 5 | 52 to 80 | 341 |
-| iip2_check (the model's four block runs and a 0.5 us two-tone chain transient) | 1 | 160 | 160 |
-| lo_leak (an operating point, then 0.35 us from a supply ramp) | 5 | 84 to 92 | 444 |
-| supply (0.4 us) | 1 | 59 | 59 |
-| noise (an LO run, then .noise at 16 phases) | 5 | 129 to 142 | 675 |
-| stab (.ac) | 5 | under 1 | 3 |
-| startup (150 us, pqm_bias with its receivers) | 5 | 2 to 3 | 14 |
-| the two planted circuit faults (function_tt at tt; model_agreement at five corners) | 6 | | 126 of wall time |
-| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 25 |
+| chain (0.52 us of the whole IP: 60 ns settles) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 82 to 106 | 1016 |
+| p1db (0.8 us, three levels) | 5 | 117 to 156 | 676 |
+| ssb (0.25 us: a 150 ns window after 100 ns) | 60 samples | 34 to 48 | 2606 |
+| iip2 (the model's averaged run, the front end's two-tone run of 0.43 us and the IF amplifiers' run, 200 ns settles) | 60 samples | 37 to 47 | 2534 |
+| iip2_gate (the model's averaged, two-tone and IF runs and a 1.3 us two-tone chain transient) | 4 samples | 221 to 230 | 905 |
+| model (block runs, noise runs and a 0.25 us chain transient) | 5 | 57 to 79 | 356 |
+| iip2_check (the model's averaged, two-tone and IF runs and a 0.5 us two-tone chain transient) | 1 | 107 | 107 |
+| lo_leak (an operating point, then 0.35 us from a supply ramp) | 5 | 64 to 88 | 380 |
+| supply (0.4 us) | 1 | 70 | 70 |
+| noise (an LO run, then .noise at 16 phases) | 5 | 124 to 139 | 663 |
+| stab (.ac) | 5 | about 1 | 4 |
+| startup (150 us, pqm_bias with its receivers) | 5 | 3 | 16 |
+| the two planted circuit faults (function_tt and model_agreement_tt, at tt) | 2 | | 88 of wall time |
+| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 24 |
 
-The benches' runs add up to 9,737 s (162 CPU minutes). The whole CI, `time bash .ci/run` on
-the clean clone of 5de5c5e with an empty HOME, took **25 min 6 s** on 8 cores and **165 CPU
-minutes** (162 min 50 s user, 2 min 28 s sys): pip, 68 tests, the drawn core's build and
-extraction, both sign-off runs with their faults. That is within the 30 minutes and the 180
-CPU minutes that CI may take (on 2 cores about 83 minutes of wall time, under CI's 120).
-Against the run of dcd093e's tree the chain, ssb and p1db benches lost 13, 17 and 24 % of
-their time points with their shorter settles, windows and levels (each shown once against
-the longer plan: ssb no sample more than 0.19 dB higher over the row's 30 at ss_cold; iip2
-no sample more than 0.04 dB higher; chain and p1db within 0.003 dB and 0.04 dB); the tone
-plans that would have halved the ssb and iip2 windows read higher and were not taken
-(doc/failures.rst 35).
+The benches' runs add up to 9,334 s (156 CPU minutes). The whole CI, `time bash .ci/run` on
+the clean clone of e4376cb with an empty HOME, took **23 min 45 s** on 8 cores and **160 CPU
+minutes** (157 min 49 s user, 2 min 23 s sys): pip, 68 tests, the drawn core's build and
+extraction, both sign-off runs with their faults; on 2 cores about 80 minutes of wall time,
+under CI's 120. The same runs vary with the machine: the run of 5de5c5e took 165 CPU
+minutes, and a run between the two, of the same figures before the last cut, took 186 CPU
+minutes and 30 min 20 s (the gate's samples 393 to 402 s against 232 to 259 s), over the
+budget; so the gate and iip2_check dropped the model's switching run (it gave only the
+quasi-static form, for the record) and the model fault moved to a one-corner row
+(doc/failures.rst 35). Against the tree of dcd093e the chain, ssb and p1db benches lost 13,
+17 and 24 % of their time points with their shorter settles, windows and levels (each
+shown once against the longer plan: ssb no sample more than 0.19 dB higher over the row's 30
+at ss_cold; iip2 no sample more than 0.04 dB higher; chain and p1db within 0.003 dB and
+0.04 dB); the tone plans that would have halved the ssb and iip2 windows read higher and
+were not taken (doc/failures.rst 35).
 
 ## Layout of the repository
 
