@@ -447,7 +447,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   53.26 dBm at best. The chain's own two-tone transient on sample 25 at ss_cold (the gate's
   deck on that sample's draw) reads 36.19 dBm in the high range and 36.89 dBm in the low
   (Q output), against the model's 36.32 and 36.48: the circuit misses, not the model.
-:Cause: the front end's own product on the Q side, the same in both ranges (|k_fe| 1.45e-3
+:Cause: the front end's own product on the Q side, the same in both ranges (the magnitude of k_fe 1.45e-3
   /V in the high range, against 5e-5 to 9e-4 /V in the other samples); the IF amplifier's
   term is a twentieth of it there. In the sample examined by parts (entry 27) the switches'
   own second-order response to the RF current gave all of the Q side's differential
