@@ -574,7 +574,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   ifamp_im2's worst of 16 samples at ss_cold from 49.4 to 60.2 dBm (high range) and from 52.4
   to 60.9 dBm (low), held the output CM within -6 to +8 mV of its target and the margins at
   63.7 deg (differential) and 54.7 deg (CM) at worst. In the chain, on the front end before
-  the tail, the iip2 row's high-range |k_if| fell by 0.9 dB RMS only and its largest rose;
+  the tail, the iip2 row's high-range k_if fell in magnitude by 0.9 dB RMS only and its largest rose;
   with the tail, the gate's transistors read 44.22 and 41.81 dBm (samples 1 and 2, the low
   range the lowest), and the model's IF run read the low range 12 to 29 dB higher than the
   chain.
