@@ -406,7 +406,8 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
      - fe_im2_sus on the tree before (schematic core): a switch's 2 mV 47.2 dBm (finding:
        47.0), 4 mV 5.9 dB lower (6.1), RL 0.2 % 53.7 (52.8), a Gm gate's 2 mV 57.0 / 58.9
        dBm I / Q (56 to 57), RS 2 % 73.1 / 74.8 (71 to 73), an LO line 99.9 / 76.0 (no
-       product above the floor); on this tree 63.7, 56.9, 94.5, 66.2, 67.3 and 81.2 dBm.
+       product above the floor); on the circuit of CI, e4376cb 64.8, 60.4, 90.5, 73.7, 73.1
+       and 87.4 dBm (fe_im2_sus, schematic core).
        The iip2 row: see the README's results (CI, 5de5c5e); the front end alone 48.06 dBm at
        worst of the 30 samples at ss_cold (iip2 bench, this tree). ``make iip2-mc`` not
        run on this tree (signoff/pending, iip2_yield).

@@ -487,9 +487,9 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   the latter alone.
 :Fix: pqm_gm a differential pair on a tail (the coils to ST; an L 0.5 tail mirrored from
   IB_GM, the gates lifted over its reference), RS halved at twice the area (w 20, l 7.3),
-  the switches back to W 80. The same bench on the new circuit: the switch's 2 mV 63.7 dBm
-  (+16.5 dB), 4 mV 56.9 dBm, RL 0.2 % 94.5 dBm, the Gm's 2 mV 66.2 dBm, RS 2 % 67.3 dBm, the
-  LO line 81.2 dBm; the floor 78.3 (I) and 69.6 dBm (Q). The iip2 bench's 30 samples at
+  the switches back to W 80. The same bench on the circuit of CI, e4376cb (schematic core):
+  the switch's 2 mV 64.8 dBm (+17.6 dB), 4 mV 60.4 dBm, RL 0.2 % 90.5 dBm, the Gm's 2 mV
+  73.7 dBm, RS 2 % 73.1 dBm, the LO line 87.4 dBm; the floor 76.3 (I) and 80.3 dBm (Q). The iip2 bench's 30 samples at
   ss_cold read the front end alone at 48.06 dBm at worst (median 56.3), against 36.3 dBm
   before.
 
@@ -606,3 +606,19 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
 :Status: open, on signoff/pending (spec:iip2_check). The model's front-end run with its
   outputs driven by their own load, and a stated imbalance whose product clears the floor,
   are what is left.
+
+38. The core redrawn at W 80 with RS at w 20
+--------------------------------------------
+:Seen: the first extraction of the redrawn core failed LVS: three res_generic_po against
+  four, SIN joined to SQN. netgen, read directly, warned 'Token "$" is not a parameter'
+  for each word of the netlist's inline comments.
+:Cause: SIN's source stub put its via stack on its riser where SQN's metal-3 source line
+  crosses that riser; netgen does not take "$" as a comment, skips those words and keeps the
+  sizes before them.
+:Fix: each source stub runs in a band nearer the centre than the source lines, joined to
+  its head by metal 2 over the body's end; the comments keep no "=" (LVS matched, sizes
+  paired). The p-tap bar across the channel went with the narrower rows (every
+  n-diffusion within 13.6 um of the ring).
+:On the way: ngspice's control language read ``$dev.msky130...`` as one variable name and
+  compares no strings in ``if``: the chain's headroom loops write ``{$dev}`` and one loop a
+  group.

@@ -77,8 +77,7 @@ configuration (`signoff/pqm_quad_core.toml`, same run) ended **SIGNOFF PASS**: D
 KLayout's deck and Magic's full rules, LVS matched (28 devices, 12 ports), and its row
 core_iq_gain_balance (the I/Q gain imbalance that the drawing adds, the core alone from bench
 sources, limit 0.05 dB) read 0.0073 (tt), 0.0080 (ss_cold) and 0.0064 dB (ff_hot),
-extracted (a run of this tree's core; the CI run's figures in its clone's
-`build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
+extracted (CI, 5de5c5e, its clone's `build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
 **10085 um^2** (132.00 x 76.40 um; `pqm_quad_core.area_um2`).
 
 **The front end, redesigned for IIP2.** The Gm is now a differential pair on a tail (the
@@ -87,9 +86,11 @@ degeneration coils to the tail's node ST, an L 0.5 tail of W 4000 mirrored from 
 (20 ohm), the switches are back at W 80 and the core is redrawn, and the LO buffers' loads
 hang from VDD with 2.45 mA tails. The front end's stand-in bench (`fe_im2_sus`, schematic
 core, ss_cold, no mismatch) reproduced the table that set the work on the tree before
-(doc/failures.rst 30) and reads on this tree: 2 mV on one switch's gate 63.7 dBm (47.2
-before), RL 0.2 % 94.5 dBm (53.7), 2 mV on one Gm gate 66.2 dBm (57.0), RS 2 % 67.3 dBm
-(73.1), 10 mV on an LO line 81.2 dBm; its floor 78.3 / 69.6 dBm (I / Q). In the iip2 row's
+(doc/failures.rst 30) and reads on the circuit of CI, e4376cb (`signoff sim ... fe_im2_sus
+--corner ss_cold --schematic`, each stand-in's own product, the affected output, high range):
+2 mV on one switch's gate 64.8 dBm (47.2 before), 4 mV 60.4 dBm, RL 0.2 % 90.5 dBm (53.7),
+2 mV on one Gm gate 73.7 dBm (57.0), RS 2 % 73.1 dBm (73.1), 10 mV on an LO line 87.4 dBm;
+its floor 76.3 / 80.3 dBm (I / Q). In the iip2 row's
 samples the front end alone reads 48.51 dBm at worst at ss_cold and 50.04 dBm at sf_cold
 (medians 56.7 and 59.2), against 36.3 dBm before: what is left is the IF amplifiers' own
 product, which now sets every low sample.
@@ -282,8 +283,8 @@ deliberate test bug:
   one-letter slip on each line. By hand (the patch's comment) it costs about 5 dB of gain;
   the model's transconductor has no gate-to-drain path, so model_agreement_tt (the project's
   own row: model_agreement at tt alone, one run) catches it (a
-  run of the model bench at tt on this tree with the patch applied read gain_err_db
-  -7.65 dB).
+  run of the model bench at tt on the tree of 5de5c5e with the patch applied read gain_err_db
+  -7.65 dB, model against extracted; the closing CI run caught it too).
 - `rl_order_typo.patch` types one load unit of the RL bank's second row as QP instead of
   QN in the layout script's common-centroid table; the rebuilt core fails LVS.
 
@@ -308,7 +309,7 @@ I by 90 degrees (iq_phase_deg = phase(I) - phase(Q) = +90).
 
 ![The drawn core](doc/pqm_quad_core_layout.png)
 
-The drawn core, 132.00 x 76.40 um (`layout/plot_core.py` on this tree's GDS). West: XP
+The drawn core, 132.00 x 76.40 um (`layout/plot_core.py` on the GDS of 5de5c5e's script, unchanged since). West: XP
 and XN enter on the four splitting resistors (res_generic_po w 20, l 7.3, each head two
 rows of 58 licons; one column, current along y, dummies at both ends, each pair's X heads
 facing each other under one plate). Middle: the eight switches (W 80 um in 8 fingers, L
