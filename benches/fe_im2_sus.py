@@ -1,12 +1,12 @@
 """fe_im2_sus: the front end's own IIP2 with one bench-side stand-in for a mismatch at a time.
 
 The front end's two-tone run of the model (model/blockruns.py: the averaged run for M, then
-the LO running, the mixer outputs held, two RF tones of -35 dBm each at f_LO + F_A and
+the LO running, the mixer outputs free on their loads, two RF tones of -35 dBm each at f_LO + F_A and
 f_LO + F_B from the 200 ohm source), once with no stand-in (the circuit's own floor) and once
 with each stand-in below, run at one corner without mismatch (no samples) on the schematic
 core (--schematic: the stand-ins name devices inside the blocks). The IF amplifiers' own
-product is left out (no IF run): the figures are the front end's alone, its held outputs'
-currents carried to the outputs through M, in each range.
+product is left out (no IF run): the figures are the front end's alone, its outputs'
+Norton currents carried to the outputs through M, in each range.
 
 Stand-ins (bench only; each a copy of the deck with one change):
   sw2, sw4  the I quad's switch XMI1: its threshold 2 or 4 mV low (delvto), as an offset on

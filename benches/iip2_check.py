@@ -15,7 +15,7 @@ circuit's own floor at tt. A convention slip in the model (IM2 halved or doubled
   A_tone the geometric mean of the two tones' outputs (7.5 and 12.5 MHz) and A_IM2 the
   difference product's (5 MHz).
 - Model: the block runs of model/blockruns.py with the same offset: the front end's two-tone
-  run at the same tone plan and level (its held outputs' currents through M: each output's
+  run at the same tone plan and level (its outputs' Norton currents through M: each output's
   tones and the front end's own product) and the IF amplifiers' run driven by those tones
   (k_if); IIP2 from model/pqm_model.py's two-tone form, the tones' geometric mean against
   the sum of the two products, so that both sides read the same definition. (The model's
@@ -74,12 +74,14 @@ GATE_EDITS = {
     "Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top":
         f"Vhg hg 0 pwl(0 {{vdd}} {ns(GATE_SWITCH)} {{vdd}} {ns(GATE_SWITCH + 0.1e-9)} 0)\n"
         "Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top",
-    "tran 50p 500n 0 25p": f"tran 50p {ns(GATE_END)} 0 25p",
+    "tran 50p 550n 0 25p": f"tran 50p {ns(GATE_END)} 0 25p",
 }
 GATE_P_TONE_DBM = blockruns.P_TONE_DBM     # -35 dBm, as the IF amplifiers' run
 SWITCH_OFFSET_V = 0.004        # the stated test imbalance: the I quad's switch from SIP to IP
 P_TONE_DBM = -30.0
-WINDOW = (100e-9, 500e-9)       # the deck's: 100 ns to settle, then a whole period of 2.5 MHz
+WINDOW = (150e-9, 550e-9)       # the deck's: 150 ns to settle (the outputs' pole, which the tones'
+                                # start rings: 100 ns read the product 0.8 dB off), then a whole
+                                # period of 2.5 MHz
 
 
 def edited(text, edits):

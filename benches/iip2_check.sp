@@ -6,7 +6,7 @@
 * section, before the first analysis).
 * Two tones, each -30 dBm available from the 200 ohm source, at f_LO + 7.5 MHz and
 * f_LO + 12.5 MHz: the I output holds them at 7.5 and 12.5 MHz and their difference product
-* at 5 MHz (the third-order products fall at 2.5 and 17.5 MHz). 100 ns to settle from the
+* at 5 MHz (the third-order products fall at 2.5 and 17.5 MHz). 150 ns to settle from the
 * operating point, then one 400 ns window (a whole period of each). benches/iip2_check.py runs
 * this deck beside the model's block runs with the same offset and prints both IIP2s.
 .include spice/pqm_top.spice
@@ -32,7 +32,7 @@ Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top
 .save v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 .control
 set num_threads=1
-tran 50p 500n 0 25p
+tran 50p 550n 0 25p
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)
 linearize vi vq

@@ -603,9 +603,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   mismatch at all: the chain's floor. A front-end run with the holds swinging as the IF
   run's mixer nodes do read the product 40 times larger (47.1 dBm, 7 dB under the chain), so
   the held run reads it too small and a swinging one too large; neither is yet right.
-:Status: open, on signoff/pending (spec:iip2_check). The model's front-end run with its
-  outputs driven by their own load, and a stated imbalance whose product clears the floor,
-  are what is left.
+:Status: fixed by entry 39.
 
 38. The core redrawn at W 80 with RS at w 20
 --------------------------------------------
@@ -622,3 +620,36 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
 :On the way: ngspice's control language read ``$dev.msky130...`` as one variable name and
   compares no strings in ``if``: the chain's headroom loops write ``{$dev}`` and one loop a
   group.
+
+39. The chain's floor read 7 dB low after a 100 ns settle; the model's outputs set free
+---------------------------------------------------------------------------------------
+:Seen: with the front end's run's outputs free, read after 30 ns as before, the 4 mV case
+  read 15 dBm. Read over windows after 30 to 400 ns of one 0.8 us run (tt, -30 dBm tones),
+  the front end's product settled only after 150 ns: 15.4, 40.0, 55.6, 56.6 and 56.70 dBm
+  after 30, 60, 100, 120 and 150 ns, 56.70 after 400 ns; without the offset 69.7 dBm after
+  100 ns and 77.3 after 150. The chain's iip2_check deck read after 100 ns: its own floor,
+  70.92 dBm there, is 78.14 dBm after 150 ns and 78.02 to 78.18 dBm in later windows, and
+  the 4 mV case 54.78 against 55.58.
+:Cause: the tones start at time zero, and their baseband outputs ring the outputs' 15 MHz
+  pole (10.6 ns): the ring's tail in the window is a few uV, the size of the product that a
+  floor of 78 dBm makes. Held outputs have no pole to ring, and settled in 30 ns.
+:Fix: the model's front-end run frees its outputs on the pole capacitors and a linear
+  stand-in of the IF amplifiers' inputs (R1 into a virtual ground, R2 to the output's common
+  mode) and takes the Norton currents J = Z^-1 V through M; it reads after 150 ns, and so
+  does the check's chain deck. With the 4 mV offset the chain reads 55.58 dBm and the model
+  55.69 (0.11 dB); without it 78.14 and 77.90 dBm, so the offset's product stands 22.6 dB
+  over the chain's floor. The gate's four samples at ss_cold agree within -0.06 to +0.21 dB
+  (sample 4 was -5.02 dB). The real IF amplifiers in the front-end run read the product
+  0.25 dB higher than the stand-in but doubled the run's time a point.
+:On the way: a front-end run with a largest step of 40 or 60 ps instead of 25 ps read the
+  4 mV case 1.6 dB higher and 5.5 dB lower: the step stays.
+
+40. P1dB down 1.25 dB with the tail
+-----------------------------------
+:Seen: the CI run of e4376cb read P1dB at -17.91 dBm at worst (sf_cold), against -16.66 dBm
+  (ss_cold) on the tree before the tail: 1.25 dB down, more than the 1 dB allowed.
+:Cause: the front end's gain rose 0.55 to 0.93 dB at 1.62 V (RS halved, the tail's pair),
+  and at the cold corners the IF outputs' swing sets the 1 dB point: at -16 dBm the outputs
+  would swing 1.76 V peak differential at 1.62 V.
+:Fix: the feedback ratio back from 6.63 to 6.31 (R2 15.57 kohm, R2b 2.91 kohm), the step's
+  centre (16.0 dB by the ratio).

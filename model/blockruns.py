@@ -16,19 +16,25 @@ drawn core extracted):
    the frequency where the model uses it; the current that the core drives into each held
    output is its short-circuit output current J.
 
-3. The front end's two-tone run (benches/model/core_tran.sp again, no test currents): the
-   switching run's state (the LO running, the mixer outputs held) with two RF tones of the
-   test level from the 200 ohm source, at f_LO + F_A and f_LO + F_B. The core's
-   short-circuit output currents J_p at F_A, F_B and F_A - F_B, carried to the outputs
-   through M, give the tones Y_a, Y_b and the front end's own difference product P_fe at
-   each output in each range: the Gm at RF with its input network, the core and the LO, as
-   the chain has them.
+3. The front end's two-tone run (benches/model/core_tran.sp again, no test currents): the LO
+   running, two RF tones of the test level from the 200 ohm source, at f_LO + F_A and
+   f_LO + F_B, and the mixer outputs free on the pole capacitors and a linear stand-in of
+   each IF amplifier's input (R1 into a virtual ground held differentially, its common mode
+   through R2 at the output's level; the high range), so that they swing as in the chain:
+   in the Bixer each quad's common-mode current carries the other channel's baseband, and
+   the core turns that common-mode swing times the differential swing into a product of
+   its own (doc/failures.rst 37). Each output's voltage at F_A, F_B and F_A - F_B, V_p,
+   gives the front end's Norton currents J = Z^-1 V, with Z the load network's impedances
+   from the averaged run (M's state, high range): pushed into that network they give the
+   run's voltages, and through M the tones Y_a, Y_b and the front end's own difference
+   product P_fe at each output in each range. (Held outputs, as the switching run has them,
+   read that product 14 dB too small with a 4 mV offset on one switch, doc/failures.rst.)
 4. The IF amplifiers' run (benches/model/avg.sp again, its transient part): the averaged
    run's deck in M's state (the switches off, their DC in the sinks, the bench clock held
    still), with the two baseband tones that the front end's run found, J_p at F_A and F_B,
    pushed into the four mixer outputs, its sinks first set so that each mixer output takes,
-   at the front end's run's hold level, what the running core gave it there (the DC offset
-   that the switches leave at the IF amplifiers' inputs). The source impedance that the IF amplifiers see is
+   at its mean level in the front end's run, what the running core gave it there (the DC
+   offset that the switches leave at the IF amplifiers' inputs). The source impedance that the IF amplifiers see is
    the chain's (RL, R1, the pole capacitors). High range, then low; each output's tones
    Y_a, Y_b and difference product P (at F_A - F_B) over one window give
    k_if = P / (Y_a conj(Y_b)) (1/V), the IF amplifier's own second-order product per pair of
@@ -84,8 +90,11 @@ F_A, F_B = 12.5e6, 7.5e6   # the tones' outputs (f_LO + 12.5 and f_LO + 7.5 MHz 
                            # product there is 9 to 23 dB above its mismatch IM2
 P_TONE_DBM = -35.0         # each tone's available power at the input: the test level of the rows
 R_SOURCE_OHM = 200.0       # the RF source, differential
-RF2_SETTLE = 30e-9         # the front end's run from its operating point: the divider's start
-                           # from .ic and the input network (Q of about 1, a few ns)
+RF2_SETTLE = 150e-9        # the front end's run from its operating point: the divider's start
+                           # from .ic, the input network and the outputs' 15 MHz pole, which the
+                           # tones' start rings (at tt with the check's 4 mV offset the product read
+                           # 15.4, 40.0 and 55.6 dBm after 30, 60 and 100 ns, and within 0.06 dB of
+                           # 400 ns after 150 ns)
 IM2_STEP = 0.5e-9          # no RF in this run, 25 MHz at most: at tt without mismatch (products
                            # 100 dB under the tones) 0.25 ns read k_if within 2 %, 1 ns 13 % off
 IM2_SETTLE = 200e-9        # from the operating point: the 15 MHz pole and the amplifiers' loops
@@ -214,7 +223,8 @@ def read_columns(path, vectors, complex_values=False):
 
 def m_runs(prefix):
     """Control lines of the averaged run for M: each mixer output's test current alone,
-    high range then low range (HG at 0), the I and Q outputs written at F_M."""
+    high range then low range (HG at 0), the I and Q outputs written at F_M, and beside them
+    the four mixer outputs' voltages (Z: the load network's impedances, per unit current)."""
     lines = []
     for r, _ in enumerate(RANGES):
         if r == 1:
@@ -224,7 +234,7 @@ def m_runs(prefix):
                       f"ac lin {len(F_M)} {F_M[0]:.6g} {F_M[-1]:.6g}",
                       "let yi = v(ioutp) - v(ioutn)",
                       "let yq = v(qoutp) - v(qoutn)",
-                      f"wrdata {prefix}_m_r{r}_{port}.txt yi yq",
+                      f"wrdata {prefix}_m_r{r}_{port}.txt yi yq v(ip) v(in) v(qp) v(qn)",
                       f"alter ip{port} acmag = 0"]
     return "\n".join(lines)
 
@@ -424,10 +434,10 @@ def im2_control(currents, prefix, held_dc=None, hold_v=None):
     is |c| sin(w t + arg c + pi/2) = Re(c e^{j w t}).
 
     held_dc, hold_v: {port: A} and {port: V}, the mean current that the running core gave each
-    held output in the front end's run and the holds' levels there. With them the sinks are
-    set so that each mixer output takes, at that level, what the running core gives it: an
-    operating point with the outputs held at hold_v reads what the core's loads give each
-    node (its switches off), i(vcxx), and each sink draws that less held_dc. The DC offset
+    mixer output in the front end's run and that output's mean level there. With them the
+    sinks are set so that each mixer output takes, at that level, what the running core
+    gives it: an operating point with the outputs held at hold_v reads what the core's loads
+    give each node (its switches off), i(vcxx), and each sink draws that less held_dc. The DC offset
     that the switches' offsets leave at the IF amplifiers' inputs with the LO running is then
     in this run, where M's sinks (half a side's current each) would leave it out."""
     tstop = IM2_SETTLE + IM2_WINDOW
@@ -488,18 +498,36 @@ def to_outputs(m, j, f):
                        for o in range(2)) for rng in RANGES}
 
 
-def front_end_products(t, currents, m, t0, t1):
-    """The front end's two-tone run read: {"j": {f: [J_p]}, "dc": [mean J_p], "y_a", "y_b",
-    "p_fe": {range: (I, Q)}}: each held output's current at F_A, F_B and F_A - F_B over
-    [t0, t1] and its mean there (half the phasor at zero frequency), and their outputs
-    through M."""
-    j = {f: [complex(phasor(t, c, f, t0, t1)) for c in currents] for f in (F_A, F_B, F_A - F_B)}
-    dc = [float(phasor(t, c, 0.0, t0, t1).real) / 2 for c in currents]
+def z_matrix(z, f, rng="high"):
+    """Z (ohm, 4 x 4) of the load network at f: Z[i][k], mixer output i's voltage per unit
+    current pushed into mixer output k (M's state, from the averaged run)."""
+    k = int(np.argmin(np.abs(np.array(F_M) - f)))
+    if abs(F_M[k] - f) > 1.0:
+        raise BlockRunError(f"Z has no point at {f:.4g} Hz")
+    return np.array([[z[(rng, p)][i][k] for p in PORTS] for i in range(len(PORTS))])
+
+
+def front_end_products(t, volts, currents, m, z, t0, t1):
+    """The front end's two-tone run read: {"v": {f: [V_p]}, "j": {f: [J_p]}, "dc": [mean
+    i(VCp)], "hold_v": [mean V_p], "y_a", "y_b", "p_fe": {range: (I, Q)}}.
+
+    volts: the four mixer outputs' voltages; currents: what the core gives each, i(VCxx).
+    V_p, each output's phasor at F_A, F_B and F_A - F_B over [t0, t1]; J = Z^-1 V, the
+    currents that, pushed into the load network of M's state (high range), give the run's
+    voltages: the front end's Norton currents, which carry its product and its tones, the
+    outputs' own swing and what the core makes of it included, through M to the outputs of
+    either range. dc and hold_v: each output's mean current and level over the window (half
+    the phasor at zero frequency), the IF amplifiers' run's operating point."""
+    v = {f: np.array([phasor(t, x, f, t0, t1) for x in volts]) for f in (F_A, F_B, F_A - F_B)}
     for f in (F_A, F_B):
-        largest = max(abs(x) for x in j[f])
-        if not largest > 0 or min(abs(x) for x in j[f]) < 0.01 * largest:
-            raise BlockRunError(f"the front end's run: a held output without its tone at {f:.4g} Hz")
-    return {"j": j, "dc": dc, "y_a": to_outputs(m, j[F_A], F_A), "y_b": to_outputs(m, j[F_B], F_B),
+        largest = max(abs(x) for x in v[f])
+        if not largest > 0 or min(abs(x) for x in v[f]) < 0.01 * largest:
+            raise BlockRunError(f"the front end's run: a mixer output without its tone at {f:.4g} Hz")
+    j = {f: [complex(x) for x in np.linalg.solve(z_matrix(z, f), v[f])] for f in v}
+    dc = [float(phasor(t, c, 0.0, t0, t1).real) / 2 for c in currents]
+    hold_v = [float(phasor(t, x, 0.0, t0, t1).real) / 2 for x in volts]
+    return {"v": {f: [complex(x) for x in v[f]] for f in v}, "j": j, "dc": dc, "hold_v": hold_v,
+            "y_a": to_outputs(m, j[F_A], F_A), "y_b": to_outputs(m, j[F_B], F_B),
             "p_fe": to_outputs(m, j[F_A - F_B], F_A - F_B)}
 
 
@@ -529,20 +557,59 @@ def same_draw(first, second, what, keys=("static_ib_gm", "static_ib_lo"), tol_v=
             raise BlockRunError(f"{what} drew differently: {key} {a:.7g} against {b:.7g} V")
 
 
-def front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm, alters=""):
+def held_outputs(avg, prefix):
+    """core_tran.sp's parts for the switching run: the mixer outputs held at the averaged
+    run's levels, the IF amplifiers' bias outputs too; each hold's current written."""
+    holds = [f"VH{p.upper()} {p} 0 dc {avg['v_' + p]:.9g}" for p in PORTS]
+    holds += [f"VBII ib_ifi 0 dc {avg['v_ib_ifi']:.9g}", f"VBIQ ib_ifq 0 dc {avg['v_ib_ifq']:.9g}"]
+    record = [f"let j{p} = i(vh{p})" for p in PORTS]
+    record.append(f"wrdata {prefix}_tran.txt " + " ".join(f"j{p}" for p in PORTS))
+    return {"outputs": "\n".join(holds), "save": " ".join(f"i(vh{p})" for p in PORTS),
+            "record": "\n".join(record)}
+
+
+# the IF amplifier's input as the front end's run sees it (pqm_iffb, high range): R1 into a
+# virtual ground that holds differentially (the OTA's loop), and in common mode R2 with its
+# always-on gate to the output's common mode (the CMFB's)
+R1_W, R1_L = 5.73, 42.79       # pqm_iffb's XR1P and XR1N
+R2_CM_OHM = 15.8e3             # pqm_iffb's R2 (15.57 kohm at tt) and its gate (0.21 kohm)
+
+
+def free_outputs(prefix, avg):
+    """core_tran.sp's parts for the front end's two-tone run: the mixer outputs free on the
+    pole capacitors and a linear stand-in of each IF amplifier's input, high range: R1 (the
+    kit's resistor at R1's size) into a virtual ground held differentially by a 0 V source,
+    whose common mode R2 ties to the amplifier's output level in the averaged run. Each
+    output's voltage and the current that the core gives it written."""
+    lines = ["* the IF amplifiers' inputs, linear stand-ins (high range): R1 into a virtual ground",
+             "* held differentially, its common mode through R2 at the output's level"]
+    for pair, (p, n) in (("i", ("ip", "in")), ("q", ("qp", "qn"))):
+        lines += [f"XR1S{p.upper()} {p} vgs{p} 0 sky130_fd_pr__res_high_po w={R1_W} l={R1_L}",
+                  f"XR1S{n.upper()} {n} vgs{n} 0 sky130_fd_pr__res_high_po w={R1_W} l={R1_L}",
+                  f"VVG{pair.upper()} vgs{p} vgs{n} 0",
+                  f"R2S{p.upper()} vgs{p} ocm{pair} {R2_CM_OHM:g} noisy=0",
+                  f"R2S{n.upper()} vgs{n} ocm{pair} {R2_CM_OHM:g} noisy=0",
+                  f"VOCM{pair.upper()} ocm{pair} 0 dc {avg['v_ocm_' + pair]:.9g}"]
+    lines += [f"VBII ib_ifi 0 dc {avg['v_ib_ifi']:.9g}", f"VBIQ ib_ifq 0 dc {avg['v_ib_ifq']:.9g}"]
+    record = [f"let v{p} = v({p})" for p in PORTS] + [f"let j{p} = i(vc{p})" for p in PORTS]
+    record.append(f"wrdata {prefix}_tran.txt " + " ".join(f"v{p}" for p in PORTS) + " "
+                  + " ".join(f"j{p}" for p in PORTS))
+    save = " ".join([f"v({p})" for p in PORTS] + [f"i(vc{p})" for p in PORTS])
+    return {"outputs": "\n".join(lines), "save": save, "record": "\n".join(record)}
+
+
+def front_end_run(folder, header, netlist, extra, avg, m, z, p_tone_dbm, alters=""):
     """The front end's two-tone run (the third): front_end_products() of its window."""
     path = pathlib.Path(folder) / "model_rf2.sp"
     path.write_text(deck("model: the front end's two-tone run", header, netlist, fill(BENCH / "core_tran.sp", {
         "root": ROOT, "blocks": blocks_text(p_tone_dbm), "prefix": "rf2", "extra": extra,
         "alters": alters,
         "tests": "* no test currents: the two RF tones drive the Gm from the source",
-        "tstop": f"{RF2_SETTLE + IM2_WINDOW:.9g}",
-        **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
-        "v_ib_ifi": f"{avg['v_ib_ifi']:.9g}", "v_ib_ifq": f"{avg['v_ib_ifq']:.9g}"})))
+        "tstop": f"{RF2_SETTLE + IM2_WINDOW:.9g}", **free_outputs("rf2", avg)})))
     marks = run_ngspice(path, folder)
     same_draw(avg, marks, "the averaged run and the front end's two-tone run")
-    t, currents = read_columns(pathlib.Path(folder) / "rf2_tran.txt", 4)
-    return front_end_products(t, currents, m, RF2_SETTLE, RF2_SETTLE + IM2_WINDOW)
+    t, columns = read_columns(pathlib.Path(folder) / "rf2_tran.txt", 8)
+    return front_end_products(t, columns[:4], columns[4:], m, z, RF2_SETTLE, RF2_SETTLE + IM2_WINDOW)
 
 
 def if_im2_run(folder, header, netlist, blocks, extra, avg, fe, alters=""):
@@ -558,7 +625,7 @@ def if_im2_run(folder, header, netlist, blocks, extra, avg, fe, alters=""):
     path.write_text(deck("model: the IF amplifiers' run", header, netlist, avg_deck(
         blocks, extra, "im2", alters, gm_sweep=False, im2_sources=im2_sources(),
         if_im2=im2_control(currents, "im2", {p: fe["dc"][n] for n, p in enumerate(PORTS)},
-                           {p: avg["v_" + p] for p in PORTS}))))
+                           {p: fe["hold_v"][n] for n, p in enumerate(PORTS)}))))
     marks = run_ngspice(path, folder)
     same_draw(avg, marks, "the averaged run and the IF amplifiers' run")
     # the IF amplifiers' draw shows in M's operating point: the mixer outputs sit on R1 into
@@ -614,14 +681,15 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
     params["h"] = complex(avg["h_re"], avg["h_im"]) / 0.5
     igd, sweep = read_columns(folder / "avg_sweep.txt", 5)
     params["g1"], params["b2"], params["c2"] = gm_coefficients(igd, sweep)
-    m = {}
+    m, z = {}, {}
     for r, name in enumerate(RANGES):
         for port in PORTS:
-            freq, (yi, yq) = read_columns(folder / f"avg_m_r{r}_{port}.txt", 2, complex_values=True)
+            freq, (yi, yq, *zs) = read_columns(folder / f"avg_m_r{r}_{port}.txt", 6, complex_values=True)
             if freq.size != len(F_M) or np.max(np.abs(freq - np.array(F_M))) > 1.0:
                 raise BlockRunError(f"avg_m_r{r}_{port}.txt: frequencies {freq}, not {F_M}")
             m[(name, port)] = (yi, yq)
-    params["m"] = m
+            z[(name, port)] = tuple(zs)
+    params["m"], params["z"] = m, z
     params["t"] = switching_run(folder, header, netlist, blocks, extra, avg, m, tests, alters) if tests else {}
     if m_sweep:
         params["bb"] = {}
@@ -630,7 +698,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
             params["bb"][rng] = (f, y)
     params["lo"] = {k: avg[k] for k in ("lo_i_hi", "lo_i_lo", "lo_q_hi", "lo_q_lo")}
     if p_tone_dbm is not None:
-        fe = front_end_run(folder, header, netlist, extra, avg, m, p_tone_dbm, alters)
+        fe = front_end_run(folder, header, netlist, extra, avg, m, z, p_tone_dbm, alters)
         if if_run:
             k_if_found, run = if_im2_run(folder, header, netlist, blocks, extra, avg, fe, alters)
         else:
@@ -648,9 +716,7 @@ def switching_run(folder, header, netlist, blocks, extra, avg, m, tests, alters=
     tran_path.write_text(deck("model: switching run", header, netlist, fill(BENCH / "core_tran.sp", {
         "root": ROOT, "blocks": blocks, "prefix": "tran", "extra": extra, "alters": alters,
         "tests": test_sources(plan),
-        "tstop": f"{plan[-1][5]:.9g}",
-        **{f"v_{p}": f"{avg['v_' + p]:.9g}" for p in PORTS},
-        "v_ib_ifi": f"{avg['v_ib_ifi']:.9g}", "v_ib_ifq": f"{avg['v_ib_ifq']:.9g}"})))
+        "tstop": f"{plan[-1][5]:.9g}", **held_outputs(avg, "tran")})))
     tran = run_ngspice(tran_path, folder)
     same_draw(avg, tran, "the averaged and switching runs")
     t, currents = read_columns(folder / "tran_tran.txt", 4)

@@ -27,7 +27,7 @@ Gain: the tone's output over half the EMF is H g1 T_conv.
 IM2, as run: two tones of P_tone available each, at f_LO + F_A and f_LO + F_B, make at each
 output the tones Y_a, Y_b (at F_A and F_B) and a difference product (at F_A - F_B) of two
 parts: the front end's own, P_fe (the Gm at RF behind its input network, the core and the
-LO, from the front end's two-tone run: its held outputs' currents carried through M), and
+LO, from the front end's two-tone run: its outputs' Norton currents carried through M), and
 the IF amplifier's, k_if Y_a conj(Y_b). Both carry the tones' phase difference, so they add
 as phasors:
   P = P_fe + k_if Y_a conj(Y_b),   IIP2 = P_tone + 20 log10(sqrt(|Y_a| |Y_b|) / |P|),
@@ -46,14 +46,13 @@ the two-tone form.
 I/Q: g = |T_conv,Q| / |T_conv,I|, phase = arg T_conv,I - arg T_conv,Q; sideband
 suppression from g and the phase less 90 degrees (pqm/measure.py, ssb_db).
 Noise: F = (N_source + sum of the others) / N_source, each an output density (V^2/Hz).
-Left out, and so not in any figure here: the core's response to the swing of the mixer
-outputs (the front end's two-tone run holds them). In the Bixer each quad's common-mode
-current carries the other channel's baseband, so the outputs swing in common mode beside
-their differential tones, and the core's even-order terms at its outputs turn the two into a
-differential product of their own; at tt with a 4 mV offset on one switch it puts the
-chain 14 dB under this model, while on mismatch samples at ss_cold the two agree within
-0.4 dB (doc/failures.rst). And (noise) the switches' noise and the LO's. The switches' own IM2 and self-mixing are in the front end's
-two-tone run.
+Left out, and so not in any figure here: (noise) the switches' noise and the LO's. In the
+front end's two-tone run the mixer outputs swing on the pole capacitors and a linear
+stand-in of the IF amplifiers' inputs, so the core's response to that swing is in P_fe (in
+the Bixer each quad's common-mode current carries the other channel's baseband, and the
+core turns common-mode times differential swing into a product of its own); so are the
+switches' own IM2 and self-mixing. The low range's P_fe takes the high range's Norton
+currents through the low range's M: the stand-in's common mode is the high range's.
 """
 
 import cmath

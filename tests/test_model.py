@@ -369,25 +369,60 @@ def test_rf_source_of_two_tones_of_a_known_level():
     assert br.rf_source().startswith(".include ") and br.rf_source().endswith("rf_tone.spice")
 
 
+def unit_z(r_ohm=100.0):
+    """Z of a load network of r on each mixer output, no coupling, at every frequency."""
+    ones = np.ones(len(br.F_M), complex)
+    return {(rng, p): tuple((r_ohm if i == k else 0.0) * ones for i in range(4))
+            for rng in br.RANGES for k, p in enumerate(br.PORTS)}
+
+
 def test_front_end_products_from_a_known_run():
-    # held outputs' currents: IP and IN carry +-10 uA at 12.5 MHz, +-20 uA at 7.5 MHz and a
-    # product of +-0.1 uA at 5 MHz (phase 0.7); through unit_m (2, 3 and 1 on IP - IN) the I
-    # output holds Y_a = 40 uV x ... per A: 2 x 20 uA, Y_b = 3 x 40 uA, P_fe = 1 x 0.2 uA
+    # the mixer outputs' voltages on a load of 100 ohm each (unit_z): IP and IN carry +-1 mV at
+    # 12.5 MHz, +-2 mV at 7.5 MHz and a product of +-10 uV at 5 MHz (phase 0.7), so the
+    # Norton currents are +-10 uA, +-20 uA and +-0.1 uA; through unit_m (2, 3 and 1 on
+    # IP - IN) the I output holds Y_a = 2 x 20 uA, Y_b = 3 x 40 uA, P_fe = 1 x 0.2 uA per A
     t = np.arange(0, br.RF2_SETTLE + br.IM2_WINDOW + 1e-15, 0.1e-9)
     def wave(amp, f, ph=0.0):
         return amp * np.cos(2 * np.pi * f * t + ph)
-    ip = 1e-3 + wave(10e-6, br.F_A) + wave(20e-6, br.F_B) + wave(0.1e-6, br.F_A - br.F_B, 0.7)
-    inn = 1e-3 - wave(10e-6, br.F_A) - wave(20e-6, br.F_B) - wave(0.1e-6, br.F_A - br.F_B, 0.7)
-    q = 1e-3 + wave(10e-6, br.F_A, 1.57) + wave(20e-6, br.F_B)
-    fe = br.front_end_products(t, [ip, inn, q, q], unit_m(), br.RF2_SETTLE, br.RF2_SETTLE + br.IM2_WINDOW)
+    ip = 1.39 + wave(1e-3, br.F_A) + wave(2e-3, br.F_B) + wave(10e-6, br.F_A - br.F_B, 0.7)
+    inn = 1.38 - wave(1e-3, br.F_A) - wave(2e-3, br.F_B) - wave(10e-6, br.F_A - br.F_B, 0.7)
+    q = 1.37 + wave(1e-3, br.F_A, 1.57) + wave(2e-3, br.F_B)
+    cur = [0 * t + 1e-4, 0 * t - 2e-4, 0 * t, 0 * t]
+    w = (br.RF2_SETTLE, br.RF2_SETTLE + br.IM2_WINDOW)
+    fe = br.front_end_products(t, [ip, inn, q, q], cur, unit_m(), unit_z(), *w)
     assert fe["y_a"]["high"][0] == pytest.approx(2 * 20e-6, rel=1e-3)
     assert fe["y_b"]["high"][0] == pytest.approx(3 * 40e-6, rel=1e-3)
     assert fe["p_fe"]["low"][0] == pytest.approx(0.2e-6 * cmath.exp(0.7j), rel=1e-3)
     assert fe["j"][br.F_A][1] == pytest.approx(-10e-6, rel=1e-3)
-    # a held output without its tone can't give a figure
+    # the IF amplifiers' run's operating point: each output's mean level and current
+    assert fe["hold_v"] == pytest.approx([1.39, 1.38, 1.37, 1.37], abs=1e-6)
+    assert fe["dc"] == pytest.approx([1e-4, -2e-4, 0.0, 0.0], abs=1e-9)
+    # a load twice as large gives half the Norton currents (a factor of 2 is caught)
+    half = br.front_end_products(t, [ip, inn, q, q], cur, unit_m(), unit_z(200.0), *w)
+    assert half["p_fe"]["high"][0] == pytest.approx(0.1e-6 * cmath.exp(0.7j), rel=1e-3)
+    # a mixer output without its tone can't give a figure
     with pytest.raises(br.BlockRunError):
-        br.front_end_products(t, [ip, inn, 0 * t + 1e-3, q], unit_m(), br.RF2_SETTLE,
-                              br.RF2_SETTLE + br.IM2_WINDOW)
+        br.front_end_products(t, [ip, inn, 0 * t + 1.37, q], cur, unit_m(), unit_z(), *w)
+
+
+def test_norton_currents_take_z_the_right_way_round():
+    # Z with coupling that is not symmetric: Z[i][k] is output i's voltage per current pushed
+    # into output k (column k from the run that pushes into k). V = Z J for a known J; the
+    # run's voltages give back that J, not Z transposed's answer
+    zm = np.array([[300, 40, 0, 0], [10, 280, 0, 0], [0, 0, 310, 25], [0, 0, 5, 290]], complex)
+    ones = np.ones(len(br.F_M), complex)
+    z = {(rng, p): tuple(zm[i, k] * ones for i in range(4)) for rng in br.RANGES for k, p in enumerate(br.PORTS)}
+    assert np.allclose(br.z_matrix(z, br.F_A), zm)
+    j_true = np.array([1e-6, -2e-6, 3e-6j, 0.5e-6])
+    v = zm @ j_true
+    t = np.arange(0, 400e-9 + 1e-15, 0.1e-9)
+    volts = [1.4 + np.real(x * np.exp(2j * np.pi * br.F_A * t)) + 1e-3 * np.cos(2 * np.pi * br.F_B * t)
+             for x in v]
+    fe = br.front_end_products(t, volts, [0 * t] * 4, unit_m(), z, 0.0, 400e-9)
+    assert np.allclose(fe["j"][br.F_A], j_true, rtol=1e-3, atol=1e-12)
+    assert not np.allclose(np.linalg.solve(zm.T, v), j_true, rtol=1e-2)
+    with pytest.raises(br.BlockRunError):
+        br.z_matrix(z, 6e6)
 
 
 def test_iip2_figures_need_the_two_tone_runs_and_a_whole_window():
@@ -514,10 +549,11 @@ def test_the_if_run_takes_the_running_cores_dc():
     assert "sink_" not in plain and "vmh" not in plain
     with pytest.raises(br.BlockRunError):
         br.im2_control(cur, "im2", held, None)
-    # the front end's run gives each held output's mean current over its window
+    # the front end's run gives the mean current that the core gives each output over its window
     t = np.linspace(0, 400e-9, 4001)
     ys = [3e-4 + 1e-6 * np.cos(2 * np.pi * br.F_A * t) + 1e-6 * np.cos(2 * np.pi * br.F_B * t)
           - k * 1e-4 for k in range(4)]
     m = {(rng, p): (np.ones(len(br.F_M)), np.ones(len(br.F_M))) for rng in br.RANGES for p in br.PORTS}
-    fe = br.front_end_products(t, ys, m, 0.0, 400e-9)
+    volts = [1.39 + 1e-3 * np.cos(2 * np.pi * br.F_A * t) + 1e-3 * np.cos(2 * np.pi * br.F_B * t)] * 4
+    fe = br.front_end_products(t, volts, ys, m, unit_z(), 0.0, 400e-9)
     assert fe["dc"] == pytest.approx([3e-4, 2e-4, 1e-4, 0.0], abs=1e-9)

@@ -105,6 +105,10 @@ echo "mb v_ip $&v(ip)"
 echo "mb v_in $&v(in)"
 echo "mb v_qp $&v(qp)"
 echo "mb v_qn $&v(qn)"
+let ocm_i = (v(ioutp) + v(ioutn))/2
+let ocm_q = (v(qoutp) + v(qoutn))/2
+echo "mb v_ocm_i $&ocm_i"
+echo "mb v_ocm_q $&ocm_q"
 echo "mb v_xp $&v(xp)"
 echo "mb v_xn $&v(xn)"
 echo "mb v_ib_ifi $&v(ib_ifi)"
