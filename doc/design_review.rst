@@ -39,9 +39,10 @@ its schematic, at the five locked corners and at 1.62 and 1.98 V where a row run
      - A switched branch across R1 could only add gain and moved the pole; an nfet switch
        at VG stays off from 1.62 V.
      - serious
-     - R1 fixed; R2 = 6.63 R1 (6.31 in the first circuit; raised to centre the step,
-       doc/failures.rst 12); for 0 dB a branch R2/5.63 across R2 through a transmission
-       gate at the VG end, a matched always-on gate in series with R2 (pqm_iffb).
+     - R1 fixed; R2 = 6.31 R1 (6.63 for a while to centre the step, doc/failures.rst 12,
+       and back when the tail's front end gave more gain, entry 40); for 0 dB a branch
+       R2/5.31 across R2 through a transmission gate at the VG end, a matched always-on
+       gate in series with R2 (pqm_iffb).
      - gain_step row at every corner and both supply ends.
      - 15.77 (ss_hot, 1.62 V) to 16.22 dB (ff_hot, 1.98 V), limit 14.5 to 17.5.
    * - R3
@@ -172,8 +173,8 @@ its schematic, at the five locked corners and at 1.62 and 1.98 V where a row run
    * - F2
      - ff, 85 C, 1.62 V: conversion gain 20.98 dB, 1 dB over the limit before extraction.
      - serious
-     - RL 320 ohm, R2/R1 6.63, the Gm current where the match was tuned
-       (doc/failures.rst 10 to 12).
+     - RL 320 ohm, R2/R1 6.63 (6.31 again since the tail: doc/failures.rst 40), the Gm
+       current where the match was tuned (doc/failures.rst 10 to 12).
      - conversion_gain_high and gain_step at both supply ends of every corner; p1db row.
      - 22.75 dB at worst (ff_hot, 1.62 V; extracted core), 2.75 dB over the limit; 25.35 dB
        at best; P1dB -16.1 dBm at worst (limit -22, at least -19 asked).
@@ -406,8 +407,9 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
      - fe_im2_sus on the tree before (schematic core): a switch's 2 mV 47.2 dBm (finding:
        47.0), 4 mV 5.9 dB lower (6.1), RL 0.2 % 53.7 (52.8), a Gm gate's 2 mV 57.0 / 58.9
        dBm I / Q (56 to 57), RS 2 % 73.1 / 74.8 (71 to 73), an LO line 99.9 / 76.0 (no
-       product above the floor); on the circuit of CI, e4376cb 64.8, 60.4, 90.5, 73.7, 73.1
-       and 87.4 dBm (fe_im2_sus, schematic core).
+       product above the floor), the mixer outputs held as the model then held them; on the
+       tree of 1e00d75, the outputs free on their loads, 69.96, 61.83, 78.21, 67.58, 73.89
+       and 92.14 dBm (fe_im2_sus, schematic core).
        The iip2 row: see the README's results (CI, 5de5c5e); the front end alone 48.06 dBm at
        worst of the 30 samples at ss_cold (iip2 bench, this tree). ``make iip2-mc`` not
        run on this tree (signoff/pending, iip2_yield).
@@ -464,11 +466,12 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
      - The stated imbalance is now a 4 mV offset on one switch's gate, set by the bench
        through the switch's delvto in both the chain and the model's runs.
      - The iip2_check row at tt.
-     - Unmet: the chain 54.78 dBm, the model 68.75 dBm (13.97 dB); the offset's product
-       clears the chain's own floor (70.92 dBm) by 16 dB, not 20. The model holds the
-       mixer outputs and misses the product of their common-mode and differential swing
-       (doc/failures.rst 37; signoff/pending). On mismatch samples at ss_cold the gate's
-       model agrees within 0.4 dB.
+     - Met: the chain 55.58 dBm, the model 55.69 dBm (0.11 dB; iip2_check at tt, this
+       tree while working, extracted core); without the offset the chain reads 78.14 dBm, so
+       the offset's product stands 22.6 dB over the chain's own floor. The model's
+       front-end run now frees the mixer outputs on their loads (doc/failures.rst 37 and
+       39); the gate's four samples agree within -0.06 to +0.21 dB. The CI run: the
+       README's results.
    * - V4
      - The IF amplifier's low range spreads as much as the front end; both ranges must
        gain.
@@ -486,7 +489,8 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
      - minor
      - Allowed up to 1 dB.
      - The p1db row at every corner.
-     - -17.9 dBm at worst (sf_cold) against -16.66 before: 1.24 dB down, over the 1 dB
-       allowed. The IF output's swing sets it at the cold corners, and the high-range gain
-       rose 0.5 to 0.9 dB there with the tail's current; cutting the current would cost
-       the noise estimate at ff_hot, already 0.28 dB up. Limit -22 dBm, met by 4.1 dB.
+     - -17.48 dBm at worst (sf_cold) against -16.66 before: 0.82 dB down (p1db at
+       sf_cold and ss_cold, this tree while working). The IF output's swing sets it at the
+       cold corners, where the front end's gain rose 0.55 to 0.93 dB; the feedback ratio
+       went back from 6.63 to 6.31, the step's centre (doc/failures.rst 40). The CI run: the
+       README's results.

@@ -86,11 +86,14 @@ degeneration coils to the tail's node ST, an L 0.5 tail of W 4000 mirrored from 
 (20 ohm), the switches are back at W 80 and the core is redrawn, and the LO buffers' loads
 hang from VDD with 2.45 mA tails. The front end's stand-in bench (`fe_im2_sus`, schematic
 core, ss_cold, no mismatch) reproduced the table that set the work on the tree before
-(doc/failures.rst 30) and reads on the circuit of CI, e4376cb (`signoff sim ... fe_im2_sus
---corner ss_cold --schematic`, each stand-in's own product, the affected output, high range):
-2 mV on one switch's gate 64.8 dBm (47.2 before), 4 mV 60.4 dBm, RL 0.2 % 90.5 dBm (53.7),
-2 mV on one Gm gate 73.7 dBm (57.0), RS 2 % 73.1 dBm (73.1), 10 mV on an LO line 87.4 dBm;
-its floor 76.3 / 80.3 dBm (I / Q). In the iip2 row's
+(doc/failures.rst 30), with the mixer outputs then held. With the outputs free on their
+loads, as the model's front-end run now has them (doc/failures.rst 39), it reads on the tree
+of 1e00d75 (`signoff sim ... fe_im2_sus --corner ss_cold --schematic`, each stand-in's own
+product, the affected output, high range): 2 mV on one switch's gate 69.96 dBm, 4 mV 61.83
+dBm, RL 0.2 % 78.21 dBm, 2 mV on one Gm gate 67.58 dBm, RS 2 % 73.89 dBm, 10 mV on an LO
+line 92.14 dBm (Q); its floor 84.58 / 93.59 dBm (I / Q). On the tree before, with the
+outputs held: 47.2, 53.7, 57.0 and 73.1 dBm for the switch's 2 mV, RL, the Gm gate and RS.
+In the iip2 row's
 samples the front end alone reads 48.51 dBm at worst at ss_cold and 50.04 dBm at sf_cold
 (medians 56.7 and 59.2), against 36.3 dBm before: what is left is the IF amplifiers' own
 product, which now sets every low sample.
@@ -181,16 +184,23 @@ every block in pqm_top's order (`benches/model/blocks.spice`), in up to four ngs
   amplifiers, pqm_top's last instances, are left out of this run, so every other device
   keeps its draw; the runs print the bias diodes' voltages, and a sample whose runs differ
   fails.
-- **front end's two-tone run** (`benches/model/core_tran.sp` again, no test currents): the
-  switching run's state with two RF tones of the rows' test level (-35 dBm each at
-  f_LO + 7.5 and 12.5 MHz) from the 200 ohm source. The held outputs' currents at 12.5, 7.5
-  and 5 MHz, carried through M, give each output's tones Y_a, Y_b and the front end's own
-  difference product P_fe: the Gm at RF behind its input network, the switches' own
-  second-order response and the LO, as the chain has them.
+- **front end's two-tone run** (`benches/model/core_tran.sp` again, no test currents): the LO
+  running, two RF tones of the rows' test level (-35 dBm each at f_LO + 7.5 and 12.5 MHz)
+  from the 200 ohm source, and the mixer outputs free on the pole capacitors and a linear
+  stand-in of the IF amplifiers' inputs (R1 into a virtual ground held differentially, its
+  common mode through R2 at the output's level), so that they swing as in the chain, with
+  the common-mode swing that the Bixer puts there (each quad's common-mode current carries
+  the other channel's baseband). Each mixer output's voltage at 12.5, 7.5 and 5 MHz over a
+  400 ns window after 150 ns (the outputs' pole, which the tones' start rings) gives the
+  Norton currents J = Z^-1 V (Z, the load network's impedances from the averaged run), and
+  through M each output's tones Y_a, Y_b and the front end's own difference product P_fe:
+  the Gm at RF behind its input network, the switches' own second-order response, the LO
+  and the core's response to its outputs' swing, as the chain has them (doc/failures.rst 37
+  and 39).
 - **IF amplifiers' run** (`benches/model/avg.sp` again, in M's state: switches off, the bench
   clock held still): the currents that the core drove into the mixer outputs in the two-tone
   run, pushed in at 12.5 and 7.5 MHz. Its sinks are first set so that each mixer output takes,
-  at the two-tone run's hold level, what the running core gave it there (the mean held
+  at its mean level in the two-tone run, what the running core gave it there (the mean
   current, against what the loads give the node at that level, read with the node held):
   the DC offset that the switches' offsets leave at the IF amplifiers' inputs with the LO
   running is then in this run (doc/failures.rst 34). The IF amplifiers see the chain's
@@ -214,7 +224,7 @@ each output's and range's figure, the front end's alone, |k_fe| and |k_if|; abou
 sample here), `iip2_check` (the model's IIP2 against a two-tone chain transient for a
 stated test imbalance, a 4 mV offset on the gate of the I quad's switch from SIP to IP, set
 by the bench through the switch's delvto, the switch found by its nets in the netlist that
-runs; the project's own row iip2_check would hold them within 2 dB and is unmet, below),
+runs; the project's own row iip2_check holds them within 2 dB),
 `iip2_gate` (the same two-tone comparison on each sample's own mismatch, no bench offset,
 both ranges, I and Q, 4 samples at ss_cold: the project's own rows iip2_gate_transistors,
 the transistors' lowest at least 40 dBm, and iip2_gate_model, the model's lowest within 3 dB
@@ -224,18 +234,18 @@ one output 0.2 % low, 2 mV on one Gm gate, RS of one branch 2 % high, about 10 m
 line; each stand-in's own product read apart from the circuit's floor; on the schematic
 core, whose devices it names) and `model_bb` (the gain against baseband frequency, for the
 record). Each exits non-zero when a run or a fit fails. What the model leaves out is named
-in its docstring: the core's response to its outputs' swing (the front end's run holds
-them), which in the chain makes a product of its own from the outputs' common-mode swing
-times their differential swing and, at tt with the check's 4 mV offset, reads the chain
-13.97 dB under the model (doc/failures.rst 37), while on the gate's mismatch samples at
-ss_cold the two agree within 0.4 dB; and, for noise, the switches' and the LO's noise.
+in its docstring: for noise, the switches' and the LO's noise; and the low range's front-end
+product takes the high range's Norton currents (the stand-in's common mode is the high
+range's). With its outputs held, as before, the front-end run read the check's 4 mV case
+13.97 dB over the chain (doc/failures.rst 37).
 `tests/test_model.py` holds its known-answer tests (an IIP2 from a known IM2 coefficient,
 the first circuit's RL mismatch worked by hand, an IIP2 from a known two-tone run, the two
 products adding in phase and cancelling in antiphase, a conjugate slip, k_if and the front
-end's products from synthetic runs, the two-tone source's level, SSB from a known gain and
+end's products from synthetic runs (a load twice as large halving the Norton currents, Z
+taken the right way round), the two-tone source's level, SSB from a known gain and
 phase error, noise densities that add to a known figure, the window's rejection of the LO,
 the Gm sweep's fit, the tone plan clear of third-order products, the IF run's sinks from the
-held currents with their sign, the check's switch found by its nets whichever way the
+front end's mean currents with their sign, the check's switch found by its nets whichever way the
 extraction writes it, and garbled or missing run outputs, which must fail).
 
 ## The two commands
