@@ -28,9 +28,9 @@ the IF amplifier's product (iip2_model_fe_dbm) and the low range's (iip2_model_l
 for the record.
 
 With --gate (the bench iip2_gate: mismatch samples, no bench imbalance): the same
-comparison on the sample's own mismatch, both ranges (the high range's window 300 to
-700 ns, HG low from 700 ns, the low range's window 900 to 1300 ns: 300 and 200 ns to settle,
-for the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
+comparison on the sample's own mismatch, both ranges (the high range's window 200 to
+600 ns, HG low from 600 ns, the low range's window 800 to 1200 ns: 200 ns to settle each,
+for the outputs' pole and the IF amplifiers' loops), tones of -35 dBm, I and Q. Prints each output's and range's two figures
 (gate_<out>_<range>_tr_dbm, gate_<out>_<range>_model_dbm, and the model's without the IF
 amplifier's product, gate_<out>_<range>_model_fe_dbm), and iip2_gate_tr_dbm (the
 transistors' lowest over I, Q and both ranges), iip2_gate_model_dbm (the model's lowest) and
@@ -52,11 +52,11 @@ DECK = blockruns.ROOT / "benches" / "iip2_check.sp"
 F1, F2 = blockruns.F_B, blockruns.F_A   # the tones' outputs, 7.5 and 12.5 MHz; the product at 5 MHz
 WINDOW_S = blockruns.IM2_WINDOW         # 400 ns: a whole period of 2.5 MHz
 # the gate's chain transient: the high range from the operating point, HG falls at the high
-# window's end, then the low range. In samples 1 and 2 at ss_cold the high range's products
-# after 200 ns of settling read up to 4.5 dB off those after 300 ns; in the low range, products
-# of a few uV wander by 0.3 to 4 dB between settles of 200 and 500 ns, so no settle reads
-# them within 0.1 dB of a longer one, and 200 ns is kept there
-GATE_SETTLE_HIGH = 300e-9
+# window's end, then the low range. On this circuit's 8 samples at ss_cold (make iip2-check)
+# the high range's figures after 200 ns of settling read within -0.15 to +0.03 dB of those
+# after 300 ns (150 ns: up to 0.5 dB off); in the low range, after the switch, 150 ns read
+# within 0.07 dB of 200 ns in every output that sets a sample's lowest
+GATE_SETTLE_HIGH = 200e-9
 GATE_SETTLE_LOW = 200e-9
 GATE_SWITCH = GATE_SETTLE_HIGH + WINDOW_S
 GATE_END = GATE_SWITCH + GATE_SETTLE_LOW + WINDOW_S

@@ -656,7 +656,8 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
 
     tests: [(name, freq, amplitude), ...] for the switching run, names beginning with conv,
     dd or cd; by default the tone at f_LO + f_IF and the IM2 tests at f_IF; an empty list: no
-    switching run (params["t"] empty: no gain figures then). extra: lines
+    switching run and no Gm sweep (params["t"] empty and g1, b2, c2 None: no gain figures
+    then). extra: lines
     added to every deck (a bench's stated imbalance). noise: also the noise runs of the
     model bench (NOISE_RF, NOISE_BB). m_sweep: also M across 0.1 to 100 MHz (M_SWEEP), in
     params["bb"] = {range: (f, M_dm)}. p_tone_dbm: the level of the two tones for IIP2 (the
@@ -671,16 +672,21 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
         tests = [("conv", F_LO + F_IF, 20e-6), ("dd", F_IF, 50e-6), ("cd", F_IF, 100e-6)]
     blocks = blocks_text()
     avg_path = folder / "model_avg.sp"
+    # the Gm's sweep gives g1 for the gain (the switching run's conversion test); the two-tone
+    # runs need neither, and the sweep is two thirds of this run's time
     avg_path.write_text(deck("model: averaged run", header, netlist, avg_deck(
         blocks, extra, "avg", alters, noise_rf=NOISE_RF if noise else "",
         noise_bb=NOISE_BB if noise else "", m_runs=m_runs("avg"),
-        m_sweep=M_SWEEP if m_sweep else "")))
+        m_sweep=M_SWEEP if m_sweep else "", gm_sweep=bool(tests))))
     avg = run_ngspice(avg_path, folder)
 
     params = {"marks": avg}
     params["h"] = complex(avg["h_re"], avg["h_im"]) / 0.5
-    igd, sweep = read_columns(folder / "avg_sweep.txt", 5)
-    params["g1"], params["b2"], params["c2"] = gm_coefficients(igd, sweep)
+    if tests:
+        igd, sweep = read_columns(folder / "avg_sweep.txt", 5)
+        params["g1"], params["b2"], params["c2"] = gm_coefficients(igd, sweep)
+    else:
+        params["g1"] = params["b2"] = params["c2"] = None
     m, z = {}, {}
     for r, name in enumerate(RANGES):
         for port in PORTS:

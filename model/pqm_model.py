@@ -204,7 +204,7 @@ def figures(params):
     iip2_fe_<out>_<range>_dbm (the front end's alone), k_if_<out>_<range>_per_v and
     k_fe_<out>_<range>_per_v (magnitudes), and iip2_dbm, the lowest over I, Q and both
     ranges."""
-    h, g1 = params["h"], params["g1"]
+    h, g1 = params["h"], params.get("g1")
     t = params["t"]
     out, with_if = {}, {}
     for rng in ("high", "low") if ("conv", "high") in t else ():
