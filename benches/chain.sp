@@ -5,11 +5,12 @@
 *   AC-coupled by 100 pF a side (1.8 ohm at 880 MHz).
 * - Clock: 1.76 GHz, 0.6 V pk-pk a side, 40 ps edges, through 50 ohm a side.
 * - Outputs: the next stage, 20 kohm differential and 2 pF a side, on I and on Q.
-* - HG: high (high range) until 260 ns, then low.
+* - HG: high (high range) until 210 ns, then low.
 * The run starts from the operating point with the divider started by .ic; 60 ns settle (5
-* time constants of the mixer's 15 MHz pole), high-range window 60 to 260 ns, 60 ns
-* discarded after the range switch, low-range window 320 to 520 ns. Each window is one 5 MHz
-* period, fitted with DC.
+* time constants of the mixer's 15 MHz pole), high-range window 60 to 210 ns, 60 ns
+* discarded after the range switch, low-range window 270 to 420 ns. Each window is three
+* quarters of a 5 MHz period, fitted with DC by least squares (against whole periods, in the
+* eleven runs of CI, 4e11dec: the gains within 0.012 dB, the I/Q phase within 0.12 deg).
 * Prints (ngspice): s11_db (in the LO's switched state), lo_swing_v, steer_pct, headroom_gm_mv,
 * headroom_tail_mv, vds_sw_min_mv, headroom_if_mv, headroom_mv; (chain_post.py): gain_high_db,
 * gain_low_db, gain_step_db, iq_phase_deg, ssb_db.
@@ -21,8 +22,8 @@
 Vdd vdd 0 {vdd}
 .include benches/inc/rf_tone.spice
 .include benches/inc/clock.spice
-* range pin: high range, then low range from 260 ns (100 ps edge)
-Vhg hg 0 pwl(0 {vdd} 260n {vdd} 260.1n 0)
+* range pin: high range, then low range from 210 ns (100 ps edge)
+Vhg hg 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
 Xdut vdd 0 rfp rfn ckp ckn hg ioutp ioutn qoutp qoutn pqm_top
 .include benches/inc/loads.spice
 * start the divider: one latch output held low through the operating point
@@ -78,16 +79,16 @@ print s11_db
 foreach hold rhlip rhlin rhlqp rhlqn
   alter $hold = 1e12
 end
-tran 50p 520n 0 25p
+tran 50p 420n 0 25p
 * LO swing at the quad gates, smallest pk-pk of the four lines, one side
-meas tran hip max v(xdut.loip) from=210n to=260n
-meas tran lip min v(xdut.loip) from=210n to=260n
-meas tran hin max v(xdut.loin) from=210n to=260n
-meas tran lin min v(xdut.loin) from=210n to=260n
-meas tran hqp max v(xdut.loqp) from=210n to=260n
-meas tran lqp min v(xdut.loqp) from=210n to=260n
-meas tran hqn max v(xdut.loqn) from=210n to=260n
-meas tran lqn min v(xdut.loqn) from=210n to=260n
+meas tran hip max v(xdut.loip) from=160n to=210n
+meas tran lip min v(xdut.loip) from=160n to=210n
+meas tran hin max v(xdut.loin) from=160n to=210n
+meas tran lin min v(xdut.loin) from=160n to=210n
+meas tran hqp max v(xdut.loqp) from=160n to=210n
+meas tran lqp min v(xdut.loqp) from=160n to=210n
+meas tran hqn max v(xdut.loqn) from=160n to=210n
+meas tran lqn min v(xdut.loqn) from=160n to=210n
 let pp = vector(4)
 let pp[0] = hip - lip
 let pp[1] = hin - lin
@@ -101,10 +102,10 @@ print lo_swing_v
 let dvi = v(xdut.xcore.sip) - v(xdut.xp)
 let dvq = v(xdut.xcore.sqp) - v(xdut.xp)
 let dlo = v(xdut.loip) - v(xdut.loin)
-meas tran tc1 when dlo=0 cross=1 from=210n
-meas tran tc2 when dlo=0 cross=2 from=210n
-meas tran tc3 when dlo=0 cross=3 from=210n
-meas tran tc4 when dlo=0 cross=4 from=210n
+meas tran tc1 when dlo=0 cross=1 from=160n
+meas tran tc2 when dlo=0 cross=2 from=160n
+meas tran tc3 when dlo=0 cross=3 from=160n
+meas tran tc4 when dlo=0 cross=4 from=160n
 meas tran vi1 find dvi at=$&tc1
 meas tran vq1 find dvq at=$&tc1
 meas tran vi2 find dvi at=$&tc2
@@ -115,14 +116,14 @@ meas tran vi4 find dvi at=$&tc4
 meas tran vq4 find dvq at=$&tc4
 let steer_pct = 25*(vi1/(vi1+vq1) + vi2/(vi2+vq2) + vi3/(vi3+vq3) + vi4/(vi4+vq4))
 print steer_pct
-* Headroom, mV, over 60 to 520 ns: the least V_DS - V_DSAT of the Gm pair (headroom_gm_mv),
+* Headroom, mV, over 60 to 420 ns: the least V_DS - V_DSAT of the Gm pair (headroom_gm_mv),
 * of its tail (headroom_tail_mv) and of each IF amplifier's input pair and tail
 * (headroom_if_mv); headroom_mv the least of them. A measure that fails reads -1000 mV.
 let headroom_gm_mv = 1e6
 foreach dev xgm.xm1 xgm.xm2
   let hdev = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   let hmin = -1
-  meas tran hmin min hdev from=60n to=520n
+  meas tran hmin min hdev from=60n to=420n
   if 1000*hmin lt headroom_gm_mv
     let headroom_gm_mv = 1000*hmin
   end
@@ -131,7 +132,7 @@ let headroom_tail_mv = 1e6
 foreach dev xgm.xmt
   let hdev = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   let hmin = -1
-  meas tran hmin min hdev from=60n to=520n
+  meas tran hmin min hdev from=60n to=420n
   if 1000*hmin lt headroom_tail_mv
     let headroom_tail_mv = 1000*hmin
   end
@@ -140,7 +141,7 @@ let headroom_if_mv = 1e6
 foreach dev xifi.xota.xm1 xifi.xota.xm2 xifi.xota.xmt xifq.xota.xm1 xifq.xota.xm2 xifq.xota.xmt
   let hdev = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   let hmin = -1
-  meas tran hmin min hdev from=60n to=520n
+  meas tran hmin min hdev from=60n to=420n
   if 1000*hmin lt headroom_if_mv
     let headroom_if_mv = 1000*hmin
   end
@@ -160,7 +161,7 @@ foreach s sip sin
   foreach d ip in
     let vsw = v(xdut.$d) - v(xdut.xcore.$s)
     let vmin = -1
-    meas tran vmin min vsw from=60n to=520n
+    meas tran vmin min vsw from=60n to=420n
     if 1000*vmin lt vds_sw_min_mv
       let vds_sw_min_mv = 1000*vmin
     end
@@ -170,7 +171,7 @@ foreach s sqp sqn
   foreach d qp qn
     let vsw = v(xdut.$d) - v(xdut.xcore.$s)
     let vmin = -1
-    meas tran vmin min vsw from=60n to=520n
+    meas tran vmin min vsw from=60n to=420n
     if 1000*vmin lt vds_sw_min_mv
       let vds_sw_min_mv = 1000*vmin
     end

@@ -12,8 +12,8 @@ from pqm import measure as m  # noqa: E402
 
 F_IF = 5e6          # 885 MHz tone less the 880 MHz LO
 V_EMF = 0.0126491   # -40 dBm available from 200 ohm, as in the deck
-HIGH = (60e-9, 260e-9)    # after the deck's 60 ns settle from the operating point
-LOW = (320e-9, 520e-9)    # HG falls at 260 ns; 60 ns settle
+HIGH = (60e-9, 210e-9)    # after the deck's 60 ns settle from the operating point
+LOW = (270e-9, 420e-9)    # HG falls at 210 ns; 60 ns settle
 
 
 def main():

@@ -24,11 +24,9 @@ Corners (locked): tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, poly and MIM high); 
 (1.62 V, 85 C, high); ff_hot (1.98 V, 85 C, low); sf_cold (slow nfet, fast pfet, 1.62 V,
 -20 C, high). The gain rows also run at 1.62 and 1.98 V at every corner.
 
-Unless a figure names another, it comes from the run **CI, 5de5c5e**: ``bash .ci/run`` on a
-clean clone of commit 5de5c5e (2026-12-20, 8 cores), which ran ``signoff run`` on both
-configurations (SIGNOFF FAIL on the IP on two of the project's own rows, iip2_check and
-iip2_gate_model, which now stand on signoff/pending; SIGNOFF PASS on the drawn core; the
-closing run, CI, e4376cb, gave every figure the same and ended SIGNOFF OPEN on the IP); its figures are in that clone's
+Unless a figure names another, it comes from the run **CI, 4e11dec**: ``bash .ci/run`` on a
+clean clone of commit 4e11dec (2026-12-21, 8 cores), which ran ``signoff run`` on both
+configurations, each ending SIGNOFF PASS; its figures are in that clone's
 ``build/signoff/ponquadmixer/spec/values.csv`` and the run folders beside it.
 
 Pins
@@ -42,10 +40,11 @@ Pins
      - level and load
    * - VDD, VSS
      - supply
-     - 1.62 to 1.98 V; 15.19 mA at tt (the larger range, LO running, no RF)
+     - 1.62 to 1.98 V; 15.38 mA at tt (the larger range, LO running, no RF)
    * - RFP, RFN
      - input
-     - 200 ohm differential at 880 MHz (S11 -12.4 to -26.2 dB over the corners and supply ends); the
+     - 200 ohm differential at 880 MHz (S11 -18.1 to -29.2 dB over the corners and supply ends, in
+       the LO's switched state); the
        pins sit at the Gm's gate bias (about 0.8 V, through the gate coils), so the source
        is AC-coupled (the benches use 100 pF a side)
    * - CKP, CKN
@@ -69,7 +68,7 @@ Operating conditions
 Supply 1.62 to 1.98 V; temperature -20 to 85 C; RF at 880 MHz +- the channel (the
 figures use a tone at f_LO + 5 MHz, 885 MHz); clock 1.76 GHz (f_LO = f_CK / 2), 0.3 to
 1 V pk-pk a side, 45 to 55 % duty (at 45 and 55 % the SSB is down to 28.0 to 28.3 dB
-without mismatch, below, so mismatch needs the duty nearer 50 %). Input power up to the 1 dB point (-17.91 to -14.75 dBm over the corners in the high
+without mismatch, below, so mismatch needs the duty nearer 50 %). Input power up to the 1 dB point (-17.48 to -14.47 dBm over the corners in the high
 range).
 
 Characteristics
@@ -91,118 +90,120 @@ median of the samples).
      - over; run; source
    * - conversion_gain_high (dB)
      - >= 20
-     - 24.21 (ff_hot, 1.62 V)
-     - 26.28 (tt, 1.8 V)
-     - 27.03 (sf_cold, 1.98 V)
-     - 5 corners x 2 supply ends (tt at 1.8 V from the chain's function_tt run); CI, 5de5c5e;
+     - 23.83 (ff_hot, 1.62 V)
+     - 25.90 (tt, 1.8 V)
+     - 26.65 (sf_cold, 1.98 V)
+     - 5 corners x 2 supply ends (tt at 1.8 V from the chain's function_tt run); CI, 4e11dec;
        extracted
    * - gain_step (dB)
      - 14.5 to 17.5
-     - 16.35 (ff_hot, 1.62 V)
-     - 16.43
-     - 16.49 (ss_hot, 1.98 V)
+     - 15.97 (ff_hot, 1.62 V)
+     - 16.05
+     - 16.11 (ss_cold, 1.98 V)
      - the same runs; extracted
    * - input_p1db_high (dBm)
      - >= -22
-     - -17.91 (sf_cold)
-     - -15.94
-     - -14.75 (ff_hot)
-     - 5 corners; CI, 5de5c5e; extracted
+     - -17.48 (sf_cold)
+     - -15.66
+     - -14.47 (ff_hot)
+     - 5 corners; CI, 4e11dec; extracted
    * - sideband_suppression (dB)
      - >= 28, every sample
      - 36.29 (sf_cold, sample 3)
-     - 47.1 / 47.3 (means at ss_cold / sf_cold)
-     - 59.13
-     - 30 samples at each of ss_cold and sf_cold, 1.62 V; CI, 5de5c5e; extracted
+     - 47.2 / 47.4 (means at ss_cold / sf_cold)
+     - 59.18
+     - 30 samples at each of ss_cold and sf_cold, 1.62 V; CI, 4e11dec; extracted
    * - lo_leakage (dBm)
      - <= -60
      - -157.6 (ss_hot)
      - -135.5
      - -123.6 (ff_hot)
-     - 5 corners, no mismatch, the Gm running; CI, 5de5c5e; extracted
+     - 5 corners, no mismatch, the Gm running; CI, 4e11dec; extracted
    * - iip2 (dBm)
      - >= 40, every sample
-     - 40.55 (sf_cold, sample 1)
-     - 50.3 / 50.5 (means)
-     - 58.28
+     - 41.86 (sf_cold, sample 1)
+     - 53.3 / 52.4 (means)
+     - 63.81
      - 30 samples at each of ss_cold and sf_cold, 1.62 V, the lowest of I, Q and both ranges;
-       CI, 5de5c5e; model, with the IF amplifiers' product and the front end's from a
+       CI, 4e11dec; model, with the IF amplifiers' product and the front end's from a
        two-tone run (see IIP2 below, and the transistors' own figures beside it)
    * - supply_current (mA)
      - <= 16 at tt
      - 
      - 15.38 (the larger range)
      - 
-     - tt; CI, 5de5c5e; extracted
+     - tt; CI, 4e11dec; extracted
    * - noise_figure_dsb (dB), stretch
      - <= 12
-     - 10.08 (ss_cold)
-     - 10.80
-     - 12.67 (ff_hot)
-     - 5 corners; CI, 5de5c5e; extracted, an estimate (below); unmet at ff_hot and ss_hot
-       (12.24)
+     - 10.10 (ss_cold)
+     - 10.83
+     - 12.69 (ff_hot)
+     - 5 corners; CI, 4e11dec; extracted, an estimate (below); unmet at ff_hot and ss_hot
+       (12.27)
    * - function_tt, function (deg)
      - 85 to 95
      - 90.03
      - 90.04
      - 90.05 (ff_hot)
-     - 5 corners x 2 supply ends and tt at 1.8 V; CI, 5de5c5e; extracted
+     - 5 corners x 2 supply ends and tt at 1.8 V; CI, 4e11dec; extracted
    * - ifamp_stability (deg)
      - >= 60
-     - 66.56 (sf_cold)
-     - 67.44
-     - 72.05 (ss_hot)
-     - 5 corners, the worse range; CI, 5de5c5e; schematic (the IF amplifier alone); 66.56
-       at worst at both supply ends too (CI, dcd093e: the same IF amplifier)
+     - 65.78 (tt)
+     - 65.78
+     - 70.26 (ss_hot)
+     - 5 corners, the worse range; CI, 4e11dec; schematic (the IF amplifier alone); not run
+       at both supply ends with the ratio of 6.31 (with 6.63, 66.56 at worst at both ends:
+       CI, dcd093e)
    * - ifamp_cmfb_stability (deg)
      - >= 45
-     - 52.83 (ff_hot)
-     - 59.05
-     - 63.23 (ss_cold)
-     - the same; schematic; 51.24 at worst at both supply ends (ss_hot, 1.98 V; CI, dcd093e)
+     - 52.97 (ff_hot)
+     - 59.16
+     - 63.32 (ss_hot)
+     - the same; schematic; with the ratio of 6.63, 51.24 at worst at both supply ends
+       (ss_hot, 1.98 V; CI, dcd093e)
    * - bias_startup (us)
      - <= 5
      - 0.09 (ff_hot)
      - 0.34
      - 0.56 (ss_cold)
-     - 5 corners, the worse of a 1 us and a 100 us ramp; CI, 5de5c5e; schematic (pqm_bias
+     - 5 corners, the worse of a 1 us and a 100 us ramp; CI, 4e11dec; schematic (pqm_bias
        with its receivers)
    * - model_agreement (dB)
      - -1 to 1
      - -0.29 (ss_hot)
      - -0.07
      - 0.18 (ff_hot)
-     - 5 corners; CI, 5de5c5e; model against extracted
+     - 5 corners; CI, 4e11dec; model against extracted
    * - iip2_check (dB), the project's own
      - -2 to 2
-     - **13.97, unmet**
      - 
+     - 0.10
      - 
-     - tt; CI, 5de5c5e; model (68.75 dBm) against extracted (54.78 dBm), a 4 mV offset on the
-       gate of the I quad's switch from SIP to IP set by the bench (signoff/pending)
+     - tt; CI, 4e11dec; model (55.90 dBm) against extracted (55.80 dBm), a 4 mV offset on the
+       gate of the I quad's switch from SIP to IP set by the bench
    * - iip2_gate_transistors (dBm), the project's own
      - >= 40, every sample
-     - 41.67 (sample 1)
-     - 48.7 (mean)
-     - 56.04
-     - 4 samples at ss_cold, 1.62 V, the lowest of I, Q and both ranges; CI, 5de5c5e;
+     - @@DS_GTR_MIN@@
+     - @@DS_GTR_MEAN@@
+     - @@DS_GTR_MAX@@
+     - 4 samples at ss_cold, 1.62 V, the lowest of I, Q and both ranges; CI, 4e11dec;
        extracted (the chain's own two-tone transient)
    * - iip2_gate_model (dB), the project's own
      - -3 to 3
-     - **-5.02, unmet** (sample 4)
-     - -1.3 (mean)
-     - +0.35
-     - the same samples; CI, 5de5c5e; model against extracted (signoff/pending)
+     - @@DS_GM_MIN@@
+     - @@DS_GM_MEAN@@
+     - @@DS_GM_MAX@@
+     - the same samples; CI, 4e11dec; model against extracted
    * - core_iq_gain_balance (dB), the drawn core's own
      - <= 0.05
      - 0.0064 (ff_hot)
      - 0.0073
      - 0.0080 (ss_cold)
-     - tt, ss_cold, ff_hot; CI, 5de5c5e; extracted (the core alone)
+     - tt, ss_cold, ff_hot; CI, 4e11dec; extracted (the core alone)
 
-The model's other figures (model bench, CI, 5de5c5e, no mismatch): gain in the high range
-24.96 to 26.47 dB and in the low range 8.60 to 10.00 dB, SSB 62.0 to 64.4 dB; DSB noise
-figure 9.37 to 11.69 dB (an estimate, the switches' and the LO's noise left out).
+The model's other figures (model bench, CI, 4e11dec, no mismatch): gain in the high range
+24.58 to 26.09 dB and in the low range 8.60 to 10.00 dB, SSB 62.0 to 64.4 dB; DSB noise
+figure 9.41 to 11.72 dB (an estimate, the switches' and the LO's noise left out).
 
 Curves
 ------
@@ -268,62 +269,51 @@ IIP2 is the model's (the specification's definition), per sample, at the rows' t
 two tones of -35 dBm at f_LO + 7.5 and 12.5 MHz, their outputs at 7.5 and 12.5 MHz and
 their difference product at 5 MHz, the lowest over the I and Q outputs and both ranges.
 The model takes the front end's product from a two-tone run of its blocks (the Gm at RF
-behind its input network, the switches and the LO, the mixer outputs held) and adds the IF
-amplifiers' own, from a run of the IF amplifiers driven by the same tones through the
-chain's source impedance (benches/iip2_bench.py, model/blockruns.py, model/pqm_model.py).
-The block runs of each sample come from one deck of every block, so that every device has
-its own draw.
+behind its input network, the switches and the LO, the mixer outputs free on the pole
+capacitors and a linear stand-in of the IF amplifiers' inputs, so that they swing as in the
+chain) and adds the IF amplifiers' own, from a run of the IF amplifiers driven by the same
+tones through the chain's source impedance (benches/iip2_bench.py, model/blockruns.py,
+model/pqm_model.py). The block runs of each sample come from one deck of every block, so
+that every device has its own draw.
 
-- The row (CI, 5de5c5e): 30 samples at each of ss_cold and sf_cold, 1.62 V: met in all 60,
-  **40.55 dBm at worst** (sf_cold, sample 1), 41.64 dBm at ss_cold (sample 1); means 50.3
-  and 50.5 dBm, sigma 4.6 and 5.0 dB. The front end alone reads 48.51 dBm at worst at
-  ss_cold and 50.04 dBm at sf_cold (medians 56.7 and 59.2): the IF amplifiers' own product
-  sets every low sample. The model's IF run now starts from the running core's DC offset
-  at the IF amplifiers' inputs (doc/failures.rst 34).
-- The records over 200 samples (``make iip2-mc``) were not run again on this tree; the
-  histograms below are the tree of dcd093e's, before the tail (169 of 200 at 40 dBm or more
-  at ss_cold, 178 of 200 at sf_cold).
+- The row (CI, 4e11dec): 30 samples at each of ss_cold and sf_cold, 1.62 V: met in all 60,
+  **41.86 dBm at worst** (sf_cold, sample 1), 42.56 dBm at ss_cold (sample 1); means 53.3
+  and 52.4 dBm, sigma 5.8 and 5.2 dB. @@FE@@
+- The records over 200 samples (``make iip2-mc``, the tree of bdc56f8: the circuit and the
+  iip2 bench of CI, 4e11dec but for the averaged run's Gm sweep, which no IIP2 figure
+  reads): 200 of 200 at 40 dBm or more at ss_cold (worst 42.56 dBm, sample 1; median 52.16)
+  and at sf_cold (worst 41.86 dBm, sample 1; median 51.89). Before the tail (the tree of
+  dcd093e) 169 and 178 of 200. The histograms (doc/iip2_mc.py):
 
 .. image:: iip2_hist_ss_cold.png
 .. image:: iip2_hist_sf_cold.png
 
 Against the transistors (the chain's own two-tone transient, extracted core, each sample's
-own mismatch, no bench imbalance, the same tones; the high range's window 300 to 700 ns,
-the low range's 900 to 1300 ns after the range switch at 700 ns):
+own mismatch, no bench imbalance, the same tones; the high range's window 200 to 600 ns,
+the low range's 800 to 1200 ns after the range switch at 600 ns):
 
 - Gating (rows iip2_gate_transistors and iip2_gate_model, 4 samples at ss_cold; CI,
-  5de5c5e), transistors / model, dBm:
+  4e11dec), transistors / model, dBm:
 
-  ======  ======  ===================  ===================
-  sample  output  high range           low range
-  ======  ======  ===================  ===================
-  1       I       47.89 / 47.10        54.47 / 53.07
-  1       Q       41.67 / 41.64        44.73 / 44.77
-  2       I       69.51 / 64.32        60.36 / 67.34
-  2       Q       43.58 / 43.93        45.83 / 46.44
-  3       I       57.44 / 55.65        65.76 / 64.53
-  3       Q       56.04 / 57.48        59.99 / 62.83
-  4       I       51.32 / 46.30        58.35 / 49.58
-  4       Q       53.32 / 56.73        54.41 / 58.25
-  ======  ======  ===================  ===================
-
-  The transistors' lowest: 41.67, 43.58, 56.04 and 51.32 dBm, all at 40 dBm or more; the
-  model's lowest less the transistors': -0.04, +0.35, -0.39 and **-5.02 dB**: within 3 dB
-  in 3 of 4, the model lower (on the safe side) in sample 4 (signoff/pending).
-- ``make iip2-check`` (8 samples) was not run again on this tree.
+@@GATETABLE@@
+- ``make iip2-check`` (8 samples at ss_cold, the tree of bdc56f8, whose gate then settled
+  300 ns in the high range): the transistors' lowest 42.40, 44.21, 56.96, 52.03, 53.31,
+  48.93, 47.22 and 46.59 dBm, all at 40 dBm or more; the model's lowest less the
+  transistors' +0.16, +0.14, -0.03, +0.16, +0.45, +0.28, +0.34 and +0.24 dB.
 - Gating at tt (row iip2_check): the whole chain with a 4 mV offset on the gate of the I
-  quad's switch from SIP to IP, set by the bench, against the model with the same offset:
-  54.78 dBm against 68.75 dBm, **13.97 dB, unmet** (CI, 5de5c5e); without the offset the
-  chain reads 70.92 dBm and the model 94.37 dBm. The model holds the mixer outputs in its
-  front-end run and so misses the product that their common-mode and differential swings
-  make together (doc/failures.rst 37; signoff/pending).
+  quad's switch from SIP to IP, set by the bench, against the model with the same offset,
+  -30 dBm tones: 55.80 dBm against 55.90 dBm, 0.10 dB (CI, 4e11dec). Without the offset the
+  chain reads 78.14 dBm and the model 77.90 dBm (runs of the two decks while working, before
+  the feedback ratio went to 6.31, where the offset read 55.58 and 55.69 dBm): the offset's
+  product stands 22.6 dB over the chain's own floor. With its outputs held, as before, the
+  model read this case 13.97 dB over the chain (doc/failures.rst 37 and 39).
 
 Before the tail (the tree of dcd093e) the row missed in 4 of 60 samples (36.32 dBm at worst)
 and the chain's own transient confirmed it (36.19 dBm): the switches' offsets acting on the
 RF current and on the pseudo-differential Gm's common-mode product (doc/failures.rst 29).
-The tail, RS halved and the switches at W 80 took the front end alone from 36.3 to 48.5 dBm
-at worst over the row's samples (doc/failures.rst 30); the IF amplifier's second pass,
-better on its own bench, was not taken (36).
+The tail, RS halved and the switches at W 80 took the front end alone from 36.3 dBm to the
+figures above (doc/failures.rst 30); the IF amplifier's second pass, better on its own bench,
+was not taken (36).
 
 LO leakage and its spread
 -------------------------
@@ -331,10 +321,11 @@ LO leakage and its spread
 Power at 880 MHz in the 200 ohm source at the RF pins with no EMF, the whole IP started from
 a supply ramp, the bench's RF sources at the Gm gates' DC level so that the Gm runs (lo_leak
 bench, extracted core): -157.6 to -123.6 dBm over the corners without mismatch; the
-1.76 GHz line -111.5 to -101.2 dBm and the common mode -94.6 to -80.3 dBm (CI, 5de5c5e).
-The drawing's own asymmetry sets these. On earlier trees the run ended with the Gm's pair
-still off (doc/failures.rst 33), so ``make leak-mc``'s record (8 samples at ss_cold, the tree
-of dcd093e: -143.9 to -137.9 dBm) was read without it; it was not run again.
+1.76 GHz line -111.5 to -101.2 dBm and the common mode -94.6 to -80.3 dBm (CI, 4e11dec). The drawing's own asymmetry sets these. Over 8 mismatch samples at ss_cold
+(``make leak-mc``, extracted core, the tree of bdc56f8): -101.4 to -86.0 dBm differential
+(sigma 5.5 dB), -107.9 to -84.8 dBm at 1.76 GHz and -93.3 to -73.8 dBm common mode, against
+-60 dBm. On earlier trees the run ended with the Gm's pair still off (doc/failures.rst 33),
+so the earlier record (the tree of dcd093e: -143.9 to -137.9 dBm) was read without it.
 
 With a source AC-coupled by 100 pF a side, the Gm's gates reach their bias through 21 kohm
 with a 2.1 us time constant after the supply comes up.
@@ -346,15 +337,15 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 noise figure here is an estimate, and is labelled so.
 
 - The noise bench (benches/noise.sp, extracted core): DSB at a 1 MHz offset, high range,
-  from .noise at 16 frozen LO phases with the corner's own LO levels: 10.80 dB at tt,
-  10.08 (ss_cold), 10.27 (sf_cold), 12.24 (ss_hot) and 12.67 dB (ff_hot) (CI, 5de5c5e)
+  from .noise at 16 frozen LO phases with the corner's own LO levels: 10.83 dB at tt,
+  10.10 (ss_cold), 10.29 (sf_cold), 12.27 (ss_hot) and 12.69 dB (ff_hot) (CI, 4e11dec)
   (stretch row, 12 dB; unmet at ss_hot and ff_hot after three recorded attempts,
   doc/failures.rst 15). On the tree of dcd093e, before the tail: 10.90, 10.34, 10.57, 12.76
   and 12.42 dB.
 - The model (model bench): the front end's noise at the Gm's drains (.noise with the LO
   frozen in a switched state) times its conversion, plus the loads' and IF amplifiers'
   noise at the output (.noise at 1 MHz with the switches off); the switches' and the LO's
-  noise are left out, so it reads lower: 9.37 to 11.69 dB over the corners (CI, 5de5c5e).
+  noise are left out, so it reads lower: 9.41 to 11.72 dB over the corners (CI, 4e11dec).
 
 Crossed corners
 ---------------

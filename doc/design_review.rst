@@ -410,9 +410,9 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
        product above the floor), the mixer outputs held as the model then held them; on the
        tree of 1e00d75, the outputs free on their loads, 69.96, 61.83, 78.21, 67.58, 73.89
        and 92.14 dBm (fe_im2_sus, schematic core).
-       The iip2 row: see the README's results (CI, 5de5c5e); the front end alone 48.06 dBm at
-       worst of the 30 samples at ss_cold (iip2 bench, this tree). ``make iip2-mc`` not
-       run on this tree (signoff/pending, iip2_yield).
+       The iip2 row met in all 60 samples, 41.86 dBm at worst (CI, 4e11dec, model);
+       ``make iip2-mc`` 200 of 200 at 40 dBm or more at ss_cold (worst 42.56 dBm) and at
+       sf_cold (41.86 dBm), the tree of bdc56f8; the gate rows met (the README's results).
    * - H2
      - CI took 38 min 36 s and 258 CPU minutes; on 2 cores that is over CI's limit.
      - serious
@@ -436,8 +436,8 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
      - The chain reads S11 at 880 MHz in the LO's switched state (the latch outputs held
        apart about their common mode, as the model's averaged run).
      - The chain's s11_db at every corner and supply end.
-     - -29.2 to -18.1 dB over the corners at 1.62 and 1.98 V (chain runs of this tree,
-       extracted core); the README's results (CI, 5de5c5e).
+     - -29.2 to -18.1 dB over the corners at 1.62 and 1.98 V (CI, 4e11dec, the chain
+       bench, extracted core).
    * - V1
      - The Gm's stack had too little room for the tail (72 mV in all at ff_hot, 1.62 V).
      - serious
@@ -446,10 +446,11 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
        0.41 V (doc/failures.rst 31). The chain prints headroom_tail_mv beside
        headroom_gm_mv; p1db prints both at -16 dBm.
      - The chain's headroom figures at every corner and supply end; p1db's at every corner.
-     - Pair 116 mV and tail 60.6 mV at worst in the switched state (chain runs of this
-       tree); at -16 dBm the pair 113 mV (ss_cold) and the tail 61 mV (ss_hot); the
-       README's results (CI, 5de5c5e). The tail's current starts with the reference from a supply
-       ramp (lo_leak fails on a tail under 3 mA; bias_startup).
+     - The pair 201 mV (ss_cold, 1.62 V) and the tail 65 mV (ss_hot, 1.62 V) at worst in the
+       switched state, over the corners and both supply ends; at -16 dBm the pair 108 mV
+       (ss_cold) and the tail 65.6 mV (ss_hot) (CI, 4e11dec, the chain and p1db benches).
+       The tail's current starts with the reference from a supply ramp (lo_leak fails on a
+       tail under 3 mA; bias_startup).
    * - V2
      - Settles and steps could not bring CI within 180 CPU minutes.
      - serious

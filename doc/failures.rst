@@ -652,4 +652,19 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   and at the cold corners the IF outputs' swing sets the 1 dB point: at -16 dBm the outputs
   would swing 1.76 V peak differential at 1.62 V.
 :Fix: the feedback ratio back from 6.63 to 6.31 (R2 15.57 kohm, R2b 2.91 kohm), the step's
-  centre (16.0 dB by the ratio).
+  centre (16.0 dB by the ratio). CI, 4e11dec: P1dB -17.48 dBm at worst (sf_cold), 0.82 dB
+  under the tree before the tail; the gain 23.83 dB at worst (ff_hot, 1.62 V), 0.17 dB over
+  that tree's; the step 15.97 to 16.11 dB; the differential phase margin 65.78 deg at worst
+  (tt), 0.78 deg under the last run's.
+
+41. CI over its CPU budget
+--------------------------
+:Seen: the clean-clone run of bdc56f8 took 28 min 36 s on 8 cores and 193 CPU minutes, over
+  the 180 allowed, every row met.
+:Cause: mostly the machine: the benches this work left alone (chain, ssb, p1db, noise,
+  model, lo_leak, supply) took 6887 s against 5767 s in the run of e4376cb, 19 % longer.
+  The front end's run of 550 ns against 430 ns added about 4 % to the iip2 bench beyond that.
+:Fix: the averaged run leaves out the Gm's DC sweep where no switching run follows (iip2,
+  iip2_check, the gate, fe_im2_sus: only the gain reads g1; the sweep was 4.4 of its 6.6 s),
+  and the gate's high range settles 200 ns, not 300 (within -0.15 to +0.03 dB of 300 ns on
+  the 8 samples of make iip2-check). @@CI41@@

@@ -655,7 +655,8 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
     """The runs of one sample in `folder`; returns the block parameters as a dict.
 
     tests: [(name, freq, amplitude), ...] for the switching run, names beginning with conv,
-    dd or cd; by default the tone at f_LO + f_IF and the IM2 tests at f_IF; an empty list: no
+    dd or cd; by default the tone at f_LO + f_IF alone (the gain; the dd and cd tests at f_IF
+    feed only the quasi-static form of the IM2, which no bench prints); an empty list: no
     switching run and no Gm sweep (params["t"] empty and g1, b2, c2 None: no gain figures
     then). extra: lines
     added to every deck (a bench's stated imbalance). noise: also the noise runs of the
@@ -669,7 +670,7 @@ def run_sample(folder, header, netlist, tests=None, extra="", noise=False, m_swe
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if tests is None:
-        tests = [("conv", F_LO + F_IF, 20e-6), ("dd", F_IF, 50e-6), ("cd", F_IF, 100e-6)]
+        tests = [("conv", F_LO + F_IF, 20e-6)]
     blocks = blocks_text()
     avg_path = folder / "model_avg.sp"
     # the Gm's sweep gives g1 for the gain (the switching run's conversion test); the two-tone

@@ -39,11 +39,11 @@ V_EMF = 0.0126491
 
 
 def chain_record(tmp_path, q_sign=1.0, gain_high=22.5, gain_low=6.5, q_gain_db=0.0):
-    # the deck's plan: 520 ns, HG falls at 260 ns
-    t = np.arange(0, 520.01e-9, 50e-12)
+    # the deck's plan: 420 ns, HG falls at 210 ns
+    t = np.arange(0, 420.01e-9, 50e-12)
     a_high = V_EMF / 2 * 10 ** (gain_high / 20)
     a_low = V_EMF / 2 * 10 ** (gain_low / 20)
-    a = np.where(t < 260e-9, a_high, a_low)
+    a = np.where(t < 210e-9, a_high, a_low)
     vi = a * np.cos(2 * np.pi * 5e6 * t)
     vq = q_sign * a * 10 ** (q_gain_db / 20) * np.cos(2 * np.pi * 5e6 * t - math.pi / 2)
     write(tmp_path / "chain_out.txt", t, vi, vq)

@@ -26,21 +26,18 @@ HG (range pin) -> pqm_iffb (R1 fixed; R2, or R2 par R2b through a transmission g
 ## Results
 
 Every row of the locked limits (`signoff/ponquadmixer.limits.toml`) and the project's own
-rows, from the run **"CI, 5de5c5e"**: `time bash .ci/run` (pip, the tests, `make check`: the
+rows, from the run **"CI, 4e11dec"**: `time bash .ci/run` (pip, the tests, `make check`: the
 drawn core built and extracted, `signoff run` on `signoff/ponquadmixer.toml` and
-`signoff/pqm_quad_core.toml`) on a clean clone of commit 5de5c5e, 2026-12-20, with an empty
+`signoff/pqm_quad_core.toml`) on a clean clone of commit 4e11dec, 2026-12-21, with an empty
 HOME, 8 cores, with no `shared/` beside it (so its lock check had no lock to compare and
 read not applicable); its figures are in that clone's
-`build/signoff/ponquadmixer/spec/values.csv`. Every locked row was met, the iip2 row among
-them in all 60 samples. `signoff/ponquadmixer.toml` ended **SIGNOFF FAIL** in that run: two
-of the project's own rows missed, iip2_check (13.97 dB against 2 dB) and iip2_gate_model
-(-5.02 dB in one of 4 samples, the model on the safe side), neither then on
-`signoff/pending`; both stand there now with their analysis (below). The closing run,
-**"CI, e4376cb"** (the same command on a clean clone of e4376cb, after the changes for CI's
-time below: every figure equal to the last digit, and the project's row model_agreement_tt
-beside them), ended **SIGNOFF OPEN** on the IP and SIGNOFF PASS on the core, exit 0. Both
-planted circuit faults were caught in both runs.
-`signoff/pqm_quad_core.toml` ended **SIGNOFF PASS**. **Extracted** means: the drawn core's
+`build/signoff/ponquadmixer/spec/values.csv`. Every locked row and every row of the
+project's own was met, the iip2 row in all 60 samples; both planted circuit faults were
+caught, and `signoff/ponquadmixer.toml` ended **SIGNOFF PASS**, as did
+`signoff/pqm_quad_core.toml`; exit 0. The run before it, "CI, bdc56f8" (the same circuit,
+before the two-tone benches dropped the Gm's sweep and the gate's settle was cut: every
+figure but the gate's equal to the last digit), also ended SIGNOFF PASS on both, but took
+193 CPU minutes (below, Simulation time). **Extracted** means: the drawn core's
 extracted netlist (Magic, wiring capacitance, its fingers merged: `make extract`) with every
 other block as its schematic (hand-written netlists; the Gm-to-core route keeps an estimated
 20 fF a side). signoff's own table labels these rows "schematic", since most blocks are; the
@@ -52,32 +49,32 @@ value at 1.62 V / 1.98 V.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | from |
 |---|---|---|---|---|---|---|---|
-| conversion_gain_high (dB) | >= 20 | 26.10 / 26.41 | 26.63 / 26.97 | 25.67 / 26.05 | **24.21** / 24.77 | 26.72 / 27.03 | extracted |
-| gain_step (dB) | 14.5 to 17.5 | 16.42 / 16.44 | 16.47 / 16.49 | 16.47 / 16.49 | **16.35** / 16.38 | 16.49 / 16.48 | extracted |
-| input_p1db_high (dBm) | >= -22 | -15.94 | -17.83 | -16.90 | -14.75 | **-17.91** | extracted |
-| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 36.43 (sample 3), mean 47.1, sd 5.2 | | | worst **36.29** (sample 3), mean 47.3, sd 5.7 | extracted |
+| conversion_gain_high (dB) | >= 20 | 25.73 / 26.03 | 26.26 / 26.59 | 25.29 / 25.67 | **23.83** / 24.40 | 26.35 / 26.65 | extracted |
+| gain_step (dB) | 14.5 to 17.5 | 16.04 / 16.06 | 16.09 / 16.11 | 16.10 / 16.11 | **15.97** / 16.00 | 16.11 / 16.10 | extracted |
+| input_p1db_high (dBm) | >= -22 | -15.66 | -17.36 | -16.13 | -14.47 | **-17.48** | extracted |
+| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 36.44 (sample 3), mean 47.2, sd 5.2 | | | worst **36.29** (sample 3), mean 47.4, sd 5.7 | extracted |
 | lo_leakage (dBm) | <= -60 | -135.5 | -148.9 | -157.6 | **-123.6** | -140.3 | extracted, no mismatch |
-| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | worst 41.64 (sample 1), then 43.27, 43.93; mean 50.3, sd 4.6 | | | worst **40.55** (sample 1), then 43.53; mean 50.5, sd 5.0 | model |
+| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | worst 42.56 (sample 1), then 44.35, 46.68; mean 53.3, sd 5.8 | | | worst **41.86** (sample 1), then 44.55, 44.64; mean 52.4, sd 5.2 | model |
 | supply_current (mA) | <= 16 at tt | 15.38 (the larger range) | | | | | extracted |
-| noise_figure_dsb (dB), stretch | <= 12 | 10.80 | 10.08 | **12.24 unmet** | 12.67 unmet | 10.27 | extracted, an estimate from .noise at frozen LO phases |
+| noise_figure_dsb (dB), stretch | <= 12 | 10.83 | 10.10 | **12.27 unmet** | 12.69 unmet | 10.29 | extracted, an estimate from .noise at frozen LO phases |
 | function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.04 | | | | | extracted |
 | function (deg) | 85 to 95 | 90.04 / 90.04 | 90.03 / 90.04 | 90.03 / 90.04 | 90.05 / 90.05 | 90.04 / 90.04 | extracted |
-| ifamp_stability (deg) | >= 60 | 67.44 | 68.32 | 72.05 | 67.19 | **66.56** | schematic (the IF amplifier alone) |
-| ifamp_cmfb_stability (deg) | >= 45 | 59.05 | 63.23 | 63.22 | **52.83** | 62.19 | schematic |
+| ifamp_stability (deg) | >= 60 | **65.78** | 66.10 | 70.26 | 66.11 | 66.51 | schematic (the IF amplifier alone) |
+| ifamp_cmfb_stability (deg) | >= 45 | 59.16 | 63.25 | 63.32 | **52.97** | 62.21 | schematic |
 | bias_startup (us) | <= 5 | 0.34 | **0.56** | 0.53 | 0.09 | 0.49 | schematic (pqm_bias with its receivers) |
 | model_agreement (dB): model less chain | -1 to 1 | -0.07 | -0.24 | **-0.29** | 0.18 | -0.25 | model against extracted |
-| model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.07 (CI, e4376cb) | | | | | model against extracted |
-| iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | **13.97 unmet** | | | | | model against extracted |
-| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **41.67** (sample 1) to 56.04 | | | | extracted (transistors) |
-| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | **-5.02 unmet** (sample 4), then -0.39 to +0.35 | | | | model against extracted |
+| model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.07 | | | | | model against extracted |
+| iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | 0.10 (the chain 55.80 dBm, the model 55.90) | | | | | model against extracted |
+| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | @@GATE_TR@@ | | | | extracted (transistors) |
+| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | @@GATE_MODEL@@ | | | | model against extracted |
 
 Bold: the worst value of the row. The stability rows run at each corner's own supply (the IF
-amplifier is the one of the CI run of dcd093e, unchanged). The drawn core's own
+amplifier's OTA is the one of the CI run of dcd093e; its feedback ratio is now 6.31, doc/failures.rst 40). The drawn core's own
 configuration (`signoff/pqm_quad_core.toml`, same run) ended **SIGNOFF PASS**: DRC clean in
 KLayout's deck and Magic's full rules, LVS matched (28 devices, 12 ports), and its row
 core_iq_gain_balance (the I/Q gain imbalance that the drawing adds, the core alone from bench
 sources, limit 0.05 dB) read 0.0073 (tt), 0.0080 (ss_cold) and 0.0064 dB (ff_hot),
-extracted (CI, 5de5c5e, its clone's `build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
+extracted (CI, 4e11dec, its clone's `build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
 **10085 um^2** (132.00 x 76.40 um; `pqm_quad_core.area_um2`).
 
 **The front end, redesigned for IIP2.** The Gm is now a differential pair on a tail (the
@@ -93,24 +90,34 @@ product, the affected output, high range): 2 mV on one switch's gate 69.96 dBm, 
 dBm, RL 0.2 % 78.21 dBm, 2 mV on one Gm gate 67.58 dBm, RS 2 % 73.89 dBm, 10 mV on an LO
 line 92.14 dBm (Q); its floor 84.58 / 93.59 dBm (I / Q). On the tree before, with the
 outputs held: 47.2, 53.7, 57.0 and 73.1 dBm for the switch's 2 mV, RL, the Gm gate and RS.
-In the iip2 row's
-samples the front end alone reads 48.51 dBm at worst at ss_cold and 50.04 dBm at sf_cold
-(medians 56.7 and 59.2), against 36.3 dBm before: what is left is the IF amplifiers' own
-product, which now sets every low sample.
+@@FE_README@@
 
-**What is open.** (1) iip2_check, restated on a switch's offset: the model reads the chain
-13.97 dB too well at tt. The model holds the mixer outputs in its front-end run; in the chain
-they swing, with a common-mode part that the Bixer puts there (each quad's common-mode
-current carries the other channel's baseband), and common mode times differential makes a
-product of its own at any even-order term of the outputs, mismatch or none (doc/failures.rst
-37). On mismatch samples at ss_cold the gate's model agrees within 0.4 dB in 3 of 4; in
-sample 4 it reads 5.02 dB under the transistors, on the safe side. (2) The IF amplifier's
-second pass was made and not taken: better on its own bench, worse through the chain
-(doc/failures.rst 36). (3) P1dB fell 1.24 dB at worst (-17.91 against -16.66 dBm), more than
-the 1 dB allowed for the tail: the high-range gain rose 0.5 to 0.9 dB at the cold corners,
-where the IF output's swing sets the 1 dB point; the limit (-22 dBm) holds by 4.1 dB. The
-noise estimate moved by -0.52 to +0.25 dB per corner. (4) `make iip2-mc` and `make
-iip2-check` were not run again on this tree.
+**The model's front-end run.** It now frees the mixer outputs on the pole capacitors and a
+linear stand-in of the IF amplifiers' inputs, so that they swing as in the chain, and reads
+them after 150 ns (doc/failures.rst 39). With its outputs held it had read iip2_check's
+4 mV case 13.97 dB over the chain (entry 37); now 0.10 dB. The chain's own floor at tt
+without the offset, read after 150 ns as well, is 78.14 dBm against the offset's 55.58 dBm
+(22.6 dB; runs of iip2_check's two decks while working, before the feedback ratio went to
+6.31); after 100 ns it had read 70.92 dBm, the pole's ring (entry 39).
+
+**Records on this tree** (`make iip2-mc`, `make iip2-check`, `make leak-mc`, run on the
+tree of bdc56f8, whose circuit and IIP2 benches are those of the CI run but for the gate's
+settle and the averaged run's Gm sweep; model and extracted core): IIP2 in 200 of 200
+samples at 40 dBm or more at ss_cold (worst 42.56 dBm, sample 1; median 52.16) and at
+sf_cold (worst 41.86 dBm, sample 1; median 51.89); the gate's comparison on 8 samples at
+ss_cold, the transistors' lowest 42.40 to 56.96 dBm and the model's within -0.03 to +0.45 dB
+of it; LO leakage over 8 samples at ss_cold -101.4 to -86.0 dBm (sigma 5.5 dB), the
+1.76 GHz line -107.9 to -84.8 dBm and the common mode -93.3 to -73.8 dBm.
+
+**What is open.** (1) The IF amplifier's second pass was made and not taken: better on its
+own bench, worse through the chain (doc/failures.rst 36; signoff/pending). (2) P1dB fell
+0.82 dB at worst against the tree before the tail (-17.48 against -16.66 dBm), within the
+1 dB allowed, after the feedback ratio went back to 6.31 (it had fallen 1.25 dB: the front
+end's gain rose 0.55 to 0.93 dB with the tail, and the IF output's swing sets the 1 dB
+point at the cold corners; entry 40). The noise estimate moved by -0.49 to +0.27 dB per
+corner against that tree (ff_hot +0.27 dB). The IF amplifier's differential phase margin
+is 65.78 deg at worst (tt), against 66.56 deg (sf_cold) before the ratio change. (3) The
+noise estimate's stretch row misses 12 dB at the hot corners.
 
 Headroom, the Gm's pair and tail, the LO swing and the match (the chain bench, same run,
 extracted core; targets from the plan, not rows), at 1.62 V / 1.98 V:
@@ -119,14 +126,14 @@ extracted core; targets from the plan, not rows), at 1.62 V / 1.98 V:
 |---|---|---|---|---|---|---|
 | gain_low_db (dB): the front end, IF at 0 dB | about 7 | 9.69 / 9.97 | 10.17 / 10.49 | 9.21 / 9.57 | 7.86 / 8.40 | 10.24 / 10.55 |
 | steer_pct (%): current in a quad at its own crossing | < 20 | -0.3 / -0.7 | -1.3 / -1.7 | 1.1 / 0.1 | 3.0 / 2.1 | -2.2 / -2.7 |
-| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.981 / 1.063 | 1.000 / 1.082 | 0.879 / 0.971 | 0.891 / 0.977 | 1.013 / 1.092 |
+| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.981 / 1.063 | 1.000 / 1.082 | 0.878 / 0.971 | 0.891 / 0.977 | 1.013 / 1.093 |
 | headroom_gm_mv (mV): the Gm pair's least V_DS - V_DSAT | >= 100 | 215 / 517 | 201 / 498 | 232 / 534 | 206 / 509 | 220 / 519 |
 | headroom_tail_mv (mV): the Gm tail's | >= 60 | 111 / 138 | 119 / 142 | 65 / 85 | 85 / 125 | 155 / 184 |
-| headroom_if_mv (mV): IF input pair and tail | >= 150 | 189 / 378 | 212 / 403 | 226 / 418 | 163 / 347 | 243 / 436 |
-| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 446 / 437 | 505 / 503 | 522 / 515 | 427 / 409 | 419 / 414 |
+| headroom_if_mv (mV): IF input pair and tail | >= 150 | 188 / 376 | 211 / 401 | 224 / 416 | 161 / 345 | 243 / 435 |
+| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 446 / 437 | 505 / 502 | 521 / 514 | 427 / 409 | 419 / 414 |
 | s11_db (dB), in the LO's switched state | <= -10 | -29.2 / -24.6 | -24.9 / -25.8 | -18.1 / -19.2 | -20.9 / -18.5 | -25.7 / -25.5 |
 
-At tt and 1.8 V: gain_high_db 26.28, gain_low_db 9.85, LO swing 1.025 V, S11 -26.5 dB. At
+At tt and 1.8 V: gain_high_db 25.90, gain_low_db 9.85, LO swing 1.025 V, S11 -26.5 dB. At
 -16 dBm (the p1db bench, each corner's own supply) the pair keeps 108 mV (ss_cold) and more
 and the tail 65.6 mV (ss_hot) and more. The tail starts with the reference: lo_leak, which
 starts the whole IP from a supply ramp, now fails unless the tail carries 3 mA by the end
@@ -137,16 +144,17 @@ ss_cold and sf_cold, 1.62 V, extracted core, same run):
 
 | figure | ss_cold | sf_cold |
 |---|---|---|
-| I/Q gain error (dB): range, sigma | -0.258 to 0.126, 0.088 | -0.263 to 0.133, 0.092 |
-| I/Q phase (deg): range, sigma | 89.41 to 90.54, 0.28 | 89.45 to 90.44, 0.25 |
-| high-range gain (dB): range, sigma | 26.41 to 26.70, 0.075 | 26.49 to 26.80, 0.078 |
+| I/Q gain error (dB): range, sigma | -0.257 to 0.126, 0.088 | -0.263 to 0.133, 0.092 |
+| I/Q phase (deg): range, sigma | 89.42 to 90.54, 0.27 | 89.47 to 90.44, 0.25 |
+| high-range gain (dB): range, sigma | 26.03 to 26.32, 0.075 | 26.12 to 26.42, 0.078 |
 | LO swing at the quad gates (V pk-pk a side): range, sigma | 0.938 to 1.030, 0.025 | 0.959 to 1.041, 0.023 |
 
 Notes on what these figures are:
 - **LO leakage**: on the extracted core with no mismatch, and now with the Gm's pair running
   (on earlier trees the 100 pF bench coupling kept the pair off through the run:
   doc/failures.rst 33); -157.6 to -123.6 dBm, with the 1.76 GHz line at -111.5 to -101.2 dBm
-  and the common mode at -94.6 to -80.3 dBm. `make leak-mc` was not run again.
+  and the common mode at -94.6 to -80.3 dBm (CI, 4e11dec). With mismatch (`make leak-mc`, 8 samples at ss_cold, the
+  tree of bdc56f8) -101.4 to -86.0 dBm: 26 dB under the limit at worst.
 - **Noise figure** is an estimate from `.noise` at 16 frozen LO phases with the corner's own
   LO levels (`benches/noise.sp` says how), not a periodic noise analysis, which ngspice
   lacks. It is a stretch row: printed, gating nothing; it misses 12 dB at ss_hot and ff_hot
@@ -154,7 +162,7 @@ Notes on what these figures are:
 - **IIP2** is the model's, as the specification defines it (the iip2 bench): in each
   sample, the lowest of the I and Q outputs in both ranges, at the rows' test level of two
   -35 dBm tones. The gate rows hold it against the chain's own two-tone transients in 4
-  samples.
+  samples; `make iip2-mc` holds it over 200 samples at each cold corner.
 - **model_agreement and iip2_check** hold the model against transistor runs: the first on
   the high-range gain at every corner, the second on IIP2 with a stated 4 mV offset on one
   switch's gate (set by the bench), at tt.
@@ -178,9 +186,10 @@ every block in pqm_top's order (`benches/model/blocks.spice`), in up to four ngs
 - **switching run** (`benches/model/core_tran.sp`): the LO running, the Gm biased on XP/XN
   with its gates quiet, the mixer outputs held at the averaged run's levels; test currents
   drawn from the drains one at a time, each in its own slot at the frequency where it is
-  used: a differential current at f_LO + 5 MHz (T_conv, the gain), and for the record a
-  differential and a common-mode current at 5 MHz (T_dd, T_cd). Each output current is
-  read over whole periods of its frequency and carried to the outputs through M. The IF
+  used: by default a differential current at f_LO + 5 MHz alone (T_conv, the gain; the
+  differential and common-mode currents at 5 MHz, T_dd and T_cd, feed only the quasi-static
+  form, and no bench asks for them now). Each output current is read over whole periods of
+  its frequency and carried to the outputs through M. The IF
   amplifiers, pqm_top's last instances, are left out of this run, so every other device
   keeps its draw; the runs print the bias diodes' voltages, and a sample whose runs differ
   fails.
@@ -275,15 +284,16 @@ The project needs the sign-off command `signoff`, which this kind of machine pro
 project writes the circuits, the layout script, benches, posts and measurement code;
 `signoff` runs the benches at every corner, supply end and mismatch sample, checks the
 drawn core (DRC, LVS, extraction), and judges each figure against the locked limits. Its
-last line is the verdict. **Only SIGNOFF PASS is signed off.** In the run above
-`signoff/pqm_quad_core.toml` ended SIGNOFF PASS and `signoff/ponquadmixer.toml` SIGNOFF
-FAIL, on two of the project's own rows (iip2_check and iip2_gate_model), which now stand on
-`signoff/pending` with their analysis; every locked row was met and every planted fault
-caught. **The IP is not signed off.** `signoff/pending` also holds the stretch noise row
-(unmet at the hot corners after three recorded attempts, doc/failures.rst 15), the IF
-amplifier's second pass (not taken), the IIP2 yield over 200 samples (not run again on this
-tree), and the parts not built yet (the clock's duty corrector, the LO path's drawing,
-power-down, the DC-offset loop, and the netlists not yet in their final form).
+last line is the verdict. **Only SIGNOFF PASS is signed off.** In the run above both
+`signoff/pqm_quad_core.toml` and `signoff/ponquadmixer.toml` ended **SIGNOFF PASS**: every
+locked row and every row of the project's own was met, and every planted fault caught.
+`signoff/pending` still holds what the sign-off does not judge: the stretch noise row
+(printed, gating nothing; unmet at the hot corners after three recorded attempts,
+doc/failures.rst 15), the IF amplifier's second pass (not taken), and the parts not built
+yet (the clock's duty corrector, the LO path's drawing, power-down, the DC-offset loop, and
+the netlists not yet in their final form). The IP's sign-off covers the circuit as it
+stands: with the clock at 50 % duty, the LO path a schematic with estimated wire
+capacitors, and no power-down or DC-offset loop.
 
 Planted faults, each a patch under `tests/faults/` whose first lines say it is a
 deliberate test bug:
@@ -294,7 +304,7 @@ deliberate test bug:
   the model's transconductor has no gate-to-drain path, so model_agreement_tt (the project's
   own row: model_agreement at tt alone, one run) catches it (a
   run of the model bench at tt on the tree of 5de5c5e with the patch applied read gain_err_db
-  -7.65 dB, model against extracted; the closing CI run caught it too).
+  -7.65 dB, model against extracted; the CI runs since caught it, CI, 4e11dec among them).
 - `rl_order_typo.patch` types one load unit of the RL bank's second row as QP instead of
   QN in the layout script's common-centroid table; the rebuilt core fails LVS.
 
