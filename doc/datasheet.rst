@@ -24,8 +24,8 @@ Corners (locked): tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, poly and MIM high); 
 (1.62 V, 85 C, high); ff_hot (1.98 V, 85 C, low); sf_cold (slow nfet, fast pfet, 1.62 V,
 -20 C, high). The gain rows also run at 1.62 and 1.98 V at every corner.
 
-Unless a figure names another, it comes from the run **CI, 4e11dec**: ``bash .ci/run`` on a
-clean clone of commit 4e11dec (2026-12-21, 8 cores), which ran ``signoff run`` on both
+Unless a figure names another, it comes from the run **CI, 69c7437**: ``bash .ci/run`` on a
+clean clone of commit 69c7437 (2026-12-21, 8 cores), which ran ``signoff run`` on both
 configurations, each ending SIGNOFF PASS; its figures are in that clone's
 ``build/signoff/ponquadmixer/spec/values.csv`` and the run folders beside it.
 
@@ -93,7 +93,7 @@ median of the samples).
      - 23.83 (ff_hot, 1.62 V)
      - 25.90 (tt, 1.8 V)
      - 26.65 (sf_cold, 1.98 V)
-     - 5 corners x 2 supply ends (tt at 1.8 V from the chain's function_tt run); CI, 4e11dec;
+     - 5 corners x 2 supply ends (tt at 1.8 V from the chain's function_tt run); CI, 69c7437;
        extracted
    * - gain_step (dB)
      - 14.5 to 17.5
@@ -106,52 +106,52 @@ median of the samples).
      - -17.48 (sf_cold)
      - -15.66
      - -14.47 (ff_hot)
-     - 5 corners; CI, 4e11dec; extracted
+     - 5 corners; CI, 69c7437; extracted
    * - sideband_suppression (dB)
      - >= 28, every sample
      - 36.29 (sf_cold, sample 3)
      - 47.2 / 47.4 (means at ss_cold / sf_cold)
      - 59.18
-     - 30 samples at each of ss_cold and sf_cold, 1.62 V; CI, 4e11dec; extracted
+     - 30 samples at each of ss_cold and sf_cold, 1.62 V; CI, 69c7437; extracted
    * - lo_leakage (dBm)
      - <= -60
      - -157.6 (ss_hot)
      - -135.5
      - -123.6 (ff_hot)
-     - 5 corners, no mismatch, the Gm running; CI, 4e11dec; extracted
+     - 5 corners, no mismatch, the Gm running; CI, 69c7437; extracted
    * - iip2 (dBm)
      - >= 40, every sample
      - 41.86 (sf_cold, sample 1)
      - 53.3 / 52.4 (means)
      - 63.81
      - 30 samples at each of ss_cold and sf_cold, 1.62 V, the lowest of I, Q and both ranges;
-       CI, 4e11dec; model, with the IF amplifiers' product and the front end's from a
+       CI, 69c7437; model, with the IF amplifiers' product and the front end's from a
        two-tone run (see IIP2 below, and the transistors' own figures beside it)
    * - supply_current (mA)
      - <= 16 at tt
      - 
      - 15.38 (the larger range)
      - 
-     - tt; CI, 4e11dec; extracted
+     - tt; CI, 69c7437; extracted
    * - noise_figure_dsb (dB), stretch
      - <= 12
      - 10.10 (ss_cold)
      - 10.83
      - 12.69 (ff_hot)
-     - 5 corners; CI, 4e11dec; extracted, an estimate (below); unmet at ff_hot and ss_hot
+     - 5 corners; CI, 69c7437; extracted, an estimate (below); unmet at ff_hot and ss_hot
        (12.27)
    * - function_tt, function (deg)
      - 85 to 95
-     - 90.03
-     - 90.04
-     - 90.05 (ff_hot)
-     - 5 corners x 2 supply ends and tt at 1.8 V; CI, 4e11dec; extracted
+     - 90.04 (ff_hot)
+     - 90.06
+     - 90.15 (ss_hot)
+     - 5 corners x 2 supply ends and tt at 1.8 V; CI, 69c7437; extracted
    * - ifamp_stability (deg)
      - >= 60
      - 65.78 (tt)
      - 65.78
      - 70.26 (ss_hot)
-     - 5 corners, the worse range; CI, 4e11dec; schematic (the IF amplifier alone); not run
+     - 5 corners, the worse range; CI, 69c7437; schematic (the IF amplifier alone); not run
        at both supply ends with the ratio of 6.31 (with 6.63, 66.56 at worst at both ends:
        CI, dcd093e)
    * - ifamp_cmfb_stability (deg)
@@ -166,43 +166,43 @@ median of the samples).
      - 0.09 (ff_hot)
      - 0.34
      - 0.56 (ss_cold)
-     - 5 corners, the worse of a 1 us and a 100 us ramp; CI, 4e11dec; schematic (pqm_bias
+     - 5 corners, the worse of a 1 us and a 100 us ramp; CI, 69c7437; schematic (pqm_bias
        with its receivers)
    * - model_agreement (dB)
      - -1 to 1
      - -0.29 (ss_hot)
      - -0.07
      - 0.18 (ff_hot)
-     - 5 corners; CI, 4e11dec; model against extracted
+     - 5 corners; CI, 69c7437; model against extracted
    * - iip2_check (dB), the project's own
      - -2 to 2
      - 
      - 0.10
      - 
-     - tt; CI, 4e11dec; model (55.90 dBm) against extracted (55.80 dBm), a 4 mV offset on the
+     - tt; CI, 69c7437; model (55.90 dBm) against extracted (55.80 dBm), a 4 mV offset on the
        gate of the I quad's switch from SIP to IP set by the bench
    * - iip2_gate_transistors (dBm), the project's own
      - >= 40, every sample
-     - @@DS_GTR_MIN@@
-     - @@DS_GTR_MEAN@@
-     - @@DS_GTR_MAX@@
-     - 4 samples at ss_cold, 1.62 V, the lowest of I, Q and both ranges; CI, 4e11dec;
+     - 42.41 (sample 1)
+     - 48.9 (mean)
+     - 56.95
+     - 4 samples at ss_cold, 1.62 V, the lowest of I, Q and both ranges; CI, 69c7437;
        extracted (the chain's own two-tone transient)
    * - iip2_gate_model (dB), the project's own
      - -3 to 3
-     - @@DS_GM_MIN@@
-     - @@DS_GM_MEAN@@
-     - @@DS_GM_MAX@@
-     - the same samples; CI, 4e11dec; model against extracted
+     - -0.02
+     - +0.10 (mean)
+     - +0.15
+     - the same samples; CI, 69c7437; model against extracted
    * - core_iq_gain_balance (dB), the drawn core's own
      - <= 0.05
      - 0.0064 (ff_hot)
      - 0.0073
      - 0.0080 (ss_cold)
-     - tt, ss_cold, ff_hot; CI, 4e11dec; extracted (the core alone)
+     - tt, ss_cold, ff_hot; CI, 69c7437; extracted (the core alone)
 
-The model's other figures (model bench, CI, 4e11dec, no mismatch): gain in the high range
-24.58 to 26.09 dB and in the low range 8.60 to 10.00 dB, SSB 62.0 to 64.4 dB; DSB noise
+The model's other figures (model bench, CI, 69c7437, no mismatch): gain in the high range
+24.58 to 26.09 dB and in the low range 8.60 to 10.00 dB, SSB 62.1 to 64.6 dB; DSB noise
 figure 9.41 to 11.72 dB (an estimate, the switches' and the LO's noise left out).
 
 Curves
@@ -223,13 +223,13 @@ bdee15e).
 The I and Q outputs over one 5 MHz period, and the Bixer's four branch currents of the Gm's
 P side over two LO periods, with the LO lines: each switch conducts for about a quarter of
 the LO period, and a quad carries almost nothing around its own crossing (tt, ``make plots``
-on the tree of 5de5c5e, benches/bixer_plot.sp, schematic).
+on the tree of 69c7437, benches/bixer_plot.sp, schematic).
 
 .. image:: iq_outputs.png
 .. image:: bixer_currents.png
 
 The drawn core (132.00 x 76.40 um, 10085 um^2; layout/plot_core.py, the GDS built from
-commit 5de5c5e's script):
+commit 69c7437's script):
 
 .. image:: pqm_quad_core_layout.png
 
@@ -276,11 +276,13 @@ tones through the chain's source impedance (benches/iip2_bench.py, model/blockru
 model/pqm_model.py). The block runs of each sample come from one deck of every block, so
 that every device has its own draw.
 
-- The row (CI, 4e11dec): 30 samples at each of ss_cold and sf_cold, 1.62 V: met in all 60,
+- The row (CI, 69c7437): 30 samples at each of ss_cold and sf_cold, 1.62 V: met in all 60,
   **41.86 dBm at worst** (sf_cold, sample 1), 42.56 dBm at ss_cold (sample 1); means 53.3
-  and 52.4 dBm, sigma 5.8 and 5.2 dB. @@FE@@
+  and 52.4 dBm, sigma 5.8 and 5.2 dB. The front end alone reads 57.95 dBm at worst at
+  ss_cold and 56.87 dBm at sf_cold (medians 63.8 and 62.7): the IF amplifiers' own product
+  sets every low sample.
 - The records over 200 samples (``make iip2-mc``, the tree of bdc56f8: the circuit and the
-  iip2 bench of CI, 4e11dec but for the averaged run's Gm sweep, which no IIP2 figure
+  iip2 bench of CI, 69c7437 but for the averaged run's Gm sweep, which no IIP2 figure
   reads): 200 of 200 at 40 dBm or more at ss_cold (worst 42.56 dBm, sample 1; median 52.16)
   and at sf_cold (worst 41.86 dBm, sample 1; median 51.89). Before the tail (the tree of
   dcd093e) 169 and 178 of 200. The histograms (doc/iip2_mc.py):
@@ -293,16 +295,30 @@ own mismatch, no bench imbalance, the same tones; the high range's window 200 to
 the low range's 800 to 1200 ns after the range switch at 600 ns):
 
 - Gating (rows iip2_gate_transistors and iip2_gate_model, 4 samples at ss_cold; CI,
-  4e11dec), transistors / model, dBm:
+  69c7437), transistors / model, dBm:
 
-@@GATETABLE@@
+  ======  ======  ===================  ===================
+  sample  output  high range           low range
+  ======  ======  ===================  ===================
+  1       I       48.47 / 48.66        54.51 / 54.70
+  1       Q       42.41 / 42.56        44.72 / 44.79
+  2       I       69.66 / 69.35        60.42 / 60.05
+  2       Q       44.21 / 44.35        45.83 / 45.93
+  3       I       58.13 / 59.29        65.93 / 69.03
+  3       Q       56.95 / 56.93        60.01 / 60.16
+  4       I       52.04 / 52.20        58.51 / 58.48
+  4       Q       54.23 / 54.36        54.41 / 54.39
+  ======  ======  ===================  ===================
+
+  The transistors' lowest: 42.41, 44.21, 56.95, 52.04 dBm, all at 40 dBm or more; the model's lowest less
+  the transistors': +0.15, +0.14, -0.02, +0.15 dB, within 3 dB in every sample.
 - ``make iip2-check`` (8 samples at ss_cold, the tree of bdc56f8, whose gate then settled
   300 ns in the high range): the transistors' lowest 42.40, 44.21, 56.96, 52.03, 53.31,
   48.93, 47.22 and 46.59 dBm, all at 40 dBm or more; the model's lowest less the
   transistors' +0.16, +0.14, -0.03, +0.16, +0.45, +0.28, +0.34 and +0.24 dB.
 - Gating at tt (row iip2_check): the whole chain with a 4 mV offset on the gate of the I
   quad's switch from SIP to IP, set by the bench, against the model with the same offset,
-  -30 dBm tones: 55.80 dBm against 55.90 dBm, 0.10 dB (CI, 4e11dec). Without the offset the
+  -30 dBm tones: 55.80 dBm against 55.90 dBm, 0.10 dB (CI, 69c7437). Without the offset the
   chain reads 78.14 dBm and the model 77.90 dBm (runs of the two decks while working, before
   the feedback ratio went to 6.31, where the offset read 55.58 and 55.69 dBm): the offset's
   product stands 22.6 dB over the chain's own floor. With its outputs held, as before, the
@@ -321,7 +337,7 @@ LO leakage and its spread
 Power at 880 MHz in the 200 ohm source at the RF pins with no EMF, the whole IP started from
 a supply ramp, the bench's RF sources at the Gm gates' DC level so that the Gm runs (lo_leak
 bench, extracted core): -157.6 to -123.6 dBm over the corners without mismatch; the
-1.76 GHz line -111.5 to -101.2 dBm and the common mode -94.6 to -80.3 dBm (CI, 4e11dec). The drawing's own asymmetry sets these. Over 8 mismatch samples at ss_cold
+1.76 GHz line -111.5 to -101.2 dBm and the common mode -94.6 to -80.3 dBm (CI, 69c7437). The drawing's own asymmetry sets these. Over 8 mismatch samples at ss_cold
 (``make leak-mc``, extracted core, the tree of bdc56f8): -101.4 to -86.0 dBm differential
 (sigma 5.5 dB), -107.9 to -84.8 dBm at 1.76 GHz and -93.3 to -73.8 dBm common mode, against
 -60 dBm. On earlier trees the run ended with the Gm's pair still off (doc/failures.rst 33),
@@ -338,14 +354,14 @@ noise figure here is an estimate, and is labelled so.
 
 - The noise bench (benches/noise.sp, extracted core): DSB at a 1 MHz offset, high range,
   from .noise at 16 frozen LO phases with the corner's own LO levels: 10.83 dB at tt,
-  10.10 (ss_cold), 10.29 (sf_cold), 12.27 (ss_hot) and 12.69 dB (ff_hot) (CI, 4e11dec)
+  10.10 (ss_cold), 10.29 (sf_cold), 12.27 (ss_hot) and 12.69 dB (ff_hot) (CI, 69c7437)
   (stretch row, 12 dB; unmet at ss_hot and ff_hot after three recorded attempts,
   doc/failures.rst 15). On the tree of dcd093e, before the tail: 10.90, 10.34, 10.57, 12.76
   and 12.42 dB.
 - The model (model bench): the front end's noise at the Gm's drains (.noise with the LO
   frozen in a switched state) times its conversion, plus the loads' and IF amplifiers'
   noise at the output (.noise at 1 MHz with the switches off); the switches' and the LO's
-  noise are left out, so it reads lower: 9.41 to 11.72 dB over the corners (CI, 4e11dec).
+  noise are left out, so it reads lower: 9.41 to 11.72 dB over the corners (CI, 69c7437).
 
 Crossed corners
 ---------------

@@ -410,7 +410,7 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
        product above the floor), the mixer outputs held as the model then held them; on the
        tree of 1e00d75, the outputs free on their loads, 69.96, 61.83, 78.21, 67.58, 73.89
        and 92.14 dBm (fe_im2_sus, schematic core).
-       The iip2 row met in all 60 samples, 41.86 dBm at worst (CI, 4e11dec, model);
+       The iip2 row met in all 60 samples, 41.86 dBm at worst (CI, 69c7437, model);
        ``make iip2-mc`` 200 of 200 at 40 dBm or more at ss_cold (worst 42.56 dBm) and at
        sf_cold (41.86 dBm), the tree of bdc56f8; the gate rows met (the README's results).
    * - H2
@@ -420,9 +420,11 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
        least-squares window, p1db three levels, the IF run's settle 200 ns); the shorter
        tone plans read higher and were not taken (doc/failures.rst 35).
      - ``time bash .ci/run`` on a clean clone with an empty HOME.
-     - 23 min 45 s on 8 cores and 160 CPU minutes (CI, e4376cb); 165 CPU minutes in the run
-       of 5de5c5e and 186 in a run between them (the machine varies); the README's
-       simulation time.
+     - 24 min 13 s on 8 cores and 160 CPU minutes (CI, 69c7437), with the model's
+       front-end run freed (0.55 us) and the cuts of doc/failures.rst 41; the runs of bdc56f8
+       and 4e11dec took 193 and 189 CPU minutes on a slower day of the machine (the benches
+       no change touched 18 to 21 % slower than in the run of e4376cb, 160 CPU minutes); the
+       README's simulation time.
    * - H3
      - pqm_quad_core said the kit's res_generic_po draws no mismatch.
      - moderate
@@ -436,7 +438,7 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
      - The chain reads S11 at 880 MHz in the LO's switched state (the latch outputs held
        apart about their common mode, as the model's averaged run).
      - The chain's s11_db at every corner and supply end.
-     - -29.2 to -18.1 dB over the corners at 1.62 and 1.98 V (CI, 4e11dec, the chain
+     - -29.2 to -18.1 dB over the corners at 1.62 and 1.98 V (CI, 69c7437, the chain
        bench, extracted core).
    * - V1
      - The Gm's stack had too little room for the tail (72 mV in all at ff_hot, 1.62 V).
@@ -448,7 +450,7 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
      - The chain's headroom figures at every corner and supply end; p1db's at every corner.
      - The pair 201 mV (ss_cold, 1.62 V) and the tail 65 mV (ss_hot, 1.62 V) at worst in the
        switched state, over the corners and both supply ends; at -16 dBm the pair 108 mV
-       (ss_cold) and the tail 65.6 mV (ss_hot) (CI, 4e11dec, the chain and p1db benches).
+       (ss_cold) and the tail 65.6 mV (ss_hot) (CI, 69c7437, the chain and p1db benches).
        The tail's current starts with the reference from a supply ramp (lo_leak fails on a
        tail under 3 mA; bias_startup).
    * - V2

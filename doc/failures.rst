@@ -652,10 +652,10 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   and at the cold corners the IF outputs' swing sets the 1 dB point: at -16 dBm the outputs
   would swing 1.76 V peak differential at 1.62 V.
 :Fix: the feedback ratio back from 6.63 to 6.31 (R2 15.57 kohm, R2b 2.91 kohm), the step's
-  centre (16.0 dB by the ratio). CI, 4e11dec: P1dB -17.48 dBm at worst (sf_cold), 0.82 dB
+  centre (16.0 dB by the ratio). CI, 69c7437: P1dB -17.48 dBm at worst (sf_cold), 0.82 dB
   under the tree before the tail; the gain 23.83 dB at worst (ff_hot, 1.62 V), 0.17 dB over
   that tree's; the step 15.97 to 16.11 dB; the differential phase margin 65.78 deg at worst
-  (tt), 0.78 deg under the last run's.
+  (tt), 0.78 deg under the run of e4376cb.
 
 41. CI over its CPU budget
 --------------------------
@@ -667,4 +667,9 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
 :Fix: the averaged run leaves out the Gm's DC sweep where no switching run follows (iip2,
   iip2_check, the gate, fe_im2_sus: only the gain reads g1; the sweep was 4.4 of its 6.6 s),
   and the gate's high range settles 200 ns, not 300 (within -0.15 to +0.03 dB of 300 ns on
-  the 8 samples of make iip2-check). @@CI41@@
+  the 8 samples of make iip2-check). The run of 4e11dec with these: 28 min 32 s and 189 CPU
+  minutes, the untouched benches slower still. Then the chain's windows went to three
+  quarters of a period (the gains within 0.012 dB of whole periods, the I/Q phase within
+  0.12 deg) and the model bench's switching run to its conversion test alone: the run of
+  69c7437 took 24 min 13 s and 160 CPU minutes, with p1db, which no change touched, at
+  521 s against 822 s.

@@ -26,18 +26,20 @@ HG (range pin) -> pqm_iffb (R1 fixed; R2, or R2 par R2b through a transmission g
 ## Results
 
 Every row of the locked limits (`signoff/ponquadmixer.limits.toml`) and the project's own
-rows, from the run **"CI, 4e11dec"**: `time bash .ci/run` (pip, the tests, `make check`: the
+rows, from the run **"CI, 69c7437"**: `time bash .ci/run` (pip, the tests, `make check`: the
 drawn core built and extracted, `signoff run` on `signoff/ponquadmixer.toml` and
-`signoff/pqm_quad_core.toml`) on a clean clone of commit 4e11dec, 2026-12-21, with an empty
+`signoff/pqm_quad_core.toml`) on a clean clone of commit 69c7437, 2026-12-21, with an empty
 HOME, 8 cores, with no `shared/` beside it (so its lock check had no lock to compare and
 read not applicable); its figures are in that clone's
 `build/signoff/ponquadmixer/spec/values.csv`. Every locked row and every row of the
 project's own was met, the iip2 row in all 60 samples; both planted circuit faults were
 caught, and `signoff/ponquadmixer.toml` ended **SIGNOFF PASS**, as did
-`signoff/pqm_quad_core.toml`; exit 0. The run before it, "CI, bdc56f8" (the same circuit,
-before the two-tone benches dropped the Gm's sweep and the gate's settle was cut: every
-figure but the gate's equal to the last digit), also ended SIGNOFF PASS on both, but took
-193 CPU minutes (below, Simulation time). **Extracted** means: the drawn core's
+`signoff/pqm_quad_core.toml`; exit 0. Two runs of the same circuit before it, "CI, bdc56f8"
+and "CI, 4e11dec" (the first before every cut for CI's time below, the second before the
+chain's and the model bench's; their figures equal to these within
+0.01 dB but for the I/Q phase, which the chain's shorter windows read up to 0.12 deg
+further from 90), also ended SIGNOFF PASS on both, but took 193 and 189 CPU minutes
+(Simulation time, below). **Extracted** means: the drawn core's
 extracted netlist (Magic, wiring capacitance, its fingers merged: `make extract`) with every
 other block as its schematic (hand-written netlists; the Gm-to-core route keeps an estimated
 20 fF a side). signoff's own table labels these rows "schematic", since most blocks are; the
@@ -49,7 +51,7 @@ value at 1.62 V / 1.98 V.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | from |
 |---|---|---|---|---|---|---|---|
-| conversion_gain_high (dB) | >= 20 | 25.73 / 26.03 | 26.26 / 26.59 | 25.29 / 25.67 | **23.83** / 24.40 | 26.35 / 26.65 | extracted |
+| conversion_gain_high (dB) | >= 20 | 25.73 / 26.03 | 26.25 / 26.58 | 25.28 / 25.66 | **23.83** / 24.40 | 26.34 / 26.65 | extracted |
 | gain_step (dB) | 14.5 to 17.5 | 16.04 / 16.06 | 16.09 / 16.11 | 16.10 / 16.11 | **15.97** / 16.00 | 16.11 / 16.10 | extracted |
 | input_p1db_high (dBm) | >= -22 | -15.66 | -17.36 | -16.13 | -14.47 | **-17.48** | extracted |
 | sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 36.44 (sample 3), mean 47.2, sd 5.2 | | | worst **36.29** (sample 3), mean 47.4, sd 5.7 | extracted |
@@ -57,16 +59,16 @@ value at 1.62 V / 1.98 V.
 | iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | worst 42.56 (sample 1), then 44.35, 46.68; mean 53.3, sd 5.8 | | | worst **41.86** (sample 1), then 44.55, 44.64; mean 52.4, sd 5.2 | model |
 | supply_current (mA) | <= 16 at tt | 15.38 (the larger range) | | | | | extracted |
 | noise_figure_dsb (dB), stretch | <= 12 | 10.83 | 10.10 | **12.27 unmet** | 12.69 unmet | 10.29 | extracted, an estimate from .noise at frozen LO phases |
-| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.04 | | | | | extracted |
-| function (deg) | 85 to 95 | 90.04 / 90.04 | 90.03 / 90.04 | 90.03 / 90.04 | 90.05 / 90.05 | 90.04 / 90.04 | extracted |
+| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.06 | | | | | extracted |
+| function (deg) | 85 to 95 | 90.06 / 90.06 | 90.12 / 90.12 | **90.15** / 90.15 | 90.04 / 90.04 | 90.12 / 90.12 | extracted |
 | ifamp_stability (deg) | >= 60 | **65.78** | 66.10 | 70.26 | 66.11 | 66.51 | schematic (the IF amplifier alone) |
 | ifamp_cmfb_stability (deg) | >= 45 | 59.16 | 63.25 | 63.32 | **52.97** | 62.21 | schematic |
 | bias_startup (us) | <= 5 | 0.34 | **0.56** | 0.53 | 0.09 | 0.49 | schematic (pqm_bias with its receivers) |
 | model_agreement (dB): model less chain | -1 to 1 | -0.07 | -0.24 | **-0.29** | 0.18 | -0.25 | model against extracted |
 | model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.07 | | | | | model against extracted |
 | iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | 0.10 (the chain 55.80 dBm, the model 55.90) | | | | | model against extracted |
-| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | @@GATE_TR@@ | | | | extracted (transistors) |
-| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | @@GATE_MODEL@@ | | | | model against extracted |
+| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **42.41** (sample 1) to 56.95 | | | | extracted (transistors) |
+| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | -0.02 to +0.15 (**+0.15**, sample 1) | | | | model against extracted |
 
 Bold: the worst value of the row. The stability rows run at each corner's own supply (the IF
 amplifier's OTA is the one of the CI run of dcd093e; its feedback ratio is now 6.31, doc/failures.rst 40). The drawn core's own
@@ -74,7 +76,7 @@ configuration (`signoff/pqm_quad_core.toml`, same run) ended **SIGNOFF PASS**: D
 KLayout's deck and Magic's full rules, LVS matched (28 devices, 12 ports), and its row
 core_iq_gain_balance (the I/Q gain imbalance that the drawing adds, the core alone from bench
 sources, limit 0.05 dB) read 0.0073 (tt), 0.0080 (ss_cold) and 0.0064 dB (ff_hot),
-extracted (CI, 4e11dec, its clone's `build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
+extracted (CI, 69c7437, its clone's `build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
 **10085 um^2** (132.00 x 76.40 um; `pqm_quad_core.area_um2`).
 
 **The front end, redesigned for IIP2.** The Gm is now a differential pair on a tail (the
@@ -90,7 +92,9 @@ product, the affected output, high range): 2 mV on one switch's gate 69.96 dBm, 
 dBm, RL 0.2 % 78.21 dBm, 2 mV on one Gm gate 67.58 dBm, RS 2 % 73.89 dBm, 10 mV on an LO
 line 92.14 dBm (Q); its floor 84.58 / 93.59 dBm (I / Q). On the tree before, with the
 outputs held: 47.2, 53.7, 57.0 and 73.1 dBm for the switch's 2 mV, RL, the Gm gate and RS.
-@@FE_README@@
+In the iip2 row's samples (CI, 69c7437) the front end alone reads 57.95 dBm at worst at
+ss_cold and 56.87 dBm at sf_cold (medians 63.8 and 62.7): what is left is the IF
+amplifiers' own product, which sets every low sample.
 
 **The model's front-end run.** It now frees the mixer outputs on the pole capacitors and a
 linear stand-in of the IF amplifiers' inputs, so that they swing as in the chain, and reads
@@ -125,12 +129,12 @@ extracted core; targets from the plan, not rows), at 1.62 V / 1.98 V:
 | figure | target | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | gain_low_db (dB): the front end, IF at 0 dB | about 7 | 9.69 / 9.97 | 10.17 / 10.49 | 9.21 / 9.57 | 7.86 / 8.40 | 10.24 / 10.55 |
-| steer_pct (%): current in a quad at its own crossing | < 20 | -0.3 / -0.7 | -1.3 / -1.7 | 1.1 / 0.1 | 3.0 / 2.1 | -2.2 / -2.7 |
-| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.981 / 1.063 | 1.000 / 1.082 | 0.878 / 0.971 | 0.891 / 0.977 | 1.013 / 1.093 |
-| headroom_gm_mv (mV): the Gm pair's least V_DS - V_DSAT | >= 100 | 215 / 517 | 201 / 498 | 232 / 534 | 206 / 509 | 220 / 519 |
+| steer_pct (%): current in a quad at its own crossing | < 20 | 0.0 / -0.5 | -1.3 / -1.7 | 1.1 / 0.2 | 3.2 / 2.2 | -2.2 / -2.4 |
+| lo_swing_v (V pk-pk a side at the quad gates) | >= 0.6 | 0.981 / 1.063 | 0.999 / 1.082 | 0.878 / 0.970 | 0.891 / 0.977 | 1.013 / 1.092 |
+| headroom_gm_mv (mV): the Gm pair's least V_DS - V_DSAT | >= 100 | 216 / 517 | 201 / 498 | 232 / 535 | 207 / 510 | 220 / 519 |
 | headroom_tail_mv (mV): the Gm tail's | >= 60 | 111 / 138 | 119 / 142 | 65 / 85 | 85 / 125 | 155 / 184 |
-| headroom_if_mv (mV): IF input pair and tail | >= 150 | 188 / 376 | 211 / 401 | 224 / 416 | 161 / 345 | 243 / 435 |
-| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 446 / 437 | 505 / 502 | 521 / 514 | 427 / 409 | 419 / 414 |
+| headroom_if_mv (mV): IF input pair and tail | >= 150 | 188 / 376 | 211 / 401 | 224 / 416 | 161 / 345 | 243 / 434 |
+| vds_sw_min_mv (mV): the switches' least V_DS | > V_DSAT (0.11 to 0.2 V) | 445 / 435 | 505 / 502 | 521 / 514 | 426 / 408 | 419 / 414 |
 | s11_db (dB), in the LO's switched state | <= -10 | -29.2 / -24.6 | -24.9 / -25.8 | -18.1 / -19.2 | -20.9 / -18.5 | -25.7 / -25.5 |
 
 At tt and 1.8 V: gain_high_db 25.90, gain_low_db 9.85, LO swing 1.025 V, S11 -26.5 dB. At
@@ -153,7 +157,7 @@ Notes on what these figures are:
 - **LO leakage**: on the extracted core with no mismatch, and now with the Gm's pair running
   (on earlier trees the 100 pF bench coupling kept the pair off through the run:
   doc/failures.rst 33); -157.6 to -123.6 dBm, with the 1.76 GHz line at -111.5 to -101.2 dBm
-  and the common mode at -94.6 to -80.3 dBm (CI, 4e11dec). With mismatch (`make leak-mc`, 8 samples at ss_cold, the
+  and the common mode at -94.6 to -80.3 dBm (CI, 69c7437). With mismatch (`make leak-mc`, 8 samples at ss_cold, the
   tree of bdc56f8) -101.4 to -86.0 dBm: 26 dB under the limit at worst.
 - **Noise figure** is an estimate from `.noise` at 16 frozen LO phases with the corner's own
   LO levels (`benches/noise.sp` says how), not a periodic noise analysis, which ngspice
@@ -304,13 +308,13 @@ deliberate test bug:
   the model's transconductor has no gate-to-drain path, so model_agreement_tt (the project's
   own row: model_agreement at tt alone, one run) catches it (a
   run of the model bench at tt on the tree of 5de5c5e with the patch applied read gain_err_db
-  -7.65 dB, model against extracted; the CI runs since caught it, CI, 4e11dec among them).
+  -7.65 dB, model against extracted; the CI runs since caught it, CI, 69c7437 among them).
 - `rl_order_typo.patch` types one load unit of the RL bank's second row as QP instead of
   QN in the layout script's common-centroid table; the rebuilt core fails LVS.
 
 ## Plots
 
-Made by `make plots` on the tree of 5de5c5e (2026-12-20): `doc/plots.py` runs `benches/bixer_plot.sp`
+Made by `make plots` on the tree of 69c7437 (2026-12-21): `doc/plots.py` runs `benches/bixer_plot.sp`
 at tt on the **schematic** (it reads the switch currents by device name, which the
 extracted core renumbers), and `layout/plot_core.py` draws the built GDS.
 
@@ -329,7 +333,7 @@ I by 90 degrees (iq_phase_deg = phase(I) - phase(Q) = +90).
 
 ![The drawn core](doc/pqm_quad_core_layout.png)
 
-The drawn core, 132.00 x 76.40 um (`layout/plot_core.py` on the GDS of 5de5c5e's script, unchanged since). West: XP
+The drawn core, 132.00 x 76.40 um (`layout/plot_core.py` on the GDS of 69c7437's script). West: XP
 and XN enter on the four splitting resistors (res_generic_po w 20, l 7.3, each head two
 rows of 58 licons; one column, current along y, dummies at both ends, each pair's X heads
 facing each other under one plate). Middle: the eight switches (W 80 um in 8 fingers, L
@@ -354,13 +358,16 @@ PNG is in `doc/`:
 
 - `make iip2-mc`: IIP2 over 200 mismatch samples at each of ss_cold and sf_cold, from the
   model (doc/iip2_mc.py): yield and worst, `doc/iip2_hist_ss_cold.png` and
-  `doc/iip2_hist_sf_cold.png`. Last run on the tree of dcd093e, before the tail (169 of 200
-  at 40 dBm or more at ss_cold, 178 of 200 at sf_cold; the histograms are that tree's); not
-  run again on this tree (signoff/pending, iip2_yield).
+  `doc/iip2_hist_sf_cold.png`. Last run on the tree of bdc56f8 (the circuit of CI,
+  69c7437): 200 of 200 at 40 dBm or more at each corner, worst 42.56 dBm (ss_cold) and
+  41.86 dBm (sf_cold); 56 min on 8 cores for both. On the tree of dcd093e, before the tail,
+  169 and 178 of 200.
 - `make iip2-check`: the gate bench (iip2_gate), the model against the transistors'
   two-tone chain on 8 mismatch samples at ss_cold, both ranges, I and Q
-  (benches/iip2_check.py --gate; the rows run it on 4). Last run on the tree of dcd093e;
-  not run again on this tree.
+  (benches/iip2_check.py --gate; the rows run it on 4). Last run on the tree of bdc56f8:
+  the transistors' lowest 42.40 to 56.96 dBm, the model within -0.03 to +0.45 dB of it.
+- `make leak-mc`: the LO leakage in 8 mismatch samples at ss_cold. Last run on the tree of
+  bdc56f8: -101.4 to -86.0 dBm.
 - `make bb-gain`: the model's gain against baseband frequency at tt, ss_cold and ff_hot
   (doc/bb_gain.py, `doc/bb_gain.png`; the tree of bdee15e, not run again).
 - `make pin-sweep`: the high-range gain against input power with its 1 dB point at tt
@@ -375,43 +382,49 @@ PNG is in `doc/`:
 
 ## Simulation time (design-review R9)
 
-Each bench's run time in the closing run (CI, e4376cb): the wall time of each ngspice run
-(or command bench), one thread each, eight at once on 8 cores; the figures come from the run
-folders' time stamps (from the first file a run writes to its last, so a few seconds short
-of the whole). The transient benches take a largest time step of 25 ps.
+Each bench's run time in the run CI, 69c7437: the wall time of each ngspice run (or command
+bench), one thread each, eight at once on 8 cores; the figures come from the run folders'
+time stamps (from the first file a run writes to its last, so a few seconds short of the
+whole). The transient benches take a largest time step of 25 ps.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| chain (0.52 us of the whole IP: 60 ns settles) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 82 to 106 | 1016 |
-| p1db (0.8 us, three levels) | 5 | 117 to 156 | 676 |
-| ssb (0.25 us: a 150 ns window after 100 ns) | 60 samples | 34 to 48 | 2606 |
-| iip2 (the model's averaged run, the front end's two-tone run of 0.43 us and the IF amplifiers' run, 200 ns settles) | 60 samples | 37 to 47 | 2534 |
-| iip2_gate (the model's averaged, two-tone and IF runs and a 1.3 us two-tone chain transient) | 4 samples | 221 to 230 | 905 |
-| model (block runs, noise runs and a 0.25 us chain transient) | 5 | 57 to 79 | 356 |
-| iip2_check (the model's averaged, two-tone and IF runs and a 0.5 us two-tone chain transient) | 1 | 107 | 107 |
-| lo_leak (an operating point, then 0.35 us from a supply ramp) | 5 | 64 to 88 | 380 |
-| supply (0.4 us) | 1 | 70 | 70 |
-| noise (an LO run, then .noise at 16 phases) | 5 | 124 to 139 | 663 |
+| chain (0.42 us of the whole IP: 60 ns settles, 150 ns windows) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 44 to 88 | 614 |
+| p1db (0.8 us, three levels) | 5 | 89 to 121 | 521 |
+| ssb (0.25 us: a 150 ns window after 100 ns) | 60 samples | 32 to 48 | 2544 |
+| iip2 (the model's averaged run without the Gm's sweep, the front end's two-tone run of 0.55 us and the IF amplifiers' run, 200 ns settles) | 60 samples | 37 to 60 | 2815 |
+| iip2_gate (the model's averaged, two-tone and IF runs and a 1.2 us two-tone chain transient) | 4 samples | 258 to 268 | 1054 |
+| model (block runs with the conversion test alone, noise runs and a 0.25 us chain transient) | 5 | 63 to 77 | 351 |
+| iip2_check (the model's averaged, two-tone and IF runs and a 0.55 us two-tone chain transient) | 1 | 165 | 165 |
+| lo_leak (an operating point, then 0.35 us from a supply ramp) | 5 | 85 to 95 | 447 |
+| supply (0.4 us) | 1 | 79 | 79 |
+| noise (an LO run, then .noise at 16 phases) | 5 | 164 to 180 | 856 |
 | stab (.ac) | 5 | about 1 | 4 |
 | startup (150 us, pqm_bias with its receivers) | 5 | 3 | 16 |
-| the two planted circuit faults (function_tt and model_agreement_tt, at tt) | 2 | | 88 of wall time |
+| the two planted circuit faults (function_tt and model_agreement_tt, at tt) | 2 | | 84 of wall time |
 | the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 24 |
 
-The benches' runs add up to 9,334 s (156 CPU minutes). The whole CI, `time bash .ci/run` on
-the clean clone of e4376cb with an empty HOME, took **23 min 45 s** on 8 cores and **160 CPU
-minutes** (157 min 49 s user, 2 min 23 s sys): pip, 68 tests, the drawn core's build and
+The benches' runs add up to 9,466 s (158 CPU minutes). The whole CI, `time bash .ci/run` on
+the clean clone of 69c7437 with an empty HOME, took **24 min 13 s** on 8 cores and **160 CPU
+minutes** (157 min 58 s user, 2 min 35 s sys): pip, 69 tests, the drawn core's build and
 extraction, both sign-off runs with their faults; on 2 cores about 80 minutes of wall time,
-under CI's 120. The same runs vary with the machine: the run of 5de5c5e took 165 CPU
-minutes, and a run between the two, of the same figures before the last cut, took 186 CPU
-minutes and 30 min 20 s (the gate's samples 393 to 402 s against 232 to 259 s), over the
-budget; so the gate and iip2_check dropped the model's switching run (it gave only the
-quasi-static form, for the record) and the model fault moved to a one-corner row
-(doc/failures.rst 35). Against the tree of dcd093e the chain, ssb and p1db benches lost 13,
-17 and 24 % of their time points with their shorter settles, windows and levels (each
-shown once against the longer plan: ssb no sample more than 0.19 dB higher over the row's 30
-at ss_cold; iip2 no sample more than 0.04 dB higher; chain and p1db within 0.003 dB and
-0.04 dB); the tone plans that would have halved the ssb and iip2 windows read higher and
-were not taken (doc/failures.rst 35).
+under CI's 120. The same runs vary with the machine by a fifth or more: the two runs of this
+circuit before it took 28 min 36 s and 193 CPU minutes (bdc56f8) and 28 min 32 s and 189
+CPU minutes (4e11dec), over the budget, with the benches that no change touched (ssb, p1db,
+noise, lo_leak, supply) 18 to 21 % slower than in the run of e4376cb (160 CPU minutes);
+in this run p1db, which no change touched, took 521 s against 822 s in the run of 4e11dec.
+For the model's front-end run of 0.55 us (0.43 us before: its outputs free need 150 ns to
+settle, doc/failures.rst 39) the averaged run of the two-tone benches leaves out the Gm's
+DC sweep (only the gain reads g1; the sweep was 4.4 s of its 6.6 s), the gate's high range
+settles 200 ns (within -0.15 to +0.03 dB of 300 ns on the 8 samples of `make iip2-check`),
+the chain's windows are three quarters of a 5 MHz period fitted by least squares (its
+eleven runs of CI, 4e11dec read the gains within 0.012 dB and the I/Q phase within 0.12 deg
+of whole periods), and the model bench's switching run keeps the conversion test alone
+(doc/failures.rst 41). Earlier: the chain, ssb and p1db benches lost 13, 17 and 24 % of
+their time points against the tree of dcd093e with their shorter settles, windows and levels
+(ssb no sample more than 0.19 dB higher over the row's 30 at ss_cold; chain and p1db within
+0.003 dB and 0.04 dB); the tone plans that would have halved the ssb and iip2 windows read
+higher and were not taken (doc/failures.rst 35).
 
 ## Layout of the repository
 
