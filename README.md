@@ -120,7 +120,9 @@ own bench, worse through the chain (doc/failures.rst 36; signoff/pending). (2) P
 end's gain rose 0.55 to 0.93 dB with the tail, and the IF output's swing sets the 1 dB
 point at the cold corners; entry 40). The noise estimate moved by -0.49 to +0.27 dB per
 corner against that tree (ff_hot +0.27 dB). The IF amplifier's differential phase margin
-is 65.78 deg at worst (tt), against 66.56 deg (sf_cold) before the ratio change. (3) The
+is 65.78 deg at worst (tt), against 66.56 deg (sf_cold) before the ratio change; at both
+supply ends 64.19 deg (ss_cold, 1.98 V) and the common mode's 51.34 deg (ss_hot, 1.98 V)
+(`signoff sim ... stab --at vdd=1.62,1.98` on the tree of 2e42b53, schematic). (3) The
 noise estimate's stretch row misses 12 dB at the hot corners.
 
 Headroom, the Gm's pair and tail, the LO swing and the match (the chain bench, same run,
