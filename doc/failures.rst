@@ -624,8 +624,8 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
 39. The chain's floor read 7 dB low after a 100 ns settle; the model's outputs set free
 ---------------------------------------------------------------------------------------
 :Seen: with the front end's run's outputs free, read after 30 ns as before, the 4 mV case
-  read 15 dBm. Read over windows after 30 to 400 ns of one 0.8 us run (tt, -30 dBm tones),
-  the front end's product settled only after 150 ns: 15.4, 40.0, 55.6, 56.6 and 56.70 dBm
+  read 15 dBm. Read over windows after 30 to 400 ns of one 0.8 us run (the model, extracted
+  core, tt, -30 dBm tones), the front end's product settled only after 150 ns: 15.4, 40.0, 55.6, 56.6 and 56.70 dBm
   after 30, 60, 100, 120 and 150 ns, 56.70 after 400 ns; without the offset 69.7 dBm after
   100 ns and 77.3 after 150. The chain's iip2_check deck read after 100 ns: its own floor,
   70.92 dBm there, is 78.14 dBm after 150 ns and 78.02 to 78.18 dBm in later windows, and

@@ -1,4 +1,6 @@
+* ---------------------------------------------------------------
 * core_tran.sp: the model's runs with the LO running (model/blockruns.py fills it)
+* ---------------------------------------------------------------
 * Two uses, told apart by what the mixer outputs see:
 * - the switching run: the four mixer outputs held at their LO-averaged levels by DC sources
 *   (from the averaged run of the same sample), so that the current that each takes,

@@ -99,9 +99,10 @@ amplifiers' own product, which sets every low sample.
 **The model's front-end run.** It now frees the mixer outputs on the pole capacitors and a
 linear stand-in of the IF amplifiers' inputs, so that they swing as in the chain, and reads
 them after 150 ns (doc/failures.rst 39). With its outputs held it had read iip2_check's
-4 mV case 13.97 dB over the chain (entry 37); now 0.10 dB. The chain's own floor at tt
+4 mV case 13.97 dB over the chain (entry 37); now 0.10 dB (CI, 69c7437, model against
+extracted). The chain's own floor at tt
 without the offset, read after 150 ns as well, is 78.14 dBm against the offset's 55.58 dBm
-(22.6 dB; runs of iip2_check's two decks while working, before the feedback ratio went to
+(22.6 dB; runs of iip2_check's two decks while working, extracted core, before the feedback ratio went to
 6.31); after 100 ns it had read 70.92 dBm, the pole's ring (entry 39).
 
 **Records on this tree** (`make iip2-mc`, `make iip2-check`, `make leak-mc`, run on the
