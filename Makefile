@@ -19,9 +19,12 @@
 #                worst and doc/iip2_hist_CORNER.png (doc/iip2_mc.py; about 25 minutes a corner
 #                on 8 cores)
 #   make bb-gain the model's gain against baseband frequency, doc/bb_gain.png (doc/bb_gain.py)
-#   make clock-sweep  I/Q phase and gain error against the clock's duty and swing at tt
-#                (doc/clock_sweep.py: build/clock_sweep/iq_vs_clock.csv, doc/iq_vs_clock.png;
-#                9 runs, about 6 minutes on 2 cores; not part of check)
+#   make clock-sweep  I/Q phase and gain error against the clock's duty and swing at tt,
+#                ss_cold and ff_hot (doc/clock_sweep.py: build/clock_sweep/iq_vs_clock.csv,
+#                doc/iq_vs_clock.png; 27 runs; not part of check)
+#   make duty-mc the sideband suppression with the clock at 45 % and at 55 % duty, 16 mismatch
+#                samples each at ss_cold, 1.62 V (doc/duty_mc.py: build/duty_mc/ssb.csv; not
+#                part of check)
 #   make pin-sweep    high-range gain against input power with the 1 dB point at tt
 #                (doc/pin_sweep.py: build/pin_sweep/*.csv, doc/gain_vs_pin.png; 8 runs, about
 #                6 minutes on 2 cores; not part of check)
@@ -35,7 +38,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim check test signoff tables plots corners leak-mc gm-mc blocks layout extract clock-sweep pin-sweep iip2-check iip2-mc bb-gain crossed
+.PHONY: setup sim check test signoff tables plots corners leak-mc gm-mc blocks layout extract clock-sweep duty-mc pin-sweep iip2-check iip2-mc bb-gain crossed
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -86,6 +89,9 @@ blocks:
 
 clock-sweep: extract
 	$(PYTHON) doc/clock_sweep.py
+
+duty-mc: extract
+	$(PYTHON) doc/duty_mc.py
 
 pin-sweep: extract
 	$(PYTHON) doc/pin_sweep.py

@@ -23,18 +23,11 @@
 .include spice/pqm_top.spice
 .include spice/pqm_lo_div2.spice
 .include spice/pqm_ifamp.spice
-.param duty = 0.5
-.param ckpp = 0.6
 .param vemf = 0.0126491
 .param frf = 885e6
-.param tck = {1/1.76e9}
 Vdd vdd 0 {vdd}
 .include benches/inc/rf_tone.spice
-* clock: 0.6 V to 0.6 V + ckpp a side, CKP high for duty x tck at mid level, 50 ohm a side
-Vckp ckp_s 0 pulse(0.6 {0.6+ckpp} 0 40p 40p {duty*tck-40p} {tck})
-Vckn ckn_s 0 pulse(0.6 {0.6+ckpp} {duty*tck} 40p 40p {(1-duty)*tck-40p} {tck})
-Rckp ckp_s ckp 50
-Rckn ckn_s ckn 50
+.include benches/inc/clock.spice
 Xdut vdd 0 rfp rfn ckp ckn vdd ioutp ioutn qoutp qoutn pqm_top
 .include benches/inc/loads.spice
 * start the divider: one latch output held low through the operating point

@@ -673,3 +673,35 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   0.12 deg) and the model bench's switching run to its conversion test alone: the run of
   69c7437 took 24 min 13 s and 160 CPU minutes, with p1db, which no change touched, at
   521 s against 822 s.
+
+42. Duty correction sensed at the clock: up to 3 degrees left at the far corners
+-------------------------------------------------------------------------------
+:Seen: the LO path alone (lo_div2 deck, 45 and 55 % duty) read the I/Q spacing 7.6 degrees
+  off at ss_cold without correction. First cuts sensed the clock's duty and corrected it
+  with an offset between the clock buffer's gates, the input low-passed so that the offset
+  could move the edges: (a) the mean of the buffer's outputs, as planned; (b) the mean of a
+  small limiter on the buffer's outputs. Closed, (b) left the spacing up to 3.1 degrees off
+  (over 1 degree in 20) in 60 runs of the LO path (five corners, both supply ends, 45 and
+  55 %, 0.3, 0.6 and 1 V pk-pk of clock; sf_cold at 1.62 V and 1 V the worst, where its
+  integrator also ran out of headroom). Open-loop runs with the offset swept put the spacing, where each sensor
+  reads zero, 0.5 to 2.1 degrees off for (a) and 0.4 to 1.3 degrees for (c), the mean of the
+  latches' own data-pair source nodes; even the buffer outputs' zero-crossing duty held at
+  exactly 50 % left 1.8 degrees at ss_cold and 4.5 at ff_hot with 0.3 V of clock.
+:Cause: the I/Q spacing is not the clock's crossing duty alone. With an offset the two
+  halves of the clock have edges of different shapes, and each latch's switching, and each
+  LO buffer's, follows the shape of its own edge: at ff_hot and 55 % the latches' outputs
+  gave 0.42 of the 0.87 degrees left on the LO lines. A sensor ahead of them cannot see it.
+:Fix: the corrector reads the I/Q spacing itself, on the LO lines, with two Gilbert XNOR
+  cells (I below Q and Q below I, AC-coupled, so each line carries the same load and the
+  cell's own lower-to-upper delay cancels). Closed, the 60 runs read the spacing within
+  0.49 degree at worst after 160 ns (ff_hot, 1.62 V, 0.3 V of clock), within 0.1 degree at
+  0.6 V of clock after 100 ns; with 1 V of clock at ff_hot and 1.62 V it still moves after
+  100 ns (0.60 degree, 0.41 at 160 ns).
+:On the way: a max detector on the LO lines (source-coupled pairs) nulled within 0.2 degree
+  of the LO's fundamental phase in open-loop runs, but gave 2.5 mV a degree into a low common
+  mode that only a pfet-input integrator could take, about 1 degree of offset, and its
+  integrator's finite gain left 1.4 to 3.9 degrees. The first XNOR cells on DC-coupled gates
+  started every run with the integrator at a rail (the LO lines are still at the operating
+  point), and a correction as wide as the clock stopped it at ff_hot, 1.62 V, 0.3 V (the LO
+  swing fell to 10 mV): the AC-coupled gates start the loop balanced, and the correction's
+  range, 0.18 V, is held near the smallest clock at the buffer's gates.

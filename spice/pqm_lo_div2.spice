@@ -3,6 +3,9 @@
 * ---------------------------------------------------------------
 * Ports: VDD VSS CKP CKN LOIP LOIN LOQP LOQN IB. The 1.76 GHz clock -> pqm_ckbuf -> two
 * pqm_cml_latch in a divide-by-two loop -> two pqm_lobuf -> LOIP/LOIN, LOQP/LOQN at 880 MHz.
+* pqm_ckbuf holds the duty corrector, which reads the I/Q spacing on the LO lines and sets
+* the clock buffer's input offset so that the spacing stays a quarter LO period whatever the
+* clock's duty.
 * IB: 98 uA from pqm_bias into the reference diode; the children mirror its gate voltage at
 * the same L. LOQ leads LOI by 90 degrees: XLQ is transparent while CKBP is high and copies
 * the inverse of the I latch (D = LIN); XLI is transparent while CKBN is high and copies the
@@ -16,7 +19,7 @@
 XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 98 uA, 6.1 uA/um: gm/ID 12 row of nfet_01v8 L0.5; its 4 um finger (24.5 uA) is the unit of every tail, four of them so the LO buffers' 120 units copy four times the area
 
 * clock buffer and divider
-XCK VDD VSS CKP CKN CKBP CKBN IB pqm_ckbuf
+XCK VDD VSS CKP CKN CKBP CKBN LOIP LOIN LOQP LOQN IB pqm_ckbuf
 XLQ VDD VSS LIN LIP CKBP CKBN LQP LQN IB pqm_cml_latch
 XLI VDD VSS LQP LQN CKBN CKBP LIP LIN IB pqm_cml_latch
 

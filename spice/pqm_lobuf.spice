@@ -2,13 +2,14 @@
 * pqm_lobuf: CML LO driver into two switch gates
 * ---------------------------------------------------------------
 * Ports: VDD VSS INP INN OUTP OUTN IB. Drives one LO pair of lines, each about 0.34 pF (two
-* switch gates of W 80 um and their wire), with a near-sine LO: the 455 ohm loads with the
-* line make a pole near 1 GHz that rounds the edges. pqm_lo_div2 hangs the loads from VDD,
-* so the I and Q lines share one high level, VDD less the off side's leftover drop: in the
-* Bixer the I/Q split of each side's current follows that level (about 4.7 % per 10 mV), so
-* no buffer has a level shift of its own. The swing and its slope set how far a switch's
-* threshold offset moves its pair's crossing (IIP2); the chain prints the swing at the gates
-* (lo_swing_v). IB: the LO path's 4 um reference unit (pqm_lo_div2).
+* switch gates of W 80 um, their wire, and 26 fF of the duty corrector's detector), with a
+* near-sine LO: the 455 ohm loads with the line make a pole near 1 GHz that rounds the edges.
+* pqm_lo_div2 hangs the loads from VDD, so the I and Q lines share one high level, VDD less
+* the off side's leftover drop: in the Bixer the I/Q split of each side's current follows
+* that level (about 4.7 % per 10 mV), so no buffer has a level shift of its own. The swing and
+* its slope set how far a switch's threshold offset moves its pair's crossing (IIP2); the
+* chain prints the swing at the gates (lo_swing_v). IB: the LO path's 4 um reference unit
+* (pqm_lo_div2).
 .subckt pqm_lobuf VDD VSS INP INN OUTP OUTN IB
 
 * loads
