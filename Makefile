@@ -2,11 +2,12 @@
 #   make setup   installs the Python packages that the posts, tests and plots import (pinned)
 #   make sim     the whole chain at the typical corner, its figures printed (the main job)
 #   make check   the tests and the sign-off of every configuration; prints signoff/pending
-#   make layout  the drawn core's GDS from its script (build/gds/pqm_quad_core.gds, never committed)
-#   make extract the drawn core's netlist with wiring capacitance (Magic through signoff extract),
-#                its fingers merged for simulation (layout/merge_fingers.py; build/extracted/)
+#   make layout  the drawn blocks' GDS from their scripts (build/gds/pqm_quad_core.gds and
+#                pqm_lo_div2.gds, never committed)
+#   make extract the drawn blocks' netlists with wiring capacitance (Magic through signoff extract),
+#                their fingers merged for simulation (layout/merge_fingers.py; build/extracted/)
 #   make tables  the gm/ID and CML delay tables (sizing/tables/*.csv, generated)
-#   make plots   the README's plots and the drawn core's picture (doc/*.png, generated)
+#   make plots   the README's plots and the drawn blocks' pictures (doc/*.png, generated)
 #   make corners the chain at every corner (not part of check; signoff run covers it)
 #   make gm-mc   the Gm's DC current in 30 mismatch samples at ss_cold and sf_cold (F3)
 #   make blocks  the block benches (LO path, IF amplifier) at tt
@@ -48,10 +49,13 @@ test:
 
 layout:
 	$(PYTHON) layout/pqm_quad_core.py build/gds/pqm_quad_core.gds
+	$(PYTHON) layout/pqm_lo_div2.py build/gds/pqm_lo_div2.gds
 
 extract: layout
 	signoff extract -D merged= signoff/pqm_quad_core.toml pqm_quad_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/pqm_quad_core.spice build/extracted/pqm_quad_core_merged.spice
+	signoff extract -D merged= signoff/pqm_lo_div2.toml pqm_lo_div2
+	$(PYTHON) layout/merge_fingers.py build/extracted/pqm_lo_div2.spice build/extracted/pqm_lo_div2_merged.spice
 
 signoff: extract
 	@status=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || status=1; done; exit $$status
@@ -70,6 +74,7 @@ tables:
 plots: layout
 	$(PYTHON) doc/plots.py
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot_core.py build/gds/pqm_quad_core.gds doc/pqm_quad_core_layout.png
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_core.py build/gds/pqm_lo_div2.gds doc/pqm_lo_div2_layout.png
 
 corners: extract
 	signoff sim signoff/ponquadmixer.toml chain

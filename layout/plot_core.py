@@ -1,8 +1,10 @@
-"""Generates doc/pqm_quad_core_layout.png from the built GDS (make layout first); do not edit the PNG.
+"""Generates the drawn blocks' pictures, doc/pqm_quad_core_layout.png and
+doc/pqm_lo_div2_layout.png, from their built GDS (make plots, after make layout); do not edit
+the PNGs.
 
     $PYTHON_EXE layout/plot_core.py [build/gds/pqm_quad_core.gds] [doc/pqm_quad_core_layout.png]
 
-Renders the drawn core with KLayout's layout view (no GUI) in the kit's layer colours.
+Renders one drawn block with KLayout's layout view (no GUI) in the kit's layer colours.
 """
 import os
 import sys

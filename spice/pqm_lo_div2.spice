@@ -25,11 +25,4 @@ XLI VDD VSS LQP LQN CKBN CKBP LIP LIN IB pqm_cml_latch
 XBI VDD VSS LIP LIN LOIP LOIN IB pqm_lobuf
 XBQ VDD VSS LQP LQN LOQP LOQN IB pqm_lobuf
 
-* wire load, estimate
-CW1 CKBP VSS 8f $ about 100 um of routing on each internal line
-CW2 CKBN VSS 8f $ as CW1
-CW3 LIP VSS 8f $ as CW1
-CW4 LIN VSS 8f $ as CW1
-CW5 LQP VSS 8f $ as CW1
-CW6 LQN VSS 8f $ as CW1
 .ends pqm_lo_div2
