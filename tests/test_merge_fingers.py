@@ -60,3 +60,10 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
     bad.write_text(CASE.read_text().replace(".ends core\n", ""))
     assert run(str(bad), str(out)).returncode != 0
     assert not out.exists()
+
+
+def test_scaled_numbers_as_magic_writes_large_sums():
+    # Magic writes a node's whole junction perimeter on one finger, scaled (ps=1.558k)
+    text = CASE.read_text().replace("ad=5 pd=50", "ad=5 pd=0.05k").replace("ps=60", "ps=60000m")
+    p = params(devices(mf.merge(text))["X0"])
+    assert (p["ad"], p["pd"], p["ps"]) == (10, 100, 110)
