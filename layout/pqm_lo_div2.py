@@ -3,15 +3,21 @@
     python3 layout/pqm_lo_div2.py build/gds/pqm_lo_div2.gds
 
 Floorplan (x east, y north, the axis y = 0 between the I half and the Q half):
+  west        the duty corrector's phase detector by the LO pins: each half's coupling MIMs on its
+              two LO lines, its XNOR cell and 41 kohm bias resistors; O1, O2 and TOP run to the
+              clock buffer on met4 over the south VDD rail
   north half  XBI (LO buffer) | latch bus | XLI (latch)   each as rows: pair(s), tail rows around a
   south half  XBQ             |           | XLQ           VSS rail, load row, VDD rail at the edge
   axis        the LO bundle leaves west (core's order, grounded lines between), the clock lines
               CKBN/CKBP come from the clock buffer east of the latches
-  east        clock buffer (XCK, XMIB in its tail rows, MIMs north and south), then 60 x 50 um kept
-              free for the duty corrector
+  east        clock buffer (XCK: pair, XMIB in its tail rows, loads turned along x, level shift
+              south), the corrector's crossed gate MIMs and correction pair on the axis, its
+              integrator (pfet mirror north, integrating MIM and detector loads south), the
+              low-pass resistors and coupling MIMs, CKP and CKN leaving east
 The south half is the north half mirrored about the axis, its nets mapped so that every
 mirrored device is the Q twin of the I one (the latch and buffer pairs drawn with their P and N
-sides exchanged). The four latch nets run on one bus of equal met4 lines spanning both halves.
+sides exchanged; the Q detector cell is the I one with I and Q exchanged). The four latch nets
+run on one bus of equal met4 lines spanning both halves.
 Layers and rules from $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech and the KLayout deck
 sky130A_mr.drc. All coordinates are integers in nm (on the 5 nm grid).
 """
@@ -21,7 +27,7 @@ import sys
 
 import gdstk
 
-DIFF, TAP, NSDM, PSDM, LVTN = (65, 20), (65, 44), (93, 44), (94, 20), (125, 44)
+DIFF, TAP, NSDM, PSDM, LVTN, NWELL = (65, 20), (65, 44), (93, 44), (94, 20), (125, 44), (64, 20)
 POLY, POLYRES, RPM, NPC, CAPM = (66, 20), (66, 13), (86, 20), (95, 20), (89, 44)
 LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
 M = {0: (67, 20), 1: (68, 20), 2: (69, 20), 3: (70, 20), 4: (71, 20)}      # li, met1..met4
@@ -89,13 +95,13 @@ def pair(pattern, s, a, b):
     return strips + [s], gates + ["-"]
 
 
-def mos(x0, y0, w, l, nets, tracks, gl, up=(), rail=None, diode=(), lvt=False):
+def mos(x0, y0, w, l, nets, tracks, gl, up=(), rail=None, diode=(), lvt=False, pch=False):
     strips, gates = nets
-    p = l + 330
+    p, e = l + 330, 155 if pch else 130            # e: bar off the diffusion (licon.9 for p+)
     xs = [x0 + 145 + k * p for k in range(len(strips))]
     x1 = xs[-1] + 145
     box(DIFF, x0, y0, x1, y0 + w)
-    box(NSDM, x0 - 125, y0 - 125, x1 + 125, y0 + w + 125)
+    box(PSDM if pch else NSDM, x0 - 125, y0 - 125, x1 + 125, y0 + w + 125)
     if lvt:
         box(LVTN, x0 - 180, y0 - 310, x1 + 180, y0 + w + 310)
     for x, net in zip(xs, strips):
@@ -122,12 +128,12 @@ def mos(x0, y0, w, l, nets, tracks, gl, up=(), rail=None, diode=(), lvt=False):
     for i, j, g in runs:
         top = (g if g != "-" else gates[1 if i == 0 else -2]) in up      # a dummy's bar beside its neighbours'
         for k in range(i, j + 1):
-            box(POLY, xs[k] + 165, y0 - 130, xs[k] + 165 + l, y0 + w + 130)
+            box(POLY, xs[k] + 165, y0 - e, xs[k] + 165 + l, y0 + w + e)
         a, b = xs[i] + 165, xs[j] + 165 + l
         if g == "-":
             xo = xs[0] if i == 0 else xs[-1]
             a, b = min(a, xo - 145), max(b, xo + 145)
-        ya, yb = (y0 + w + 130, y0 + w + 460) if top else (y0 - 460, y0 - 130)
+        ya, yb = (y0 + w + e, y0 + w + e + 330) if top else (y0 - e - 330, y0 - e)
         box(POLY, a, ya, b, yb)
         box(LI, a, ya, b, yb)
         bars.setdefault(top, []).append((a, b, ya, yb))
@@ -137,11 +143,11 @@ def mos(x0, y0, w, l, nets, tracks, gl, up=(), rail=None, diode=(), lvt=False):
             continue
         cuts(LICON, 170, 170, a + 50, ya + 80, b - 50, yb - 80)
         yl = gl[g]
-        for k in range(i + 1, j + 1, 2):
-            box(LI, xs[k] - 85, min(yl - 165, ya), xs[k] + 85, max(yl + 165, yb))
-            box(MCON, xs[k] - 85, yl - 85, xs[k] + 85, yl + 85)
-            lo, hi = lines.get(g, (xs[k], xs[k]))
-            lines[g] = (min(lo, xs[k]), max(hi, xs[k]))
+        for x in [xs[k] for k in range(i + 1, j + 1, 2)] or [xs[i] + 165 + l // 2]:   # a lone finger: its middle
+            box(LI, x - 85, min(yl - 165, ya), x + 85, max(yl + 165, yb))
+            box(MCON, x - 85, yl - 85, x + 85, yl + 85)
+            lo, hi = lines.get(g, (x, x))
+            lines[g] = (min(lo, x), max(hi, x))
     for side in bars.values():
         box(NPC, min(s[0] for s in side) - 60, side[0][2] - 20, max(s[1] for s in side) + 60, side[0][3] + 20)
     for g, (lo, hi) in lines.items():
@@ -208,10 +214,11 @@ def gpo(a0, b0, w, l, turn=False):
     return heads
 
 
-def mim(x0, y0, w, l):
-    """sky130_fd_pr__cap_mim_m3_1: CAPM w x l on a met3 bottom plate, via3s to the met4 top plate."""
+def mim(x0, y0, w, l, m=500):
+    """sky130_fd_pr__cap_mim_m3_1: CAPM w x l on a met3 bottom plate (m beyond it), via3s to the
+    met4 top plate. Bottom plates stay 1.2 um apart and from other met3 (capm.2b)."""
     box(CAPM, x0, y0, x0 + w, y0 + l)
-    box(M[3], x0 - 500, y0 - 500, x0 + w + 500, y0 + l + 500)
+    box(M[3], x0 - m, y0 - m, x0 + w + m, y0 + l + m)
     cuts(VIA3, 200, 600, x0 + 200, y0 + 200, x0 + w - 200, y0 + l - 200)
     box(M[4], x0, y0, x0 + w, y0 + l)
 
@@ -228,12 +235,14 @@ VDD_Y = (36800, 39000)                 # VDD rail, met1..met3
 BUS_X = {"LIP": 44200, "LQP": 45400, "LIN": 46600, "LQN": 47800}   # met4 latch bus, 0.6 um lines
 BUS_W0, BUS_W1, BUS_Y = 44200, 48400, 13450
 XB0, XL0, XC0 = 0, 50000, 68000        # LO buffer, latch and clock buffer columns
-XW, XE = -4500, 169000                 # west edge (LO pins); ring's inner east edge, 60 um past the
-                                       # clock buffer's VDD strap: the duty corrector's room
-RING = (-2000, -39600, XE, 39600)      # inner edge of the p-tap guard ring, 1 um wide
+XW, XE = -61000, XC0 + 74500           # west edge (LO pins); ring's inner east edge
+RING = (-58500, -39600, XE, 39600)     # inner edge of the p-tap guard ring, 1 um wide
+SPINE = (-2600, -600)                  # met4 VSS spine: tail rails to the ring and the VSS pin
 LO_Y = {"ON": 1000, "OP": 2000}        # LO lines (met3, 0.5 um); VSS lines at 0 and 3000
 CLK_Y = 1500                           # clock lines (met3, 0.5 um): CKBN north, CKBP south
 S1, S2, S3 = XL0 + 8300, XL0 + 9300, XL0 + 10300    # clock taps: near line, far line (N, S half)
+LONG = {"TOP": -36000, "O1": -37500, "O2": -38300}  # met4 lines by and over the south VDD rail
+XO = {"O1": (-56800, XC0 + 17000), "O2": (-57600, XC0 + 17800)}   # their risers, west and east
 
 
 def tail(x0, pattern, t):
@@ -249,6 +258,69 @@ def tail(x0, pattern, t):
 def bus_via(net, y, level):
     """Via stack from a stub (met1 or met2, 0.4 um at y) up to its own met4 line of the bus."""
     stack(BUS_X[net], y - 200, BUS_X[net] + 600, y + 200, level, 4)
+
+
+def detector(n):
+    """The duty corrector's phase detector, one half: the coupling MIMs on this half's two LO lines
+    (top plates LO; L lower gates, U upper gates), this half's XNOR cell (its lower gates from
+    this half, its upper gates X1, X2 from the other half's U2, U1 plates across the axis), and the
+    41 kohm bias resistors (L to TOP, U to VDD)."""
+    band = {"O1": (40, 390), "A1": (530, 880), "O2": (1020, 1370), "T": (1020, 1370), "A2": (1510, 1860)}
+    tower = {}
+    for key, x0, s in (("U1", -55000, 5000), ("L1", -48000, 4000), ("L2", -42000, 4000), ("U2", -36000, 5000)):
+        mim(x0, 4800, s, s, 300)
+        tower[key] = x0 + s // 2 - 300                           # met3 riser of the plate's net
+    for lo, x0 in (("OP", -50000), ("ON", -38000)):             # top plates: U1, L1 on OP; L2, U2 on ON
+        box(M[4], x0, LO_Y[lo] - 250, x0 + 2000, 7800)
+        cuts(VIA3, 200, 200, x0 + 90, LO_Y[lo] - 160, x0 + 1910, LO_Y[lo] + 160)
+    y0 = 12000                                                   # XNOR cell row, W 2 um, L 0.5 um
+    mos(-54800, y0, 2000, 500, (["O1", "O1", n["A1"], "O2", n["A2"], "O1", "O1"],   # upper quad
+                                ["-", n["X1"], n["X2"], n["X1"], n["X2"], "-"]),
+        {"O1": band["O1"], n["A1"]: band["A1"], "O2": band["O2"], n["A2"]: band["A2"]},
+        {n["X1"]: 9550, n["X2"]: 8950})
+    mos(-45000, y0, 2000, 500, ([n["A1"], n["A1"], n["T"], n["A2"], n["A2"]], ["-", n["L1"], n["L2"], "-"]),  # lower
+        {n["A1"]: band["A1"], n["T"]: band["T"], n["A2"]: band["A2"]}, {n["L1"]: 10750, n["L2"]: 10150})
+    mos(-40500, y0, 2000, 500, pair("A", "VSS", (n["T"], "IB"), None), {"VSS": band["O1"], n["T"]: band["T"]},
+        {"IB": 15250}, up=("IB",))                              # tail: one 4 um unit as two fingers
+    for key, x0, x1 in (("A1", -49530, -45000), ("A2", -49530, -45000), ("T", -41390, -40500)):
+        box(M[2], x0, y0 + band[key][0], x1, y0 + band[key][1])
+    box(M[2], -40500, y0 + 40, SPINE[1], y0 + 390)              # the cell's tail to the VSS spine
+    stack(SPINE[0], y0 - 160, SPINE[1], y0 + 440, 2, 4)
+    for key, y, x in (("O1", 40, XO["O1"][0]), ("O2", 1020, XO["O2"][0])):     # outputs west
+        box(M[2], x, y0 + y, -54800, y0 + y + 350)
+        stack(x, y0 + y - 200, x + 500, y0 + y + 550, 2, 4)
+    for key, y in (("X1", 9550), ("X2", 8950)):                  # upper gates from across the axis
+        box(M[1], -55500, y - 200, -30500, y + 200)
+        x = (tower["U2"] if key == "X1" else tower["U1"]) + (-1000 if SY == 1 else 1600)
+        box(M[3], x, -4500, x + 400, -3900)                      # a tab off the plate, clear of CAPM
+        stack(x, -4400, x + 400, -4000, 2, 3)
+        box(M[2], x, -4400, x + 400, y + 200)
+        stack(x, y - 200, x + 400, y + 200, 1, 2)
+    for key, y, x1 in (("L1", 10750, -43410), ("L2", 10150, -42580)):   # lower gates from the towers
+        x = tower[key]
+        box(M[1], min(x, x1), y - 200, max(x + 600, x1), y + 200)
+        stack(x, y - 200, x + 600, y + 200, 1, 3)
+    heads = hpo_row(17500, -53920, 350, 40000, 6, turn=True)  # bias: dummy, U1, L1, L2, U2, dummy
+    for i, key in enumerate(("d", "U1", "L1", "L2", "U2", "d")):
+        a = 17500 + i * 830
+        if key == "d":
+            box(M[1], heads[i][0][0], a + 20, heads[i][1][1], a + 330)
+        else:                                                    # gate end: met2 to its tower
+            stack(-55800, a - 50, -54200, a + 400, 1, 2)
+            box(M[2], -55800, a - 50, tower[key] + 600, a + 400)
+            stack(tower[key], a - 50, tower[key] + 600, a + 400, 2, 3)
+            box(M[3], tower[key], 6000, tower[key] + 600, a + 400)
+        if key in ("L1", "L2"):                                  # TOP end
+            stack(-12800, a - 50, -11900, a + 400, 1, 4)
+        else:                                                    # VDD end
+            stack(-13800, a - 50, -13200, a + 400, 1, 2)
+    box(M[4], -12800, 0, -11900, 17500 + 3 * 830 + 400)
+    box(M[2], -13800, 17450, -13200, VDD_Y[0])
+    box(M[1], -39000, 15050, -1800, 15450)                       # IB from the LO buffer's tail line
+    stack(-2200, 15050, -1800, 15450, 1, 2)
+    box(M[2], -2200, YIB[0] - 200, -1800, 15450)
+    stack(-2200, YIB[0] - 200, -1800, YIB[0] + 200, 1, 2)
+    box(M[1], -2200, YIB[0] - 200, XB0 + 500, YIB[0] + 200)
 
 
 def half(n):
@@ -284,6 +356,7 @@ def half(n):
     for y in (0, 3000):                                      # grounded lines, tied to the ring
         box(M[3], RING[0] - 1000, y - 250, XC0, y + 250)
         stack(RING[0] - 1000, y - 250, RING[0], y + 250, 1, 3)
+    detector(n)
 
     # latch: clock pair (W 4), data and hold pairs (lvt, W 3), tail 2 x 16, loads and level shift
     xc, yc, yd = XL0 + 2680, 4200, 10600
@@ -344,36 +417,45 @@ def half(n):
     stack(XL0 + 14575, lo[0], XL0 + 16425, lo[1], 1, 2)
 
     # rails: VSS between the tail rows (tapped, met3 strap tied where no T plate covers it), VDD
-    box(M[1], RING[0], RAIL[0], XC0 + 17800, RAIL[1])
-    box(TAP, RING[0], RAIL[0] + 100, XC0 + 17800, RAIL[1] - 100)
-    box(PSDM, RING[0] - 125, RAIL[0] - 25, XC0 + 17925, RAIL[1] + 25)
-    box(LI, RING[0], RAIL[0] + 100, XC0 + 17800, RAIL[1] - 100)
-    cuts(LICON, 170, 170, RING[0] + 120, RAIL[0] + 220, XC0 + 17680, RAIL[1] - 220)
-    cuts(MCON, 170, 190, RING[0] + 120, RAIL[0] + 220, XC0 + 17680, RAIL[1] - 220)
-    box(M[3], RING[0], RAIL[0] + 100, XC0 + 17800, RAIL[1] - 100)
-    for x0, x1 in ((RING[0] + 100, -400), (44000, 49500), (XL0 + 15510, XL0 + 15960), (XC0 + 17170, XC0 + 17800)):
+    x0 = SPINE[0] + 600
+    box(M[1], x0, RAIL[0], XC0 + 17800, RAIL[1])
+    box(TAP, x0, RAIL[0] + 100, XC0 + 17800, RAIL[1] - 100)
+    box(PSDM, x0 - 125, RAIL[0] - 25, XC0 + 17925, RAIL[1] + 25)
+    box(LI, x0, RAIL[0] + 100, XC0 + 17800, RAIL[1] - 100)
+    cuts(LICON, 170, 170, x0 + 120, RAIL[0] + 220, XC0 + 17680, RAIL[1] - 220)
+    cuts(MCON, 170, 190, x0 + 120, RAIL[0] + 220, XC0 + 17680, RAIL[1] - 220)
+    box(M[3], x0, RAIL[0] + 100, XC0 + 17800, RAIL[1] - 100)
+    stack(x0, RAIL[0] + 100, SPINE[1], RAIL[1] - 100, 1, 4)
+    for x0, x1 in ((44000, 49500), (XL0 + 15510, XL0 + 15960), (XC0 + 17170, XC0 + 17800)):
         stack(x0, RAIL[0] + 100, x1, RAIL[1] - 100, 1, 3)
-    stack(RING[0] + 500, VDD_Y[0], XC0 + 39000, VDD_Y[1], 1, 3)
+    stack(RING[0] + 500, VDD_Y[0], XC0 + 73700, VDD_Y[1], 1, 3)
     for y in YIB:                                            # IB lines: all tails of this half
-        box(M[1], XB0 + 500, y - 200, XC0 + 16500 if SY == 1 else XL0 + 16700, y + 200)
+        box(M[1], XB0 + 500, y - 200, XC0 + 16700 if SY == 1 else XL0 + 16700, y + 200)
         cuts(VIA1, 150, 170, XL0 + 16185, y - 115, XL0 + 16615, y + 115)
 
 
-def ck_side(g, ck):
-    """North (SY = 1: GP, CKP) or south (SY = -1: GN, CKN) of the clock buffer: the gate line's
-    net to its bias resistor and its coupling MIM, whose top plate leaves to the edge as the pin."""
-    stack(XC0 + 1000, 3050, XC0 + 4000, 3450, 1, 3)
-    box(M[3], XC0 + 1000, 3050, XC0 + 18700, 3650)
-    box(M[3], XC0 + 7600, 3050, XC0 + 8600, 10430)
-    stack(XC0 + 7600, 9980, XC0 + 8600, 10430, 1, 3)
-    mim(XC0 + 19200, 3000, 16000, 16000)
-    box(M[4], XC0 + 26200, 19000, XC0 + 28200, RING[3] + 1000)
-    pin(ck, 4, XC0 + 26200, RING[3], XC0 + 28200, RING[3] + 1000)
+def ck_side(g, c, ck):
+    """North (SY = 1: GP, CP, CKP) or south (SY = -1: GN, CN, CKN) of the clock buffer: the gate
+    line's strip to the low-pass resistor RF and the coupling MIM, whose top plate leaves east."""
+    stack(XC0 + 1000, 3050, XC0 + 4000, 3450, 1, 3)          # gate line up to its met3 strip
+    box(M[3], XC0 + 1000, 3050, XC0 + 49900, 3650)
+    box(M[3], XC0 + 7600, 3050, XC0 + 8600, 11680)          # to RB's gate end
+    stack(XC0 + 7600, 10680, XC0 + 8600, 11680, 1, 3)
+    (lo, hi), = hpo_row(2850, XC0 + 50080, 1000, 1500, 1, turn=True)   # RF: gate west, MIM east
+    stack(XC0 + 48200, 3050, XC0 + 49900, 3650, 1, 3)
+    stack(XC0 + 51700, 2870, XC0 + 53500, 3830, 1, 3)
+    box(M[3], XC0 + 51700, 2870, XC0 + 54500, 4200)
+    mim(XC0 + 54500, 4500, 16000, 16000)
+    box(M[4], XC0 + 70500, 10500, XE + 1000, 14500)
+    pin(ck, 4, XE, 10500, XE + 1000, 14500)
 
 
 def ckbuf():
     """Clock buffer on the axis: pair (CKBN drains north, CKBP south, GP gates contacted north,
-    GN south), its tail with XMIB in the north tail rows, the loads turned along x beside it."""
+    GN south), its tail with XMIB in the north tail rows, the loads turned along x beside it; then
+    the duty corrector's crossed gate MIMs, its correction pair with tails and RD, the low-pass
+    RFs and the coupling MIMs; the integrator north (mirror, pair, tail) and south (its MIM, the
+    detector's loads RO)."""
     _, x1 = mos(XC0, -2000, 4000, 150, pair("ABBA", "TC", ("CKBN", "GP"), ("CKBP", "GN")),
                 {"CKBP": (150, 1150), "TC": (1500, 2500), "CKBN": (2850, 3850)}, {"GP": 3250, "GN": -3250},
                 up=("GP",))
@@ -386,34 +468,137 @@ def ckbuf():
     tail(XC0, "AAAABAAAA", "TC")
     # loads RL1 (south, CKBP), RL2 (north, CKBN) side by side with dummies; RB1 north, RB2 south
     rl = hpo_row(-8720, XC0 + 9080, 4000, 4900, 4, turn=True)
-    rbn = hpo_row(9200, XC0 + 9480, 350, 4500, 3, turn=True)
-    rbs = hpo_row(-11210, XC0 + 9480, 350, 4500, 3, turn=True)
-    box(RPM, XC0 + 6800, -11410, XC0 + 16260, 11410)
-    box(PSDM, XC0 + 6890, -11320, XC0 + 16170, 11320)
-    box(M[1], XC0 + 13955, -11190, XC0 + 16000, 11190)      # TOP: every east head
-    for a0, w, units in ((-8720, 4000, rl), (9200, 350, rbn), (-11210, 350, rbs)):
-        for i, (lo, hi) in enumerate(units):
-            if (w, i) in ((4000, 0), (4000, 3), (350, 0), (350, 2)):    # dummies on TOP
-                u0 = a0 + i * (w + 480)
-                box(M[1], lo[0], u0 + 20, hi[1], u0 + w - 20)
-    lo, hi = gpo(-1000, XC0 + 17390, 2000, 16100, turn=True)  # RSH: TOP west, VDD east
-    box(M[1], XC0 + 16000, -925, lo[1], 925)
-    stack(hi[0], -925, hi[1], 925, 1, 3)
-    box(M[3], hi[0], -925, XC0 + 39000, 925)
-    box(M[3], XC0 + 37000, -VDD_Y[1], XC0 + 39000, VDD_Y[1])  # VDD strap: both rails
-    ck_side("GP", "CKP")
+    rbn = hpo_row(9200, XC0 + 9480, 1000, 4500, 3, turn=True)
+    rbs = hpo_row(-13160, XC0 + 9480, 1000, 4500, 3, turn=True)
+    box(RPM, XC0 + 6800, -13360, XC0 + 16260, 13360)
+    box(PSDM, XC0 + 6890, -13270, XC0 + 16170, 13270)
+    box(M[1], XC0 + 13955, -13140, XC0 + 16000, 13140)      # TOP: every east head
+    for a0, w, units, dummies in ((-8720, 4000, rl, (0, 3)), (9200, 1000, rbn, (0, 2)), (-13160, 1000, rbs, (0, 2))):
+        for i in dummies:                                    # dummies on TOP
+            u0 = a0 + i * (w + 480)
+            box(M[1], units[i][0][0], u0 + 20, units[i][1][1], u0 + w - 20)
+    lo, hi = gpo(-24000, XC0 + 1800, 2000, 13300, turn=True)  # RSH south: VDD west, TOP east
+    stack(XC0 + 14000, -13140, XC0 + 15900, -12500, 1, 2)
+    box(M[2], XC0 + 14000, -23925, XC0 + 15900, -12500)
+    stack(hi[0], -23925, hi[1], -22075, 1, 4)
+    box(M[4], XC0 + 15200, LONG["TOP"] - 250, XC0 + 15900, -22075)   # TOP from the detector's bias
+    stack(lo[0], -23925, lo[1], -22075, 1, 2)
+    box(M[2], lo[0], -VDD_Y[0], lo[1], -22075)
+    # crossed gate MIMs CF1 (top GP, bottom GN) and CF2 (top GN, bottom GP) on the axis
+    mim(XC0 + 19000, -1500, 3000, 3000, 140)
+    mim(XC0 + 23500, -1500, 3000, 3000, 140)
+    for x, sg in ((XC0 + 19500, 1), (XC0 + 24000, -1)):      # top plate to one strip, bottom to the other
+        box(M[4], x, 0, x + 2000, sg * 3650)
+        cuts(VIA3, 200, 200, x + 90, min(sg * 3140, sg * 3560), x + 1910, max(sg * 3140, sg * 3560))
+        box(M[3], x, 0, x + 2000, -sg * 3650)
+    # correction pair MC1 (GP, INT, SC1) and MC2 (GN, REF, SC2), side by side, RD between, each
+    # with its tail (2 IB units) on its outer side and a p-tap beyond
+    for x in (XC0 + 26700, XC0 + 46200):
+        for layer in (TAP, LI, M[1]):
+            box(layer, x, -2000, x + 500, 2000)
+        box(PSDM, x - 125, -2125, x + 625, 2125)
+        cuts(LICON, 170, 170, x + 120, -1880, x + 380, 1880)
+        cuts(MCON, 170, 190, x + 120, -1880, x + 380, 1880)
+        stack(x, -1500, x + 500, 1500, 1, 2)
+        box(M[2], x, -20600, x + 500, 1500)
+        stack(x, -RAIL[1] + 100, x + 500, -RAIL[0] - 100, 1, 2)
+    mos(XC0 + 27700, -2000, 4000, 500, pair("A", "VSS", ("SC1", "IB"), None),
+        {"SC1": (150, 1150), "VSS": (2850, 3850)}, {"IB": -5500})
+    mos(XC0 + 31800, -2000, 4000, 500, (["SC1", "SC1", "GP", "SC1", "SC1"], ["-", "INT", "INT", "-"]),
+        {"SC1": (150, 1150), "GP": (2850, 3850)}, {"INT": -4500}, lvt=True)
+    hpo_row(XC0 + 36200, -500, 1000, 1000, 1)
+    mos(XC0 + 38000, -2000, 4000, 500, (["SC2", "SC2", "GN", "SC2", "SC2"], ["-", "REF", "REF", "-"]),
+        {"GN": (150, 1150), "SC2": (2850, 3850)}, {"REF": 4500}, up=("REF",), lvt=True)
+    mos(XC0 + 42100, -2000, 4000, 500, pair("A", "VSS", ("SC2", "IB"), None),
+        {"SC2": (2850, 3850), "VSS": (150, 1150)}, {"IB": -5500})
+    for x0, x1 in ((XC0 + 31310, XC0 + 31800), (XC0 + 41610, XC0 + 42100)):
+        box(NSDM, x0, -2125, x1, 2125)                       # one n+ implant over the row
+    box(M[2], XC0 + 26700, 850, XC0 + 27700, 1850)          # tails' sources to the taps
+    box(M[2], XC0 + 45710, -1850, XC0 + 46700, -850)
+    box(M[2], XC0 + 31310, -1850, XC0 + 37180, -850)        # SC1: tail, MC1, RD's south end
+    cuts(VIA1, 150, 170, XC0 + 36305, -1765, XC0 + 37095, -935)
+    box(M[2], XC0 + 36220, 850, XC0 + 42100, 1850)          # SC2: RD's north end, MC2, tail
+    cuts(VIA1, 150, 170, XC0 + 36305, 935, XC0 + 37095, 1765)
+    for x, sg in ((XC0 + 32600, 1), (XC0 + 38200, -1)):        # drains up to GP, down to GN
+        stack(x, min(sg * 850, sg * 1850), x + 2600, max(sg * 850, sg * 1850), 2, 3)
+        box(M[3], x, min(sg * 850, sg * 3650), x + 2600, max(sg * 850, sg * 3650))
+    box(M[1], XC0 + 16300, -5700, XC0 + 45710, -5300)       # IB: tails' gate line, down from the north
+    stack(XC0 + 16300, -5700, XC0 + 16700, -5300, 1, 2)
+    box(M[2], XC0 + 16300, -5700, XC0 + 16700, YIB[0] + 200)
+    stack(XC0 + 16300, YIB[0] - 200, XC0 + 16700, YIB[0] + 200, 1, 2)
+    box(M[1], XC0 + 16700, YIB[0] - 200, XC0 + 36590, YIB[0] + 200)
+    # integrator: pair MS (O1, O2 in; REF, INT out), its tail MTS, the lvt pfet mirror MP above
+    mos(XC0 + 18800, 7500, 4000, 2000, pair("AB", "TS", ("REF", "O1"), ("INT", "O2")),
+        {"TS": (150, 1150), "INT": (1500, 2500), "REF": (2850, 3850)}, {"O1": 6250, "O2": 5650})
+    mos(XC0 + 35000, 7500, 4000, 500, (["VSS", "VSS", "TS", "TS"], ["-", "IB", "-"]),
+        {"TS": (150, 1150), "VSS": (1500, 2500)}, {"IB": 12750}, up=("IB",))
+    box(M[1], XC0 + 36190, 12550, XC0 + 36590, YIB[0] + 200)
+    box(M[2], XC0 + 33070, 7650, XC0 + 35000, 8650)         # TS
+    box(M[2], XC0 + 33070, 9000, XC0 + 34300, 10000)        # INT and REF out east to their risers
+    box(M[2], XC0 + 33070, 10350, XC0 + 39000, 11350)
+    box(M[2], XC0 + 37780, 9000, XC0 + 40000, 10000)        # the tail's VSS up to the north rail
+    box(M[2], XC0 + 39500, 9000, XC0 + 40000, RAIL[1])
+    stack(XC0 + 39500, RAIL[0] + 100, XC0 + 40000, RAIL[1] - 100, 1, 2)
+    for key, y, x, x1 in (("O1", 6250, XO["O1"][1], XC0 + 24000), ("O2", 5650, XO["O2"][1], XC0 + 28500)):
+        box(M[1], x, y - 200, x1, y + 200)
+        stack(x, y - 250, x + 500, y + 250, 1, 4)
+    mos(XC0 + 18800, 23500, 8000, 4000, pair("ABBA", "VDD", ("REF", "REF"), ("INT", "REF")),
+        {"REF": (300, 3500), "INT": (4500, 7700)}, {"REF": 22250}, rail=("VDD", 32000), diode=("REF",),
+        lvt=True, pch=True)
+    x1 = XC0 + 18800 + 290 + 10 * 4330
+    for layer in (TAP, LI):                                  # n-tap and the mirror's VDD
+        box(layer, XC0 + 18800, 32000, x1, 32800)
+    box(NSDM, XC0 + 18675, 31875, x1 + 125, 32925)
+    cuts(LICON, 170, 170, XC0 + 18920, 32120, x1 - 120, 32680)
+    cuts(MCON, 170, 190, XC0 + 18920, 32120, x1 - 120, 32680)
+    box(M[1], XC0 + 18800, 32000, x1, VDD_Y[0])
+    box(NWELL, XC0 + 18300, 23100, x1 + 500, 33200)
+    for x, y0, y1 in ((XC0 + 33300, -4700, 31200), (XC0 + 38000, 4300, 27000)):   # INT, REF risers
+        box(M[4], x, y0, x + 1000, y1)
+        stack(x, y0, x + 1000, y0 + 400, 1, 4)
+    box(M[4], XC0 + 33300, -30100, XC0 + 34300, -4700)
+    box(M[1], XC0 + 33300, -4700, XC0 + 34300, -4300)
+    box(M[1], XC0 + 38000, 4300, XC0 + 40005, 4700)
+    for x, y0, y1 in ((XC0 + 33300, 9000, 10000), (XC0 + 38000, 10350, 11350), (XC0 + 33300, 28000, 31200),
+                      (XC0 + 38000, 23800, 27000)):
+        stack(x, y0, x + 1000, y1, 2, 4)
+    mim(XC0 + 21000, -30100, 24000, 24000)                   # CI: INT on top, VSS below
+    stack(XC0 + 20550, -RAIL[1] + 100, XC0 + 20950, -RAIL[0] - 100, 1, 3)
+    for y0, y1 in ((RAIL[0], RAIL[1]), (-RAIL[1], -RAIL[0])):   # the tail rails run on east
+        box(M[1], XC0 + 17800, y0, XC0 + 46700, y1)
+        box(TAP, XC0 + 17800, y0 + 100, XC0 + 40500, y1 - 100)
+        box(PSDM, XC0 + 17675, y0 - 25, XC0 + 40625, y1 + 25)
+        box(LI, XC0 + 17800, y0 + 100, XC0 + 40500, y1 - 100)
+        cuts(LICON, 170, 170, XC0 + 17920, y0 + 220, XC0 + 40380, y1 - 220)
+        cuts(MCON, 170, 190, XC0 + 17920, y0 + 220, XC0 + 40380, y1 - 220)
+    # the detector's loads RO1 (O1), RO2 (O2) with dummies, along the south rail
+    ro = hpo_row(-35700, XC0 + 20880, 1000, 45000, 4, turn=True)
+    for i, ((lo, hi), key) in enumerate(zip(ro, ("d", "O1", "O2", "d"))):
+        a = -35700 + i * 1480
+        if key == "d":
+            box(M[1], lo[0], a + 20, hi[1], a + 980)
+        else:
+            x = XO[key][1]
+            stack(x, a, x + 500, a + 1000, 2, 4)
+            box(M[2], x, a + 200, XC0 + 20000, a + 800)
+            stack(XC0 + 19000, a + 20, XC0 + 20000, a + 980, 1, 2)
+    box(M[1], XC0 + 66000, -VDD_Y[0], XC0 + 67900, -30280)  # VDD ends
+    box(M[3], XC0 + 72200, -VDD_Y[1], XC0 + 73700, VDD_Y[1])  # VDD strap: both rails
+    ck_side("GP", "CP", "CKP")
 
 
 TOPN = dict(sfx="i", Q="LIP", QB="LIN", D="LQP", DB="LQN", CK="CKBN", CKB="CKBP", OP="LOIP", ON="LOIN",
-            IP="LIP", IN="LIN")
+            IP="LIP", IN="LIN", L1="IL1", L2="IL2", U1="IU1", U2="IU2", X1="QU1", X2="QU2", A1="AL1", A2="AL2",
+            T="TA")
 BOTN = dict(sfx="q", Q="LQN", QB="LQP", D="LIP", DB="LIN", CK="CKBP", CKB="CKBN", OP="LOQN", ON="LOQP",
-            IP="LQN", IN="LQP")
+            IP="LQN", IN="LQP", L1="QL2", L2="QL1", U1="QU2", U2="QU1", X1="IU2", X2="IU1", A1="BL2", A2="BL1",
+            T="TB")
 
 half(TOPN)
 ckbuf()
 SY = -1
 half(BOTN)
-ck_side("GN", "CKN")
+ck_side("GN", "CN", "CKN")
 SY = 1
 
 # the latch bus: four met4 lines of one length spanning both halves
@@ -425,6 +610,21 @@ stack(XL0 + 16100, YIB[1] - 200, XL0 + 16700, YIB[1] + 200, 2, 4)
 box(M[4], XL0 + 16100, YIB[1] - 200, XL0 + 16700, RING[3] + 1000)
 pin("IB", 4, XL0 + 16100, RING[3], XL0 + 16700, RING[3] + 1000)
 pin("VDD", 3, RING[0] + 500, VDD_Y[0], RING[0] + 2500, VDD_Y[1])
+# the detector's outputs and TOP on met4 over the south VDD rail, between the detector and the
+# clock buffer's integrator (O1, O2) and level shift (TOP)
+for key, y in LONG.items():
+    x0, x1 = (-12800, XC0 + 15900) if key == "TOP" else (XO[key][0], XO[key][1] + 500)
+    box(M[4], x0, y - 250, x1, y + 250)
+box(M[4], -12800, LONG["TOP"] - 250, -11900, 0)
+box(M[4], XO["O1"][0], LONG["O1"] - 250, XO["O1"][0] + 500, 12590)
+box(M[4], XO["O2"][0], LONG["O2"] - 250, XO["O2"][0] + 500, 13570)
+box(M[4], XO["O1"][1], LONG["O1"] - 250, XO["O1"][1] + 500, 6450)
+box(M[4], XO["O2"][1], LONG["O2"] - 250, XO["O2"][1] + 500, 5850)
+# VSS spine (met4): the tail rails, the axis's grounded line, the ring; the VSS pin on the north edge
+box(M[4], SPINE[0], -RAIL[1], SPINE[1], RING[3] + 1000)
+stack(SPINE[0], RING[3], SPINE[1], RING[3] + 1000, 1, 4)
+cuts(VIA3, 200, 200, SPINE[0] + 90, -160, SPINE[1] - 90, 160)
+pin("VSS", 4, SPINE[0], RING[3], SPINE[1], RING[3] + 1000)
 
 # p-taps under the axis's grounded line and beside the clock buffer's pair, tied to that line:
 # every n-diffusion within 15 um of a tap (LU.2)
@@ -447,7 +647,6 @@ for (a, b, c, d) in ((rx0 - 1000, ry0 - 1000, rx1 + 1000, ry0), (rx0 - 1000, ry1
     box(PSDM, a - 125, b - 125, c + 125, d + 125)
     cuts(LICON, 170, 170, a + 120, b + 120, c - 120, d - 120)
     cuts(MCON, 170, 190, a + 120, b + 120, c - 120, d - 120)
-pin("VSS", 1, rx0 - 1000, ry1, rx0 + 2000, ry1 + 1000)
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pqm_lo_div2.gds"

@@ -16,7 +16,7 @@
 XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 98 uA, 6.1 uA/um: gm/ID 12 row of nfet_01v8 L0.5; its 4 um finger (24.5 uA) is the unit of every tail, four of them so the LO buffers' 120 units copy four times the area
 
 * clock buffer and divider
-XCK VDD VSS CKP CKN CKBP CKBN IB pqm_ckbuf
+XCK VDD VSS CKP CKN CKBP CKBN LOIP LOIN LOQP LOQN IB pqm_ckbuf
 XLQ VDD VSS LIN LIP CKBP CKBN LQP LQN IB pqm_cml_latch
 XLI VDD VSS LQP LQN CKBN CKBP LIP LIN IB pqm_cml_latch
 
