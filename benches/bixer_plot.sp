@@ -8,9 +8,6 @@
 * lines, over the last 2 ns; iq_out.txt, the I and Q differential outputs over 100 to 300 ns.
 * Prints the mean of each branch current (A) over the last 2 ns (one LO period is 1.136 ns).
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param vemf = 0.0126491
 .param frf = 885e6

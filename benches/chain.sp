@@ -15,9 +15,6 @@
 * headroom_tail_mv, vds_sw_min_mv, headroom_if_mv, headroom_mv; (chain_post.py): gain_high_db,
 * gain_low_db, gain_step_db, iq_phase_deg, ssb_db.
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param vemf = 0.0126491
 .param frf = 885e6

@@ -21,9 +21,6 @@
 * (20 log10(A_Q / A_I)), ssb_db, gain_high_db.
 * No row reads this bench (make clock-sweep, doc/clock_sweep.py).
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param vemf = 0.0126491
 .param frf = 885e6

@@ -10,9 +10,6 @@
 * operating point, then one 400 ns window (a whole period of each). benches/iip2_check.py runs
 * this deck beside the model's block runs with the same offset and prints both IIP2s.
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param vemf = 0.0400000
 .param f1 = 887.5e6

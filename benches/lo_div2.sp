@@ -11,9 +11,6 @@
 * largest less smallest, of that error taken cycle by cycle over 20 LO cycles: what the duty
 * corrector's ripple at the clock frequency does to the I/Q phase), lo_freq_mhz, idd_lo_ma
 * (mean current into the VDD pin).
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 Vdd vdd 0 {vdd}
 Vm vdd vdd_lo 0
 Vb vddb 0 {vdd}

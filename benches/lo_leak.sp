@@ -14,9 +14,6 @@
 * every line, both IF outputs sit within 0.15 V of their common-mode target and the Gm's tail
 * carries at least 3 mA (the reference and the tail started together).
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param vemf = 0
 .param frf = 885e6

@@ -84,9 +84,6 @@ XIFQ vdd 0 qp qn qoutp qoutn hg ib_ifq pqm_ifamp
 
 * ---- bench stand-ins ----
 * the corner's LO levels: the divider from the bench clock into a copy of the core (F6)
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include benches/inc/clock.spice
 XLO vdd 0 ckp ckn cloip cloin cloqp cloqn ib_lo pqm_lo_div2
 XCLO vdd 0 cxp cxn cloip cloin cloqp cloqn cip cin cqp cqn pqm_quad_core

@@ -14,9 +14,6 @@
 * beside the outputs, so the post reads each window's level from it. The deck prints the Gm
 * pair's and tail's least V_DS - V_DSAT at -16 dBm (headroom_gm_p1db_mv, headroom_tail_p1db_mv).
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param frf = 885e6
 .param pi = 3.14159265358979

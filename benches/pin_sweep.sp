@@ -13,9 +13,6 @@
 * Prints (pin_sweep_post.py): pin_dbm (from the EMF that ran), gain_high_db (the weaker
 * of I and Q), gain_i_db, gain_q_db. No row reads this bench.
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param pin_dbm = -40
 .param vemf = {sqrt(8*200*1e-3*pow(10, pin_dbm/10))}

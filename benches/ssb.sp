@@ -11,9 +11,6 @@
 * sample's LO swing at the quad gates over the window's last 50 ns (lo_swing_v, the
 * smallest pk-pk of the four lines, one side: design-review F7).
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param vemf = 0.0126491
 .param frf = 885e6

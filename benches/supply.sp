@@ -4,9 +4,6 @@
 * I(VDD) over 100 to 200 ns; HG falls at 200 ns; low range, mean over 300 to 400 ns.
 * Prints idd_high_ma, idd_low_ma and idd_ma, the larger of the two.
 .include spice/pqm_top.spice
-.include spice/pqm_ckbuf.spice
-.include spice/pqm_cml_latch.spice
-.include spice/pqm_lobuf.spice
 .include spice/pqm_ifamp.spice
 .param vemf = 0
 .param frf = 885e6

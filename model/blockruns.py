@@ -123,19 +123,12 @@ def fill(template, values):
     return text
 
 
-# pqm_lo_div2 is a listed cell (drawn whole); its children come from their own files, used
-# only when the schematic runs (the extraction is flat)
-LO_CHILDREN = ("pqm_ckbuf", "pqm_cml_latch", "pqm_lobuf")
-
-
 def deck(title, header, netlist, body):
-    """A whole run deck: models and corner, the leaf cells, the LO path's children, the
-    parents, the body."""
+    """A whole run deck: models and corner, the leaf cells, the parents, the body."""
     return "\n".join([
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        *(f".include {ROOT}/spice/{child}.spice" for child in LO_CHILDREN),
         f".include {ROOT}/spice/pqm_ifamp.spice",
         body,
     ])

@@ -13,6 +13,9 @@
 * quarter LO period) later, v(LOIP,LOIN)(t) = v(LOQP,LOQN)(t - T_LO/4), from the loop's
 * wiring alone, whatever the initial state or the clock's polarity. The core multiplies I by
 * LOI and Q by LOQ, so iq_phase_deg reads +90 for a tone above the LO.
+.include pqm_ckbuf.spice $ the blocks drawn inside this one: the clock buffer with its duty corrector
+.include pqm_cml_latch.spice $ the divider's latch
+.include pqm_lobuf.spice $ the LO buffer
 .subckt pqm_lo_div2 VDD VSS CKP CKN LOIP LOIN LOQP LOQN IB
 
 * reference
