@@ -3,9 +3,11 @@
     python3 layout/pqm_lo_div2.py build/gds/pqm_lo_div2.gds
 
 Floorplan (x east, y north, the axis y = 0 between the I half and the Q half):
-  west        the duty corrector's phase detector by the LO pins: each half's coupling MIMs on its
-              two LO lines, its XNOR cell and 41 kohm bias resistors; O1, O2 and TOP run to the
-              clock buffer on met4 over the south VDD rail
+  west        the duty corrector's phase detector by the LO pins: XNOR cell A north of the LO
+              bundle, cell B south of it, B being A turned half a turn; in each, the coupling
+              MIMs of the Q lines west and of the I lines east, the cell's transistors between,
+              its gate bus and its row of 41 kohm bias resistors; O2, TOP and O1 cross the bundle
+              between the MIMs and run to the clock buffer on met4 over the south VDD rail
   north half  XBI (LO buffer) | latch bus | XLI (latch)   each as rows: pair(s), tail rows around a
   south half  XBQ             |           | XLQ           VSS rail, load row, VDD rail at the edge
   axis        the LO bundle leaves west (core's order, grounded lines between), the clock lines
@@ -16,8 +18,8 @@ Floorplan (x east, y north, the axis y = 0 between the I half and the Q half):
               low-pass resistors and coupling MIMs, CKP and CKN leaving east
 The south half is the north half mirrored about the axis, its nets mapped so that every
 mirrored device is the Q twin of the I one (the latch and buffer pairs drawn with their P and N
-sides exchanged; the Q detector cell is the I one with I and Q exchanged). The four latch nets
-run on one bus of equal met4 lines spanning both halves.
+sides exchanged). The phase detector is drawn apart from the halves (see detector()). The four
+latch nets run on one bus of equal met4 lines spanning both halves.
 Layers and rules from $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech and the KLayout deck
 sky130A_mr.drc. All coordinates are integers in nm (on the 5 nm grid).
 """
@@ -39,9 +41,12 @@ VIA1, VIA2, VIA3 = CUT[2][0], CUT[3][0], CUT[4][0]
 
 cell = gdstk.Cell("pqm_lo_div2")
 SY = 1          # 1: north half as written; -1: the same code mirrored into the south half
+FX = None       # with SY = -1, x turned about FX / 2 as well: the code drawn half a turn round
 
 
 def box(layer, x0, y0, x1, y1):
+    if FX is not None:
+        x0, x1 = FX - x0, FX - x1
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((SY * y0, SY * y1))
     assert all(v % 5 == 0 for v in (x0, y0, x1, y1)), (layer, x0, y0, x1, y1)
@@ -58,6 +63,7 @@ def fill(n0, n1, size, space):
 
 
 def cuts(layer, size, space, x0, y0, x1, y1):
+    (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
     for x in fill(x0, x1, size, space):
         for y in fill(y0, y1, size, space):
             box(layer, x, y, x + size, y + size)
@@ -67,6 +73,7 @@ def stack(x0, y0, x1, y1, lo, hi):
     """Metal lo..hi on one rectangle with via arrays between (0 = li, 4 = met4)."""
     for level in range(lo, hi + 1):
         box(M[level], x0, y0, x1, y1)
+    (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
     for level in range(lo + 1, hi + 1):
         layer, size, space, enc = CUT[level]
         cuts(layer, size, space, x0 + enc, y0 + enc, x1 - enc, y1 - enc)
@@ -242,7 +249,9 @@ LO_Y = {"ON": 1000, "OP": 2000}        # LO lines (met3, 0.5 um); VSS lines at 0
 CLK_Y = 1500                           # clock lines (met3, 0.5 um): CKBN north, CKBP south
 S1, S2, S3 = XL0 + 8300, XL0 + 9300, XL0 + 10300    # clock taps: near line, far line (N, S half)
 LONG = {"TOP": -36000, "O1": -37500, "O2": -38300}  # met4 lines by and over the south VDD rail
-XO = {"O1": (-56800, XC0 + 17000), "O2": (-57600, XC0 + 17800)}   # their risers, west and east
+DC = -30300                            # phase detector's turning centre: O2, TOP, O1 cross the bundle here
+XO = {"O1": (DC + 550, XC0 + 17000), "O2": (DC - 1050, XC0 + 17800)}   # their risers, west and east
+XTOP = -28900                          # TOP's met4 line ends here, east of the O1 riser; met3 on to DC
 
 
 def tail(x0, pattern, t):
@@ -260,67 +269,143 @@ def bus_via(net, y, level):
     stack(BUS_X[net], y - 200, BUS_X[net] + 600, y + 200, level, 4)
 
 
-def detector(n):
-    """The duty corrector's phase detector, one half: the coupling MIMs on this half's two LO lines
-    (top plates LO; L lower gates, U upper gates), this half's XNOR cell (its lower gates from
-    this half, its upper gates X1, X2 from the other half's U2, U1 plates across the axis), and the
-    41 kohm bias resistors (L to TOP, U to VDD)."""
-    band = {"O1": (40, 390), "A1": (530, 880), "O2": (1020, 1370), "T": (1020, 1370), "A2": (1510, 1860)}
-    tower = {}
-    for key, x0, s in (("U1", -55000, 5000), ("L1", -48000, 4000), ("L2", -42000, 4000), ("U2", -36000, 5000)):
+# The duty corrector's phase detector, west of the LO buffer. Cell A (lower gates I, upper gates Q)
+# lies north of the LO bundle; cell B (lower Q, upper I) is cell A turned half a turn about
+# (DC, 0), so that each of B's nodes is drawn as its twin in A with I+ standing for Q+: IL1 <-> QL1,
+# QU1 <-> IU1, AL <-> BL, TA <-> TB. The loop nulls the sum of the two cells' readings, and what a
+# cell's wiring adds to its reading (each gate node's parasitic sets the phase lead of its 41 kohm
+# coupling), its twin adds with the opposite sign. Only the via3s onto the LO lines differ: the
+# turn takes the north lines onto the south ones in the order LOIP -> LOQN, LOIN -> LOQP, so every
+# riser spans both lines of its pair (or all four) and takes its via on the line its net needs.
+# Within a cell the P and N sides are mirror images about each pair of MIMs and share the bus
+# lines' spacing. The Q coupling MIMs of both cells sit west, the I ones east: no Q node is drawn
+# next to an I node but through the cells' own transistors, and a line that crosses a pair
+# crosses both of its lines.
+DQ, DI = -50000, -21000                # cell A: centres of the upper (Q) and lower (I) MIM pairs
+GB = {"GS": 11600, "P": 12400, "N": 13200, "GN": 14000}     # cell A's gate bus: met1 0.4 um, VSS outside
+YX = 15000                             # cell A's transistor row (W 2 um)
+YRB = 20000                            # cell A's bias resistor row: d, QU1, QU2, d, IL1, IL2, d
+YTOP = 26500                           # cell A's TOP line (met4)
+VIA_A = {"Pc": -1000, "Nc": -2000, "Ps": 2000, "Ns": 1000}  # riser via3 y, cell A: LOQP, LOQN, LOIP, LOIN
+VIA_B = {"Pc": -2000, "Nc": -1000, "Ps": 1000, "Ns": 2000}  # cell B before the turn: LOIP, LOIN, LOQP, LOQN
+XQ, XP, XT = -38000, -28200, -23690    # upper quad, lower pair, tail (x0 of each island)
+
+
+def det_cell(via):
+    """One XNOR cell of the phase detector as cell A (north of the bundle): its coupling MIMs,
+    their risers onto the LO lines, the gate bus, the quad, lower pair and tail, their p-taps and
+    the 41 kohm bias row. via: the y of each riser's via3 (P/N, crossing or short)."""
+    # coupling MIMs: upper 5 x 5 on the Q lines west, lower 4 x 4 on the I lines east (P west of N)
+    for x0, s, tab, ry0, pk in ((DQ - 5900, 5000, DQ - 3700, -2400, "Pc"), (DQ + 900, 5000, DQ + 3100, -2400, "Nc"),
+                                (DI - 4900, 4000, DI - 3200, 600, "Ps"), (DI + 900, 4000, DI + 2600, 600, "Ns")):
         mim(x0, 4800, s, s, 300)
-        tower[key] = x0 + s // 2 - 300                           # met3 riser of the plate's net
-    for lo, x0 in (("OP", -50000), ("ON", -38000)):             # top plates: U1, L1 on OP; L2, U2 on ON
-        box(M[4], x0, LO_Y[lo] - 250, x0 + 2000, 7800)
-        cuts(VIA3, 200, 200, x0 + 90, LO_Y[lo] - 160, x0 + 1910, LO_Y[lo] + 160)
-    y0 = 12000                                                   # XNOR cell row, W 2 um, L 0.5 um
-    mos(-54800, y0, 2000, 500, (["O1", "O1", n["A1"], "O2", n["A2"], "O1", "O1"],   # upper quad
-                                ["-", n["X1"], n["X2"], n["X1"], n["X2"], "-"]),
-        {"O1": band["O1"], n["A1"]: band["A1"], "O2": band["O2"], n["A2"]: band["A2"]},
-        {n["X1"]: 9550, n["X2"]: 8950})
-    mos(-45000, y0, 2000, 500, ([n["A1"], n["A1"], n["T"], n["A2"], n["A2"]], ["-", n["L1"], n["L2"], "-"]),  # lower
-        {n["A1"]: band["A1"], n["T"]: band["T"], n["A2"]: band["A2"]}, {n["L1"]: 10750, n["L2"]: 10150})
-    mos(-40500, y0, 2000, 500, pair("A", "VSS", (n["T"], "IB"), None), {"VSS": band["O1"], n["T"]: band["T"]},
-        {"IB": 15250}, up=("IB",))                              # tail: one 4 um unit as two fingers
-    for key, x0, x1 in (("A1", -49530, -45000), ("A2", -49530, -45000), ("T", -41390, -40500)):
-        box(M[2], x0, y0 + band[key][0], x1, y0 + band[key][1])
-    box(M[2], -40500, y0 + 40, SPINE[1], y0 + 390)              # the cell's tail to the VSS spine
-    stack(SPINE[0], y0 - 160, SPINE[1], y0 + 440, 2, 4)
-    for key, y, x in (("O1", 40, XO["O1"][0]), ("O2", 1020, XO["O2"][0])):     # outputs west
-        box(M[2], x, y0 + y, -54800, y0 + y + 350)
-        stack(x, y0 + y - 200, x + 500, y0 + y + 550, 2, 4)
-    for key, y in (("X1", 9550), ("X2", 8950)):                  # upper gates from across the axis
-        box(M[1], -55500, y - 200, -30500, y + 200)
-        x = (tower["U2"] if key == "X1" else tower["U1"]) + (-1000 if SY == 1 else 1600)
-        box(M[3], x, -4500, x + 400, -3900)                      # a tab off the plate, clear of CAPM
-        stack(x, -4400, x + 400, -4000, 2, 3)
-        box(M[2], x, -4400, x + 400, y + 200)
-        stack(x, y - 200, x + 400, y + 200, 1, 2)
-    for key, y, x1 in (("L1", 10750, -43410), ("L2", 10150, -42580)):   # lower gates from the towers
-        x = tower[key]
-        box(M[1], min(x, x1), y - 200, max(x + 600, x1), y + 200)
-        stack(x, y - 200, x + 600, y + 200, 1, 3)
-    heads = hpo_row(17500, -53920, 350, 40000, 6, turn=True)  # bias: dummy, U1, L1, L2, U2, dummy
-    for i, key in enumerate(("d", "U1", "L1", "L2", "U2", "d")):
-        a = 17500 + i * 830
+        rx = x0 + 2400 if pk[0] == "P" else x0 + s - 3400      # riser 1 um wide, mirrored within the pair
+        box(M[4], rx, ry0, rx + 1000, 5300)                      # over both lines of a pair, or all four
+        cuts(VIA3, 200, 200, rx + 90, via[pk] - 160, rx + 910, via[pk] + 160)
+        box(M[3], tab, 4800 + s, tab + 600, 11000)               # bottom plate out north to the bus
+        stack(tab, 10400, tab + 600, 11000, 2, 3)
+        y = GB["P"] if pk[0] == "P" else GB["N"]
+        box(M[2], tab + 100, 10400, tab + 500, GB["N"] + 200)    # both stubs up to the far line
+        cuts(VIA1, 150, 170, tab + 100, y - 200, tab + 500, y + 200)
+    # gate bus: Q lines from the west heads to the quad, I lines from the east heads to the lower
+    # pair, each pair between two VSS lines; a VSS bar between the ends, down to the bundle's line
+    for y in (GB["GS"], GB["GN"]):
+        box(M[1], -57200, y - 200, -13400, y + 200)
+    for y in (GB["P"], GB["N"]):
+        box(M[1], -57000, y - 200, XQ + 4080, y + 200)
+        box(M[1], XP + 1190, y - 200, -13600, y + 200)
+    box(M[1], DC - 200, GB["GS"] - 200, DC + 200, GB["GN"] + 200)
+    box(M[2], DC - 200, 2750, DC + 200, GB["GN"] + 200)
+    stack(DC - 200, 2750, DC + 200, 3250, 2, 3)
+    for y in (GB["GS"], GB["GN"]):
+        cuts(VIA1, 150, 170, DC - 200, y - 200, DC + 200, y + 200)
+    # upper quad (O1 | QU1 AL1 | QU2 O2 | QU1 AL2 | QU2 | O1), lower pair, tail with the IB line north
+    band = {"O1": (40, 390), "A1": (530, 880), "A2": (1020, 1370), "O2": (1510, 1860), "T": (1510, 1860)}
+    mos(XQ, YX, 2000, 500, (["O1", "O1", "A1", "O2", "A2", "O1", "O1"], ["-", "X1", "X2", "X1", "X2", "-"]),
+        {k: band[k] for k in ("O1", "A1", "A2", "O2")}, {"X1": GB["P"], "X2": GB["N"]})
+    xs, xp1 = mos(XP, YX, 2000, 500, (["A1", "A1", "T", "A2", "A2"], ["-", "L1", "L2", "-"]),
+                  {k: band[k] for k in ("A1", "A2", "T")}, {"L1": GB["P"], "L2": GB["N"]})
+    box(M[2], XP, YX + 40, xp1, YX + 390)                        # T on both sides, so AL1 and AL2 see it alike
+    cuts(VIA1, 150, 170, xs[2] - 75, YX + 125, xs[2] + 75, YX + 305)
+    xs, _ = mos(XT, YX, 2000, 500, pair("A", "VSS", ("T", "IB"), None), {"T": band["T"]}, {"IB": 18400}, up=("IB",))
+    for k in (0, 1, 3, 4):                                       # the tail's sources down to the VSS line
+        box(M[1], xs[k] - 130, GB["GN"], xs[k] + 130, YX)
+    for key, x0, x1 in (("A1", XQ + 5270, XP), ("A2", XQ + 5270, XP), ("T", xp1, XT)):
+        box(M[2], x0, YX + band[key][0], x1, YX + band[key][1])
+    for x in (XQ - 1000, XT + 4090):                             # p-taps beside the row, on the VSS line
+        for layer in (TAP, LI):
+            box(layer, x, YX, x + 500, YX + 2000)
+        box(PSDM, x - 125, YX - 125, x + 625, YX + 2125)
+        cuts(LICON, 170, 170, x + 120, YX + 120, x + 380, YX + 1880)
+        cuts(MCON, 170, 190, x + 120, YX + 120, x + 380, YX + 1880)
+        box(M[1], x, GB["GN"], x + 500, YX + 2000)
+    # bias: QU gate heads west, IL gate heads east; QU and dummies to VDD east, IL to TOP west
+    heads = hpo_row(YRB, -55220, 350, 40000, 7, turn=True)
+    for i, key in enumerate(("d", "QU1", "QU2", "d", "IL1", "IL2", "d")):
+        a = YRB + i * 830
         if key == "d":
             box(M[1], heads[i][0][0], a + 20, heads[i][1][1], a + 330)
-        else:                                                    # gate end: met2 to its tower
-            stack(-55800, a - 50, -54200, a + 400, 1, 2)
-            box(M[2], -55800, a - 50, tower[key] + 600, a + 400)
-            stack(tower[key], a - 50, tower[key] + 600, a + 400, 2, 3)
-            box(M[3], tower[key], 6000, tower[key] + 600, a + 400)
-        if key in ("L1", "L2"):                                  # TOP end
-            stack(-12800, a - 50, -11900, a + 400, 1, 4)
-        else:                                                    # VDD end
-            stack(-13800, a - 50, -13200, a + 400, 1, 2)
-    box(M[4], -12800, 0, -11900, 17500 + 3 * 830 + 400)
-    box(M[2], -13800, 17450, -13200, VDD_Y[0])
-    box(M[1], -39000, 15050, -1800, 15450)                       # IB from the LO buffer's tail line
-    stack(-2200, 15050, -1800, 15450, 1, 2)
-    box(M[2], -2200, YIB[0] - 200, -1800, 15450)
-    stack(-2200, YIB[0] - 200, -1800, YIB[0] + 200, 1, 2)
-    box(M[1], -2200, YIB[0] - 200, XB0 + 500, YIB[0] + 200)
+        if key in ("d", "QU1", "QU2"):                           # east head to the VDD strap
+            box(M[1], -13400, a - 50, -12500, a + 400)
+            cuts(VIA1, 150, 170, -12915, a + 35, -12585, a + 315)
+        if key in ("QU1", "QU2", "IL1", "IL2"):                  # gate head: a stub down to its line
+            x = {"QU1": -57000, "QU2": -56200, "IL1": -15000, "IL2": -14200}[key]
+            y = GB["P"] if key[-1] == "1" else GB["N"]
+            box(M[1], x, a - 50, x + 400, a + 400)
+            cuts(VIA1, 150, 170, x, a - 50, x + 400, a + 400)
+            box(M[2], x, GB["P"] - 200, x + 400, a + 400)
+            cuts(VIA1, 150, 170, x, y - 200, x + 400, y + 200)
+        if key in ("IL1", "IL2"):                                # TOP head
+            box(M[1], -57000, a - 50, -56400, a + 400)
+            cuts(VIA1, 150, 170, -57000, a - 50, -56400, a + 400)
+    box(M[2], -13000, YRB - 50, -12500, VDD_Y[0] + 500)
+    box(M[2], -16300, YRB - 50, -15800, YRB + 6 * 830 + 400)    # its image west of the IL stubs, on the
+    box(M[1], -16300, YRB + 6 * 830 - 50, -15800, YRB + 6 * 830 + 400)   # top dummy (VDD)
+    cuts(VIA1, 150, 170, -16215, YRB + 6 * 830 + 35, -15885, YRB + 6 * 830 + 315)
+    box(M[2], -57000, YRB + 4 * 830 - 50, -56400, YTOP + 250)
+    stack(-57000, YTOP - 250, -56400, YTOP + 250, 2, 4)
+
+
+def detector():
+    """Both XNOR cells, their outputs and TOP on the risers at DC, and IB from the LO buffers' lines."""
+    global SY, FX
+    det_cell(VIA_A)
+    SY, FX = -1, 2 * DC
+    det_cell(VIA_B)
+    SY, FX = 1, None
+    # O2, TOP, O1 risers across the bundle at DC; each quad's O1 band out on the bus side, O2 on the
+    # far side, both 0.64 um off the AL connectors; cell A's to the east, cell B's to the west
+    for sy, xq in ((1, XQ + 5270), (-1, 2 * DC - XQ - 5270)):   # each quad's edge nearest DC
+        xj = xq if sy == 1 else xq - 400                         # the jogs, just outside the quad
+        box(M[2], xj, sy * (YX - 460), xj + 400, sy * (YX + 390))        # O1: band 40..390, run 640 under AL1
+        box(M[2], xj, sy * (YX + 1510), xj + 400, sy * (YX + 2360))      # O2: band 1510..1860, run 640 over AL2
+        box(M[2], xq, sy * (YX - 460), DC + 1050 if sy == 1 else DC + 550, sy * (YX - 110))
+        box(M[2], xq, sy * (YX + 2010), DC - 1050 if sy == -1 else DC - 550, sy * (YX + 2360))
+        stack(DC + 550, sy * (YX - 960), DC + 1050, sy * (YX - 110), 2, 4)
+        stack(DC - 1050, sy * (YX + 2010), DC - 550, sy * (YX + 2860), 2, 4)
+    box(M[4], DC + 550, LONG["O1"] - 250, DC + 1050, YX - 110)
+    box(M[4], DC - 1050, LONG["O2"] - 250, DC - 550, YX + 2860)
+    for x in (DC - 1850, DC + 1350):                             # VSS shields: the O risers see no MIM plate
+        box(M[4], x, -12000, x + 500, 12000)
+        for y in (-3000, 0, 3000):
+            cuts(VIA3, 200, 200, x + 90, y - 160, x + 410, y + 160)
+    box(M[4], DC - 250, LONG["TOP"] - 250, DC + 250, YTOP + 250)
+    box(M[4], -57000, YTOP - 250, DC + 250, YTOP + 250)          # cell A's TOP line west
+    box(M[3], DC - 250, LONG["TOP"] - 250, XTOP + 500, LONG["TOP"] + 250)   # TOP under the O1 riser
+    stack(DC - 250, LONG["TOP"] - 250, DC + 250, LONG["TOP"] + 250, 3, 4)
+    stack(XTOP, LONG["TOP"] - 250, XTOP + 500, LONG["TOP"] + 250, 3, 4)
+    xb = 2 * DC + 56400                                          # cell B's TOP strap down to the TOP line
+    box(M[2], xb, LONG["TOP"] - 250, xb + 600, -YTOP - 250)
+    stack(xb, LONG["TOP"] - 250, xb + 600, LONG["TOP"] + 250, 2, 4)
+    # IB: from each tail's gate line east on met3 to the LO buffer's tail line of its half
+    for sy in (1, -1):
+        xi = XT + 1605 if sy == 1 else 2 * DC - XT - 2005         # the tail's IB stub, 0.2 um west
+        box(M[1], xi, sy * 18200, xi + 400, sy * 19100)
+        stack(xi, sy * 18700, xi + 400, sy * 19100, 1, 3)
+        box(M[3], xi, sy * 18700, -1800, sy * 19100)
+        box(M[3], -2200, sy * 13850, -1800, sy * 19100)
+        stack(-2200, sy * 13850, -1800, sy * 14250, 1, 3)
+        box(M[1], -2200, sy * (YIB[0] - 200), XB0 + 500, sy * (YIB[0] + 200))
 
 
 def half(n):
@@ -356,7 +441,6 @@ def half(n):
     for y in (0, 3000):                                      # grounded lines, tied to the ring
         box(M[3], RING[0] - 1000, y - 250, XC0, y + 250)
         stack(RING[0] - 1000, y - 250, RING[0], y + 250, 1, 3)
-    detector(n)
 
     # latch: clock pair (W 4), data and hold pairs (lvt, W 3), tail 2 x 16, loads and level shift
     xc, yc, yd = XL0 + 2680, 4200, 10600
@@ -588,11 +672,9 @@ def ckbuf():
 
 
 TOPN = dict(sfx="i", Q="LIP", QB="LIN", D="LQP", DB="LQN", CK="CKBN", CKB="CKBP", OP="LOIP", ON="LOIN",
-            IP="LIP", IN="LIN", L1="IL1", L2="IL2", U1="IU1", U2="IU2", X1="QU1", X2="QU2", A1="AL1", A2="AL2",
-            T="TA")
+            IP="LIP", IN="LIN")
 BOTN = dict(sfx="q", Q="LQN", QB="LQP", D="LIP", DB="LIN", CK="CKBP", CKB="CKBN", OP="LOQN", ON="LOQP",
-            IP="LQN", IN="LQP", L1="QL2", L2="QL1", U1="QU2", U2="QU1", X1="IU2", X2="IU1", A1="BL2", A2="BL1",
-            T="TB")
+            IP="LQN", IN="LQP")
 
 half(TOPN)
 ckbuf()
@@ -600,6 +682,7 @@ SY = -1
 half(BOTN)
 ck_side("GN", "CN", "CKN")
 SY = 1
+detector()
 
 # the latch bus: four met4 lines of one length spanning both halves
 for net, x in BUS_X.items():
@@ -610,14 +693,11 @@ stack(XL0 + 16100, YIB[1] - 200, XL0 + 16700, YIB[1] + 200, 2, 4)
 box(M[4], XL0 + 16100, YIB[1] - 200, XL0 + 16700, RING[3] + 1000)
 pin("IB", 4, XL0 + 16100, RING[3], XL0 + 16700, RING[3] + 1000)
 pin("VDD", 3, RING[0] + 500, VDD_Y[0], RING[0] + 2500, VDD_Y[1])
-# the detector's outputs and TOP on met4 over the south VDD rail, between the detector and the
-# clock buffer's integrator (O1, O2) and level shift (TOP)
+# the detector's outputs and TOP on met4 over the south VDD rail, between the detector's risers
+# and the clock buffer's integrator (O1, O2) and level shift (TOP)
 for key, y in LONG.items():
-    x0, x1 = (-12800, XC0 + 15900) if key == "TOP" else (XO[key][0], XO[key][1] + 500)
+    x0, x1 = (XTOP, XC0 + 15900) if key == "TOP" else (XO[key][0], XO[key][1] + 500)
     box(M[4], x0, y - 250, x1, y + 250)
-box(M[4], -12800, LONG["TOP"] - 250, -11900, 0)
-box(M[4], XO["O1"][0], LONG["O1"] - 250, XO["O1"][0] + 500, 12590)
-box(M[4], XO["O2"][0], LONG["O2"] - 250, XO["O2"][0] + 500, 13570)
 box(M[4], XO["O1"][1], LONG["O1"] - 250, XO["O1"][1] + 500, 6450)
 box(M[4], XO["O2"][1], LONG["O2"] - 250, XO["O2"][1] + 500, 5850)
 # VSS spine (met4): the tail rails, the axis's grounded line, the ring; the VSS pin on the north edge
