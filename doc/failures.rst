@@ -705,3 +705,19 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   point), and a correction as wide as the clock stopped it at ff_hot, 1.62 V, 0.3 V (the LO
   swing fell to 10 mV): the AC-coupled gates start the loop balanced, and the correction's
   range, 0.18 V, is held near the smallest clock at the buffer's gates.
+
+43. The drawn detector read 0.56 to 0.85 degree off quadrature
+--------------------------------------------------------------
+:Seen: the first drawing of the LO path with the duty corrector passed DRC and LVS, but the
+  lo_path bench (the extracted LO path into the extracted core's gates, clock at 50 %) read
+  the I/Q phase -0.68 degree at tt, -0.56 at ss_cold and -0.85 at ff_hot, against -0.03 for
+  the schematic; the row allows 0.3.
+:Cause: the loop drives the I/Q spacing to the detector's null, so the detector's own wiring
+  sets it. Its P and N gate nodes were wired unequally (7.5 against 8.8 fF on the lower
+  gates, 16.3 against 18.3 fF on the upper), which moves each AC coupling's phase lead, and
+  the second XNOR cell was drawn with I+ where cell A's image had Q-, so the two cells'
+  asymmetries added instead of cancelling.
+:Fix: cell B drawn as cell A turned half a turn, I+ drawn as Q+; each gate pair on its own
+  bus between grounded lines; the LO lines tapped with the same metal for all eight coupling
+  capacitors. P and N now within 0.05 to 1.5 % (9.39 / 9.40 fF lower, 12.3 / 12.1 fF upper)
+  and the lo_path row reads -0.018 (tt), -0.003 (ss_cold) and -0.029 degree (ff_hot).

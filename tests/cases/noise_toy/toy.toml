@@ -16,13 +16,8 @@ deck = "benches/noise.sp"
 post = "python3 benches/noise_post.py"
 
 # the real LO path: the noise deck measures the corner's LO levels from it (its lines then
-# drive the toy quad, whose weight is normalised to the measured amplitude)
+# drive the toy quad, whose weight is normalised to the measured amplitude); its schematic
+# includes its children
 [[cell]]
-name = "pqm_ckbuf"
-schematic = "spice/pqm_ckbuf.spice"
-[[cell]]
-name = "pqm_cml_latch"
-schematic = "spice/pqm_cml_latch.spice"
-[[cell]]
-name = "pqm_lobuf"
-schematic = "spice/pqm_lobuf.spice"
+name = "pqm_lo_div2"
+schematic = "spice/pqm_lo_div2.spice"
