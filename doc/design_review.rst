@@ -497,3 +497,48 @@ iip2_gate and fe_im2_sus runs of this tree while working, and the CI run the REA
        cold corners, where the front end's gain rose 0.55 to 0.93 dB; the feedback ratio
        went back from 6.63 to 6.31, the step's centre (doc/failures.rst 40). The CI run: the
        README's results.
+The clock's duty and the LO path drawn
+--------------------------------------
+
+G3 and the third round's findings on the clock path, with the LO path drawn. Results name
+their runs: the CI run the README names, and the records of the README's Datasheet section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 17 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result now
+   * - G3
+     - The I/Q phase moved with the clock's duty (the divider's latches move on opposite
+       edges): 3 of 10 mismatch samples at ss_cold under 28 dB at 45 %, 2 of 10 at 55 %.
+     - serious
+     - A duty corrector in pqm_ckbuf: two Gilbert XNOR cells read the I/Q spacing on the
+       LO lines, an integrator sets an offset between the clock buffer's gates, whose input
+       is low-passed so that the offset moves the edges (doc/failures.rst 42, 43). The
+       clock's duty as such is not the figure: the latches and LO buffers follow the shape
+       of each edge, so sensing the clock left 0.5 to 3 degrees.
+     - The project's rows iq_phase_duty (ssb at 45 and 55 %, ss_cold and ff_hot) and
+       lo_path_iq_phase (the drawn LO path alone); ``make duty-mc`` (16 samples at each
+       duty, ss_cold, 1.62 V); ``make clock-sweep`` (three corners).
+     - @@G3@@
+   * - T4
+     - CI time: the third round's rows and the drawn LO path add about 6,000 CPU s.
+     - serious
+     - The duty rows at ss_cold and ff_hot only; the mismatch runs at 45 and 55 % and the
+       clock sweep are make targets (records), not CI.
+     - CI's time in the README (Simulation time).
+     - @@T4@@
+   * - T (lesser)
+     - The duty corrector's own sensing offset is phase error at about 0.23 degree a mV.
+     - moderate
+     - The detector reads the LO lines' spacing directly, 8 mV a degree in its outputs'
+       mean; its switches' offsets move crossings of the AC-coupled LO (about 0.1 degree a
+       mV of pair offset), its loads are w 1, l 45 (0.3 %, 0.2 degree), the integrator's
+       input pair 16 um2 (1.2 mV, 0.15 degree). Every device is in the ssb samples' deck.
+     - ``make duty-mc``; the sideband_suppression row (60 samples at 50 %).
+     - @@TL@@

@@ -606,7 +606,11 @@ def front_end_run(folder, header, netlist, extra, avg, m, z, p_tone_dbm, alters=
         "tests": "* no test currents: the two RF tones drive the Gm from the source",
         "tstop": f"{RF2_SETTLE + IM2_WINDOW:.9g}", **free_outputs("rf2", avg)})))
     marks = run_ngspice(path, folder)
-    same_draw(avg, marks, "the averaged run and the front end's two-tone run")
+    # this run's first operating point starts the divider from .ic with the outputs free, the
+    # averaged run's from its latches' balance: the duty corrector's loop settles differently
+    # in each and moves the bias diodes by up to 0.7 mV (60 samples at ss_cold and sf_cold);
+    # the draws are the same (same devices, same order), so the two agree within 1 mV
+    same_draw(avg, marks, "the averaged run and the front end's two-tone run", tol_v=1e-3)
     t, columns = read_columns(pathlib.Path(folder) / "rf2_tran.txt", 8)
     return front_end_products(t, columns[:4], columns[4:], m, z, RF2_SETTLE, RF2_SETTLE + IM2_WINDOW)
 
