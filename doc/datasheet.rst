@@ -49,9 +49,9 @@ Pins
        is AC-coupled (the benches use 100 pF a side)
    * - CKP, CKN
      - input
-     - 1.76 GHz differential clock, AC-coupled inside (pqm_ckbuf, self-biased): 0.3 to 1 V
-       pk-pk a side, from 50 ohm a side; duty 50 % (the I/Q phase moves 0.9 deg a percent
-       of duty, below)
+     - 1.76 GHz differential clock, AC-coupled inside (pqm_ckbuf, self-biased, with its
+       duty corrector), from 50 ohm a side: 0.3 to 1 V pk-pk a side at 50 % duty, and 45 to
+       55 % duty at 0.6 V pk-pk a side, each run with mismatch (Curves, below)
    * - HG
      - input
      - range: at VDD the high range (+16 dB of IF gain), at VSS the low range (0 dB); a
@@ -66,10 +66,12 @@ Operating conditions
 --------------------
 
 Supply 1.62 to 1.98 V; temperature -20 to 85 C; RF at 880 MHz +- the channel (the
-figures use a tone at f_LO + 5 MHz, 885 MHz); clock 1.76 GHz (f_LO = f_CK / 2), 0.3 to
-1 V pk-pk a side, 45 to 55 % duty (at 45 and 55 % the SSB is down to 28.0 to 28.3 dB
-without mismatch, below, so mismatch needs the duty nearer 50 %). Input power up to the 1 dB point (-17.48 to -14.47 dBm over the corners in the high
-range).
+figures use a tone at f_LO + 5 MHz, 885 MHz); clock 1.76 GHz (f_LO = f_CK / 2): 0.3 to 1 V
+pk-pk a side at 50 % duty, and 45 to 55 % duty at 0.6 V pk-pk a side. These are the clock
+conditions that were run with mismatch (Curves, below); without mismatch the LO path alone
+also held its I/Q spacing within 0.5 degree with 45 and 55 % duty at 0.3 and at 1 V, at
+every corner and both supply ends. Input power up to the 1 dB point (@@P1DB@@ over the
+corners in the high range).
 
 Characteristics
 ---------------

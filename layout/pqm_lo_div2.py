@@ -576,7 +576,7 @@ def ckbuf():
         cuts(VIA3, 200, 200, x + 90, min(sg * 3140, sg * 3560), x + 1910, max(sg * 3140, sg * 3560))
         box(M[3], x, 0, x + 2000, -sg * 3650)
     # correction pair MC1 (GP, INT, SC1) and MC2 (GN, REF, SC2), side by side, RD between, each
-    # with its tail (2 IB units) on its outer side and a p-tap beyond
+    # with its tail (one IB unit) on its outer side and a p-tap beyond
     for x in (XC0 + 26700, XC0 + 46200):
         for layer in (TAP, LI, M[1]):
             box(layer, x, -2000, x + 500, 2000)
@@ -586,20 +586,20 @@ def ckbuf():
         stack(x, -1500, x + 500, 1500, 1, 2)
         box(M[2], x, -20600, x + 500, 1500)
         stack(x, -RAIL[1] + 100, x + 500, -RAIL[0] - 100, 1, 2)
-    mos(XC0 + 27700, -2000, 4000, 500, pair("A", "VSS", ("SC1", "IB"), None),
+    mos(XC0 + 27700, -2000, 4000, 500, (["VSS", "VSS", "SC1", "SC1"], ["-", "IB", "-"]),
         {"SC1": (150, 1150), "VSS": (2850, 3850)}, {"IB": -5500})
     mos(XC0 + 31800, -2000, 4000, 500, (["SC1", "SC1", "GP", "SC1", "SC1"], ["-", "INT", "INT", "-"]),
         {"SC1": (150, 1150), "GP": (2850, 3850)}, {"INT": -4500}, lvt=True)
     hpo_row(XC0 + 36200, -500, 1000, 1000, 1)
     mos(XC0 + 38000, -2000, 4000, 500, (["SC2", "SC2", "GN", "SC2", "SC2"], ["-", "REF", "REF", "-"]),
         {"GN": (150, 1150), "SC2": (2850, 3850)}, {"REF": 4500}, up=("REF",), lvt=True)
-    mos(XC0 + 42100, -2000, 4000, 500, pair("A", "VSS", ("SC2", "IB"), None),
+    mos(XC0 + 42100, -2000, 4000, 500, (["SC2", "SC2", "VSS", "VSS"], ["-", "IB", "-"]),
         {"SC2": (2850, 3850), "VSS": (150, 1150)}, {"IB": -5500})
     for x0, x1 in ((XC0 + 31310, XC0 + 31800), (XC0 + 41610, XC0 + 42100)):
         box(NSDM, x0, -2125, x1, 2125)                       # one n+ implant over the row
     box(M[2], XC0 + 26700, 850, XC0 + 27700, 1850)          # tails' sources to the taps
-    box(M[2], XC0 + 45710, -1850, XC0 + 46700, -850)
-    box(M[2], XC0 + 31310, -1850, XC0 + 37180, -850)        # SC1: tail, MC1, RD's south end
+    box(M[2], XC0 + 44880, -1850, XC0 + 46700, -850)
+    box(M[2], XC0 + 30480, -1850, XC0 + 37180, -850)        # SC1: tail, MC1, RD's south end
     cuts(VIA1, 150, 170, XC0 + 36305, -1765, XC0 + 37095, -935)
     box(M[2], XC0 + 36220, 850, XC0 + 42100, 1850)          # SC2: RD's north end, MC2, tail
     cuts(VIA1, 150, 170, XC0 + 36305, 935, XC0 + 37095, 1765)

@@ -18,11 +18,11 @@ XRF1 CP GP VSS sky130_fd_pr__res_high_po w=1 l=1.5 $ 0.87 kohm: with XCF1, XCF2 
 XRF2 CN GN VSS sky130_fd_pr__res_high_po w=1 l=1.5 $ matched to XRF1
 XCF1 GP GN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF across the gates, two crossed so that each gate sees one top and one bottom plate
 XCF2 GN GP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as XCF1, the other way round
-XRB1 TOP GP VSS sky130_fd_pr__res_high_po w=1 l=4.5 $ gate bias, 1.84 kohm: the correction pair's 49 uA a side sits 90 mV under TOP, and its 98 uA steered gives up to 0.18 V between the gates; with the 0.6 pF on each gate, a pole of the duty loop near 140 MHz
+XRB1 TOP GP VSS sky130_fd_pr__res_high_po w=1 l=4.5 $ gate bias, 1.84 kohm: the correction pair's 24.5 uA a side sits 45 mV under TOP, and its 49 uA steered gives up to 0.09 V between the gates; with the 0.6 pF on each gate, a pole of the duty loop near 140 MHz
 XRB2 TOP GN VSS sky130_fd_pr__res_high_po w=1 l=4.5 $ matched to XRB1
 
 * buffer
-XRSH VDD TOP sky130_fd_pr__res_generic_po w=2 l=13.3 $ level shift, 0.33 kohm: the buffer's 0.8 mA and the correction pair's 0.1 mA put TOP 0.3 V under VDD, the clock high level, so the latch clock pairs' sources sit near 0.3 V at ss_cold
+XRSH VDD TOP sky130_fd_pr__res_generic_po w=2 l=13.3 $ level shift, 0.33 kohm: the buffer's 0.8 mA and the correction pair's 49 uA put TOP 0.28 V under VDD, the clock high level, so the latch clock pairs' sources sit near 0.3 V at ss_cold
 XRL1 TOP OP VSS sky130_fd_pr__res_high_po w=4 l=4.9 $ 500 ohm: 0.4 V pk-pk a side at 0.8 mA; w 4 for matching
 XRL2 TOP ON VSS sky130_fd_pr__res_high_po w=4 l=4.9 $ matched to XRL1
 XM1 ON GP T VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 25 uA/um a side at the crossing: gm/ID 10 row of nfet_01v8 L0.15; steers the 0.8 mA fully with 0.2 V between the gates
@@ -80,7 +80,7 @@ XCI INT VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF: stable at 0.3 V pk-pk
 * correction pair
 XMC1 GP INT SC1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt: INT and REF sit near 0.8 V at ss_cold; the sign: a long I-to-Q spacing raises INT and lowers GP
 XMC2 GN REF SC2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XMC1
-XRD SC1 SC2 VSS sky130_fd_pr__res_high_po w=1 l=1 $ 0.7 kohm between the sources: steers the 49 uA over about 0.1 V of INT
-XMTC1 SC1 IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 49 uA: the range, 98 uA x 1.84 kohm, is about the smallest clock's 0.17 V at the gates, so that the corrector cannot stop the clock
-XMTC2 SC2 IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XMTC1
+XRD SC1 SC2 VSS sky130_fd_pr__res_high_po w=1 l=1 $ 0.7 kohm between the sources: steers the 49 uA over about 0.05 V of INT
+XMTC1 SC1 IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 24.5 uA: the range, 49 uA x 1.84 kohm, 0.09 V, is about half the smallest clock at the gates (0.17 V, 0.3 V pk-pk at ss_cold), so that a correction held at its end by an offset at the operating point cannot stop the clock
+XMTC2 SC2 IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMTC1
 .ends pqm_ckbuf

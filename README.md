@@ -5,20 +5,25 @@ wearable health monitor, in SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). It ta
 200 ohm differential RF input to differential I and Q baseband outputs, with two gain ranges
 chosen by one pin (HG). Its mark is the Bixer: one inductively degenerated MOS
 transconductor, a differential pair on a tail, feeds both switching quads through splitting
-resistors, which steer each side's current away from the quad that is in transition. A CML divide-by-two makes the
-quadrature LO from a 1.76 GHz clock, resistive loads with capacitors set a pole near 15 MHz,
-a two-stage fully differential IF amplifier switches between 0 and +16 dB, and a
-self-biased reference with its start-up feeds every block. Every block is a hand-written
+resistors, which steer each side's current away from the quad that is in transition. A CML
+divide-by-two makes the quadrature LO from a 1.76 GHz clock, with a duty corrector that
+reads the I/Q spacing on the LO lines and sets the clock buffer's input offset, so that the
+quadrature holds over the clock's duty range; resistive loads with capacitors set a pole
+near 15 MHz, a two-stage fully differential IF amplifier switches between 0 and +16 dB, and
+a self-biased reference with its start-up feeds every block. Every block is a hand-written
 SPICE subcircuit on the kit's devices (`spice/`), simulated in ngspice. The switching core
-(the eight switches with their splitting and load resistors) is drawn by one gdstk script
-(`layout/pqm_quad_core.py`), checked with KLayout, Magic and netgen, and simulated from its
-extracted netlist in every bench that holds it.
+(the eight switches with their splitting and load resistors) and the LO path (the clock
+buffer with its duty corrector, the two latches and the two LO buffers) are each drawn by
+one gdstk script (`layout/pqm_quad_core.py`, `layout/pqm_lo_div2.py`), checked with KLayout,
+Magic and netgen, and simulated from their extracted netlists in every bench that holds
+them.
 
 ```
 RFP o-Lg-+ pqm_gm      XP,XN   pqm_quad_core (drawn)             pqm_polecap  pqm_ifamp x2
 RFN o-Lg-+ CS pair  ---------> RS -> I quad -> IP,IN (RL to VDD) ---||-----> IOUTP/IOUTN
            Ls to ST, tail      RS -> Q quad -> QP,QN (RL to VDD) ---||-----> QOUTP/QOUTN
-CKP/CKN 1.76 GHz -> pqm_ckbuf -> 2 pqm_cml_latch (/2) -> 2 pqm_lobuf -> LOIP/LOIN, LOQP/LOQN
+CKP/CKN 1.76 GHz -> pqm_lo_div2 (drawn): pqm_ckbuf (duty corrector reading the LO lines)
+                   -> 2 pqm_cml_latch (/2) -> 2 pqm_lobuf -> LOIP/LOIN, LOQP/LOQN
 pqm_bias (threshold-difference beta multiplier, start-up) -> IB_GM IB_LO IB_IFI IB_IFQ
 HG (range pin) -> pqm_iffb (R1 fixed; R2, or R2 par R2b through a transmission gate)
 ```
@@ -351,6 +356,25 @@ common-centroid order (A B C D D C B A over its mirror, dummies at the ends) und
 metal-4 VDD plate; IP, IN, QP and QN leave east. The outputs' wiring capacitance differs with
 the order of the drain tracks (IP 101, IN 116, QP 117, QN 107 fF): at most 15 fF against the
 18.7 pF pole capacitor.
+
+![The drawn LO path](doc/pqm_lo_div2_layout.png)
+
+The drawn LO path, 204.62 x 81.45 um, 16,667 um2 (`layout/plot_core.py` on the GDS of
+`layout/pqm_lo_div2.py`; signoff's figure pqm_lo_div2.area_um2), one flat cell in one p-tap
+guard ring. West: the four LO lines leave on metal 3 as one bundle of equal length, in the
+core's order, with grounded lines between and outside, and beside them the duty corrector's
+phase detector: the eight coupling capacitors (each LO line carries the same two) and the two
+XNOR cells, the second drawn as the first turned half a turn so that I+ maps to Q+. Middle:
+the two LO buffers and the two latches, the Q half the I half's mirror image about the
+bundle, the four latch nets on four equal metal-4 lines that span both halves (a divide-by-two
+loop has one inversion, so the cross wiring cannot be a mirror image; every stub crosses the
+whole bus), the clock lines to both latches of equal length with one crossing each. East:
+the clock buffer with its input low-pass and gate MIMs, the corrector's integrator and
+correction pair; CKP and CKN enter east, IB on the north edge. Pairs are interdigitated with
+dummies at the row ends and the load resistors side by side with dummies. Extracted wiring
+capacitance (each net's capacitors summed from `make extract`): 57.1 to 57.3 fF on each LO
+line, 34.5 to 35.9 fF on the latch nets, 15.3 and 15.6 fF on the two clock lines; 1,568 fF in
+all.
 
 ## Datasheet
 
