@@ -24,6 +24,15 @@ Corners (locked): tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, poly and MIM high); 
 (1.62 V, 85 C, high); ff_hot (1.98 V, 85 C, low); sf_cold (slow nfet, fast pfet, 1.62 V,
 -20 C, high). The gain rows also run at 1.62 and 1.98 V at every corner.
 
+The circuit of this page has the duty corrector and the drawn LO path; the run **CI,
+cfd998d** (``bash .ci/run`` on a clean clone of cfd998d, 2026-12-21, 8 cores, all three
+configurations SIGNOFF PASS) read it: conversion gain 23.81 to 26.71 dB, step 15.97 to
+16.11 dB, P1dB -17.61 to -14.50 dBm, sideband suppression 34.80 dB at worst (60 samples),
+IIP2 40.80 dBm at worst (model, 60 samples), LO leakage -122.8 dBm at worst (no mismatch),
+supply 15.48 mA, the I/Q phase with 45 and 55 % duty 89.94 to 90.19 deg, the DSB noise
+estimate 10.53 to 13.07 dB. The tables below that name no run are still those of the run
+before, on the circuit before the corrector:
+
 Unless a figure names another, it comes from the run **CI, 69c7437**: ``bash .ci/run`` on a
 clean clone of commit 69c7437 (2026-12-21, 8 cores), which ran ``signoff run`` on both
 configurations, each ending SIGNOFF PASS; its figures are in that clone's
@@ -68,10 +77,11 @@ Operating conditions
 Supply 1.62 to 1.98 V; temperature -20 to 85 C; RF at 880 MHz +- the channel (the
 figures use a tone at f_LO + 5 MHz, 885 MHz); clock 1.76 GHz (f_LO = f_CK / 2): 0.3 to 1 V
 pk-pk a side at 50 % duty, and 45 to 55 % duty at 0.6 V pk-pk a side. These are the clock
-conditions that were run with mismatch (Curves, below); without mismatch the LO path alone
-also held its I/Q spacing within 0.5 degree with 45 and 55 % duty at 0.3 and at 1 V, at
-every corner and both supply ends. Input power up to the 1 dB point (@@P1DB@@ over the
-corners in the high range).
+conditions that were run with mismatch (Curves, below); without mismatch the drawn LO path
+alone (the lo_div2 bench, 0.25 pF a line) held its I/Q spacing within -0.13 to +0.17 degree
+with 45 and 55 % duty at 0.6 V pk-pk, at every corner and both supply ends (``signoff sim
+signoff/ponquadmixer.toml lo_div2 --at duty=0.45,0.55 --at vdd=1.62,1.98``, the tree of
+cfd998d). Input power up to the 1 dB point (-17.61 to -14.50 dBm over the corners in the high range).
 
 Characteristics
 ---------------
@@ -241,26 +251,30 @@ benches/model_bb.py): the high range's -3 dB frequency is 10.91 MHz at tt (8.77 
 
 .. image:: bb_gain.png
 
-I/Q phase and gain against the clock (``make clock-sweep``, doc/clock_sweep.py,
-benches/clock_sweep.sp, transistor runs at tt, extracted core, no mismatch, tree of
-bdee15e). Against duty (0.6 V pk-pk a side):
+I/Q phase and gain against the clock, the duty corrector running (``make clock-sweep``,
+doc/clock_sweep.py, benches/clock_sweep.sp, transistor runs at tt, ss_cold and ff_hot, the
+drawn core and LO path extracted, no mismatch, the tree of cfd998d). The I/Q phase error, degrees, against
+duty (0.6 V pk-pk a side):
 
-===========================  =======  =======  =======  =======  =======
-duty (%)                     45       47.5     50       52.5     55
-I/Q phase error (deg)        -4.39    -2.15    0.08     2.32     4.56
-I/Q gain, Q less I (dB)      0.031    0.020    0.007    -0.005   -0.016
-SSB (dB)                     28.3     34.5     61.7     33.9     28.0
-===========================  =======  =======  =======  =======  =======
+=========================  =======  =======  =======  =======  =======
+duty (%)                   45       47.5     50       52.5     55
+tt                         0.007    0.034    0.062    0.089    0.114
+ss_cold                    0.021    0.041    0.061    0.081    0.097
+ff_hot                     -0.043   0.008    0.060    0.114    0.167
+=========================  =======  =======  =======  =======  =======
 
-The phase error follows the duty at about 0.9 deg a percent: the divider's Q latch moves on
-one clock edge and its I latch on the other, so the clock's high time sets the I-to-Q
-spacing. Before the LO buffers' change (385 ohm, 2 mA) it was 1.17 deg a percent and the SSB
-fell to 25.7 dB at 55 %; now it holds 28 dB over 45 to 55 % without mismatch. Against
-amplitude (0.3, 0.45, 0.6, 0.8 and 1.0 V pk-pk a side, 50 % duty) the phase error stays at
-0.08 deg and the gain error at 0.007 dB, and the LO at the quad gates at 0.916 to 0.924 V
-pk-pk: the clock buffer steers fully from 0.3 V. These runs have no
-mismatch, so they cannot show how the buffer's offsets turn a small clock into skew; that
-was not run.
+Without the corrector the divider's Q latch moves on one clock edge and its I latch on the
+other, so the clock's high time set the I-to-Q spacing: -4.39 and +4.56 degrees at 45 and
+55 % (tt, the tree of bdee15e). The corrector reads that spacing on the LO lines and moves
+the clock buffer's crossings until it is a quarter period. Against the clock's swing (0.3,
+0.45, 0.6, 0.8 and 1 V pk-pk a side at 50 %) the phase error stays within 0.058 to 0.069 degree and the I/Q gain within 0.008 to 0.014 dB at the three corners, and the LO at the quad gates 0.80 to 0.95 V pk-pk; the SSB over both sweeps is 56.5 to 65.0 dB.
+
+With mismatch (the clock conditions of the pins table): ``make duty-mc`` (doc/duty_mc.py,
+16 samples at each of 45 and 55 % duty, 0.6 V pk-pk, ss_cold, 1.62 V) read 16 of 16 samples at 28 dB or more at each duty: worst 34.67 dB at 45 % and 34.98 dB at 55 % (sample 13 at both), medians 43.0 and 42.8 dB, the I/Q phase error -1.44 to +0.76 degree (the tree of cfd998d); and at 50 %
+with 0.3 V pk-pk a side, 8 samples at ss_cold (the ssb bench, ``signoff sim
+signoff/ponquadmixer.toml ssb --corner ss_cold --samples 8 --at ckpp=0.3``, the tree of
+cfd998d): 37.2 to 58.1 dB; with 1 V pk-pk the same samples read 38.4 to 52.1 dB on the tree
+of 6649be2 (the corrector's range not yet halved, doc/failures.rst 44).
 
 .. image:: iq_vs_clock.png
 

@@ -525,14 +525,21 @@ their runs: the CI run the README names, and the records of the README's Datashe
      - The project's rows iq_phase_duty (ssb at 45 and 55 %, ss_cold and ff_hot) and
        lo_path_iq_phase (the drawn LO path alone); ``make duty-mc`` (16 samples at each
        duty, ss_cold, 1.62 V); ``make clock-sweep`` (three corners).
-     - @@G3@@
+     - Met. iq_phase_duty 89.94 to 90.19 deg at ss_cold and ff_hot (CI, cfd998d);
+       lo_path_iq_phase -0.019 to -0.003 deg (same run); ``make duty-mc`` 16 of 16 samples
+       at 28 dB or more at each duty, worst 34.67 and 34.98 dB (the tree of cfd998d);
+       ``make clock-sweep`` -0.043 to +0.167 deg over 45 to 55 % and 0.3 to 1 V at tt,
+       ss_cold and ff_hot (same tree), against -4.39 to +4.56 deg before.
    * - T4
      - CI time: the third round's rows and the drawn LO path add about 6,000 CPU s.
      - serious
      - The duty rows at ss_cold and ff_hot only; the mismatch runs at 45 and 55 % and the
        clock sweep are make targets (records), not CI.
      - CI's time in the README (Simulation time).
-     - @@T4@@
+     - Not met. The duty rows run at ss_cold and ff_hot only and the mismatch records are make
+       targets, but the corrector's 23 transistors run in every whole-IP and model run: CI,
+       cfd998d took 52 min 35 s and 275 CPU minutes (the README's Simulation time), over
+       the 180 allowed.
    * - T (lesser)
      - The duty corrector's own sensing offset is phase error at about 0.23 degree a mV.
      - moderate
@@ -541,4 +548,5 @@ their runs: the CI run the README names, and the records of the README's Datashe
        mV of pair offset), its loads are w 1, l 45 (0.3 %, 0.2 degree), the integrator's
        input pair 16 um2 (1.2 mV, 0.15 degree). Every device is in the ssb samples' deck.
      - ``make duty-mc``; the sideband_suppression row (60 samples at 50 %).
-     - @@TL@@
+     - The sideband_suppression row 34.80 dB at worst over 60 samples (CI, cfd998d), the
+       I/Q phase within -1.60 to +0.76 deg over the 32 samples of ``make duty-mc``.

@@ -704,7 +704,7 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   started every run with the integrator at a rail (the LO lines are still at the operating
   point), and a correction as wide as the clock stopped it at ff_hot, 1.62 V, 0.3 V (the LO
   swing fell to 10 mV): the AC-coupled gates start the loop balanced, and the correction's
-  range, 0.18 V, is held near the smallest clock at the buffer's gates.
+  range was held near the smallest clock at the buffer's gates (0.18 V; then halved, 44).
 
 43. The drawn detector read 0.56 to 0.85 degree off quadrature
 --------------------------------------------------------------
@@ -721,3 +721,21 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   bus between grounded lines; the LO lines tapped with the same metal for all eight coupling
   capacitors. P and N now within 0.05 to 1.5 % (9.39 / 9.40 fF lower, 12.3 / 12.1 fF upper)
   and the lo_path row reads -0.018 (tt), -0.003 (ss_cold) and -0.029 degree (ff_hot).
+
+44. The corrector stopped a 0.3 V clock in 2 of 8 mismatch samples
+------------------------------------------------------------------
+:Seen: the ssb bench with the clock at 0.3 V pk-pk a side, 8 mismatch samples at ss_cold,
+  1.62 V (both blocks drawn): samples 3 and 5 read 0.52 and 0.31 dB of sideband
+  suppression, the LO at the quad gates 10 and 12 mV pk-pk: the divider had stopped. With
+  1 V of clock the same samples read 38.4 and 39.8 dB.
+:Cause: at the operating point the LO lines are still and the detector's AC-coupled gates sit
+  at their bias, so only the integrator's own offset drives it, to one end; the correction's
+  range, 98 uA x 1.84 kohm = 0.18 V between the buffer's gates, was as large as a 0.3 V
+  clock there (0.17 V), so a sample whose offset chose the wrong end started with the clock
+  buffer held still. With the LO lines still, the detector cannot pull it back.
+:Fix: one unit in each of the correction pair's tails (24.5 uA): the range is 0.09 V, about
+  half the smallest clock at the gates, so the clock runs whatever end the loop starts at,
+  and the detector then pulls the loop in. The same 8 samples at 0.3 V read 37.2 to 58.1 dB
+  (ssb, ss_cold, 1.62 V, the tree of cfd998d while working), and 45 and 55 % at 0.6 V stay
+  corrected within the smaller range (the lo_div2 bench, extracted: -0.13 to +0.17 degree
+  over the five corners and both supply ends, the same tree).

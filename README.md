@@ -31,49 +31,46 @@ HG (range pin) -> pqm_iffb (R1 fixed; R2, or R2 par R2b through a transmission g
 ## Results
 
 Every row of the locked limits (`signoff/ponquadmixer.limits.toml`) and the project's own
-rows, from the run **"CI, 69c7437"**: `time bash .ci/run` (pip, the tests, `make check`: the
-drawn core built and extracted, `signoff run` on `signoff/ponquadmixer.toml` and
-`signoff/pqm_quad_core.toml`) on a clean clone of commit 69c7437, 2026-12-21, with an empty
-HOME, 8 cores, with no `shared/` beside it (so its lock check had no lock to compare and
-read not applicable); its figures are in that clone's
-`build/signoff/ponquadmixer/spec/values.csv`. Every locked row and every row of the
-project's own was met, the iip2 row in all 60 samples; both planted circuit faults were
-caught, and `signoff/ponquadmixer.toml` ended **SIGNOFF PASS**, as did
-`signoff/pqm_quad_core.toml`; exit 0. Two runs of the same circuit before it, "CI, bdc56f8"
-and "CI, 4e11dec" (the first before every cut for CI's time below, the second before the
-chain's and the model bench's; their figures equal to these within
-0.01 dB but for the I/Q phase, which the chain's shorter windows read up to 0.12 deg
-further from 90), also ended SIGNOFF PASS on both, but took 193 and 189 CPU minutes
-(Simulation time, below). **Extracted** means: the drawn core's
-extracted netlist (Magic, wiring capacitance, its fingers merged: `make extract`) with every
-other block as its schematic (hand-written netlists; the Gm-to-core route keeps an estimated
-20 fF a side). signoff's own table labels these rows "schematic", since most blocks are; the
-run folders' netlists hold the extracted core. **Model** means model/pqm_model.py fed by
-block runs (the drawn core extracted in them). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, res/cap high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 C, low), sf_cold (slow
-nfet, fast pfet, 1.62 V, -20 C, high). Where a row runs at both supply ends, a cell gives the
-value at 1.62 V / 1.98 V.
+rows, from the run **"CI, cfd998d"**: `time bash .ci/run` (pip, the tests, `make check`: both
+drawn blocks built and extracted, `signoff run` on `signoff/ponquadmixer.toml`,
+`signoff/pqm_lo_div2.toml` and `signoff/pqm_quad_core.toml`) on a clean clone of commit
+cfd998d, 2026-12-21, with an empty HOME, 8 cores, with no `shared/` beside it (so its lock
+check had no lock to compare and read not applicable); its figures are in that clone's
+`build/signoff/*/spec/values.csv`. Every locked row and every row of the project's own was
+met, the iip2 row in all 60 samples; both planted circuit faults and the core's layout fault
+were caught; all three configurations ended **SIGNOFF PASS**; exit 0 (52 min 35 s and 275
+CPU minutes, over CI's budget: Simulation time, below). **Extracted** means: the drawn
+core's and the drawn LO path's extracted netlists (Magic, wiring capacitance, their fingers
+merged: `make extract`) with every other block as its schematic (hand-written netlists; the
+Gm-to-core route keeps an estimated 20 fF a side). signoff's own table labels these rows
+"schematic", since most blocks are; the run folders' netlists hold the extracted blocks.
+**Model** means model/pqm_model.py fed by block runs (both drawn blocks extracted in them).
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, res/cap high), ss_hot (1.62 V, 85 C,
+high), ff_hot (1.98 V, 85 C, low), sf_cold (slow nfet, fast pfet, 1.62 V, -20 C, high). Where
+a row runs at both supply ends, a cell gives the value at 1.62 V / 1.98 V.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | from |
 |---|---|---|---|---|---|---|---|
-| conversion_gain_high (dB) | >= 20 | 25.73 / 26.03 | 26.25 / 26.58 | 25.28 / 25.66 | **23.83** / 24.40 | 26.34 / 26.65 | extracted |
-| gain_step (dB) | 14.5 to 17.5 | 16.04 / 16.06 | 16.09 / 16.11 | 16.10 / 16.11 | **15.97** / 16.00 | 16.11 / 16.10 | extracted |
-| input_p1db_high (dBm) | >= -22 | -15.66 | -17.36 | -16.13 | -14.47 | **-17.48** | extracted |
-| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst 36.44 (sample 3), mean 47.2, sd 5.2 | | | worst **36.29** (sample 3), mean 47.4, sd 5.7 | extracted |
-| lo_leakage (dBm) | <= -60 | -135.5 | -148.9 | -157.6 | **-123.6** | -140.3 | extracted, no mismatch |
-| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | worst 42.56 (sample 1), then 44.35, 46.68; mean 53.3, sd 5.8 | | | worst **41.86** (sample 1), then 44.55, 44.64; mean 52.4, sd 5.2 | model |
-| supply_current (mA) | <= 16 at tt | 15.38 (the larger range) | | | | | extracted |
-| noise_figure_dsb (dB), stretch | <= 12 | 10.83 | 10.10 | **12.27 unmet** | 12.69 unmet | 10.29 | extracted, an estimate from .noise at frozen LO phases |
-| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.06 | | | | | extracted |
-| function (deg) | 85 to 95 | 90.06 / 90.06 | 90.12 / 90.12 | **90.15** / 90.15 | 90.04 / 90.04 | 90.12 / 90.12 | extracted |
+| conversion_gain_high (dB) | >= 20 | 25.73 / 26.10 | 26.22 / 26.64 | 25.12 / 25.61 | **23.81** / 24.43 | 26.35 / 26.71 | extracted |
+| gain_step (dB) | 14.5 to 17.5 | 16.04 / 16.06 | 16.09 / 16.11 | 16.09 / 16.11 | **15.97** / 16.00 | 16.11 / 16.10 | extracted |
+| input_p1db_high (dBm) | >= -22 | -15.70 | -17.47 | -15.91 | -14.50 | **-17.61** | extracted |
+| sideband_suppression (dB), 30 samples at 1.62 V | >= 28 in every sample | | worst **34.80** (sample 13), mean 43.3, sd 5.8 | | | worst 35.06 (sample 13), mean 44.6, sd 7.9 | extracted |
+| lo_leakage (dBm) | <= -60 | -134.6 | -146.8 | -158.2 | **-122.8** | -139.2 | extracted, no mismatch |
+| iip2 (dBm), 30 samples at 1.62 V | >= 40 in every sample | | worst **40.80** (sample 13), mean 52.5, sd 5.0 | | | worst 40.87 (sample 13), mean 52.1, sd 4.3 | model |
+| supply_current (mA) | <= 16 at tt | 15.48 (the larger range) | | | | | extracted |
+| noise_figure_dsb (dB), stretch | <= 12 | 11.18 | 10.53 | 12.86 unmet | **13.07 unmet** | 10.71 | extracted, an estimate from .noise at frozen LO phases |
+| function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.05 | | | | | extracted |
+| function (deg) | 85 to 95 | 90.06 / 90.05 | 89.98 / **89.97** | 90.04 / 89.99 | 90.07 / 90.06 | 89.98 / 89.98 | extracted |
 | ifamp_stability (deg) | >= 60 | **65.78** | 66.10 | 70.26 | 66.11 | 66.51 | schematic (the IF amplifier alone) |
 | ifamp_cmfb_stability (deg) | >= 45 | 59.16 | 63.25 | 63.32 | **52.97** | 62.21 | schematic |
 | bias_startup (us) | <= 5 | 0.34 | **0.56** | 0.53 | 0.09 | 0.49 | schematic (pqm_bias with its receivers) |
-| model_agreement (dB): model less chain | -1 to 1 | -0.07 | -0.24 | **-0.29** | 0.18 | -0.25 | model against extracted |
-| model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.07 | | | | | model against extracted |
-| iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | 0.10 (the chain 55.80 dBm, the model 55.90) | | | | | model against extracted |
-| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **42.41** (sample 1) to 56.95 | | | | extracted (transistors) |
-| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | -0.02 to +0.15 (**+0.15**, sample 1) | | | | model against extracted |
+| model_agreement (dB): model less chain | -1 to 1 | -0.10 | -0.23 | -0.26 | 0.17 | **-0.27** | model against extracted |
+| model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.10 | | | | | model against extracted |
+| iip2_check (dB), the project's own: model less transistors, 4 mV on one switch's gate | -2 to 2 | 0.37 | | | | | model against extracted |
+| iip2_gate_transistors (dBm), the project's own: the chain's own lowest IIP2, 4 samples at 1.62 V | >= 40 in every sample | | **49.86** (sample 3) to 53.75 | | | | extracted (transistors) |
+| iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | -1.15 to +0.46 (**-1.15**, sample 2) | | | | model against extracted |
+| iq_phase_duty (deg), the project's own: the I/Q phase with the clock at 45 % / 55 % duty, high range | 89 to 91 | | 90.02 / 90.09 | | **89.94** / **90.19** | | extracted |
+| lo_path_iq_phase (deg), the project's own (signoff/pqm_lo_div2.toml): the drawn LO path alone into the drawn core's gates, 50 % | -0.3 to 0.3 | -0.019 | -0.003 | | -0.013 | | extracted |
 
 Bold: the worst value of the row. The stability rows run at each corner's own supply (the IF
 amplifier's OTA is the one of the CI run of dcd093e; its feedback ratio is now 6.31, doc/failures.rst 40). The drawn core's own
@@ -81,8 +78,28 @@ configuration (`signoff/pqm_quad_core.toml`, same run) ended **SIGNOFF PASS**: D
 KLayout's deck and Magic's full rules, LVS matched (28 devices, 12 ports), and its row
 core_iq_gain_balance (the I/Q gain imbalance that the drawing adds, the core alone from bench
 sources, limit 0.05 dB) read 0.0073 (tt), 0.0080 (ss_cold) and 0.0064 dB (ff_hot),
-extracted (CI, 69c7437, its clone's `build/signoff/pqm_quad_core`). Its planted layout fault was caught. The core's area is
-**10085 um^2** (132.00 x 76.40 um; `pqm_quad_core.area_um2`).
+extracted (CI, cfd998d, its clone's `build/signoff/pqm_quad_core`). Its planted layout fault
+was caught. The core's area is **10085 um^2** (132.00 x 76.40 um; `pqm_quad_core.area_um2`).
+The drawn LO path's configuration (`signoff/pqm_lo_div2.toml`, same run) ended **SIGNOFF
+PASS**: DRC clean in both decks, LVS matched (88 devices, 9 ports), its row
+lo_path_iq_phase in the table; its area is **16667 um^2** (204.62 x 81.45 um).
+
+**The duty corrector and the LO path drawn.** The divider's I and Q latches move on opposite
+clock edges, so the I/Q spacing followed the clock's high time: -4.4 and +4.6 degrees at 45
+and 55 % duty (tt, the tree of bdee15e), and 3 of 10 mismatch samples under 28 dB at 45 %
+(design-review G3). pqm_ckbuf now holds a duty corrector: two Gilbert XNOR cells read the
+I/Q spacing on the LO lines (I below Q and Q below I, each line AC-coupled into one lower and
+one upper gate, so I and Q are loaded alike and the cell's own delay cancels), a 5-transistor
+integrator, and a correction pair that sets an offset between the clock buffer's gates, whose
+input is low-passed (0.87 kohm and the gates' 0.1 pF) so that an offset can move the edges;
+0.12 mA in all. Sensing the clock's duty instead (as planned) left 0.5 to 3 degrees, since
+the latches and LO buffers follow the shape of each edge (doc/failures.rst 42). At the
+operating point the LO lines are still and the cells' gates sit at their bias, so the loop
+starts balanced; its range, 0.09 V between the gates, is half the smallest clock there, so an
+offset that drives it to one end cannot stop the clock (doc/failures.rst 44). The LO path is
+drawn whole by `layout/pqm_lo_div2.py` (picture and wiring below) and checked by
+`signoff/pqm_lo_div2.toml`; in `signoff/ponquadmixer.toml` pqm_lo_div2 is now the listed cell
+with its extraction, so every row that holds the LO path runs it extracted, with the core.
 
 **The front end, redesigned for IIP2.** The Gm is now a differential pair on a tail (the
 degeneration coils to the tail's node ST, an L 0.5 tail of W 4000 mirrored from IB_GM at
@@ -110,28 +127,23 @@ without the offset, read after 150 ns as well, is 78.14 dBm against the offset's
 (22.6 dB; runs of iip2_check's two decks while working, extracted core, before the feedback ratio went to
 6.31); after 100 ns it had read 70.92 dBm, the pole's ring (entry 39).
 
-**Records on this tree** (`make iip2-mc`, `make iip2-check`, `make leak-mc`, run on the
-tree of bdc56f8, whose circuit and IIP2 benches are those of the CI run but for the gate's
-settle and the averaged run's Gm sweep; model and extracted core): IIP2 in 200 of 200
-samples at 40 dBm or more at ss_cold (worst 42.56 dBm, sample 1; median 52.16) and at
-sf_cold (worst 41.86 dBm, sample 1; median 51.89); the gate's comparison on 8 samples at
-ss_cold, the transistors' lowest 42.40 to 56.96 dBm and the model's within -0.03 to +0.45 dB
-of it; LO leakage over 8 samples at ss_cold -101.4 to -86.0 dBm (sigma 5.5 dB), the
-1.76 GHz line -107.9 to -84.8 dBm and the common mode -93.3 to -73.8 dBm.
+**Records** (each names its tree; the README's Datasheet section lists them): `make duty-mc`
+and `make clock-sweep` on the tree of cfd998d, `make leak-mc` on 6649be2 (both blocks drawn),
+and, on the tree of bdc56f8 (the LO path a schematic, before the corrector), `make iip2-mc`:
+IIP2 in 200 of 200 samples at 40 dBm or more at ss_cold (worst 42.56 dBm) and sf_cold (worst
+41.86 dBm), and `make iip2-check`: the transistors' lowest 42.40 to 56.96 dBm, the model
+within -0.03 to +0.45 dB of it. These two were not run again with the corrector; the iip2
+row's own 60 samples read 40.80 dBm at worst now (sample 13 at ss_cold, 41.86 before).
 
-**What is open.** (1) The IF amplifier's second pass was made and not taken: better on its
-own bench, worse through the chain (doc/failures.rst 36; signoff/pending). (2) P1dB fell
-0.82 dB at worst against the tree before the tail (-17.48 against -16.66 dBm), within the
-1 dB allowed, after the feedback ratio went back to 6.31 (it had fallen 1.25 dB: the front
-end's gain rose 0.55 to 0.93 dB with the tail, and the IF output's swing sets the 1 dB
-point at the cold corners; entry 40). The noise estimate moved by -0.49 to +0.27 dB per
-corner against that tree (ff_hot +0.27 dB). The IF amplifier's differential phase margin
-is 65.78 deg at worst (tt), against 66.56 deg (sf_cold) before the ratio change; at both
-supply ends 64.19 deg (ss_cold, 1.98 V) and the common mode's 51.34 deg (ss_hot, 1.98 V)
-(`signoff sim ... stab --at vdd=1.62,1.98` on the tree of 2e42b53, schematic). (3) The
-noise estimate's stretch row misses 12 dB at the hot corners.
+**What is open.** (1) CI's time: 275 CPU minutes, over the 180 allowed (Simulation time,
+below). (2) The IF amplifier's second pass was made and not taken (doc/failures.rst 36;
+signoff/pending). (3) The noise estimate's stretch row misses 12 dB at the hot corners (12.86
+and 13.07 dB; 12.27 and 12.69 before the corrector, whose detector loads the LO lines). (4)
+The iip2 row's worst sample fell from 41.86 to 40.80 dBm with the corrector and the drawn LO
+path; `make iip2-mc` was not run again. (5) The datasheet's tables still hold the run before
+the corrector where they name no other run.
 
-Headroom, the Gm's pair and tail, the LO swing and the match (the chain bench, same run,
+Headroom, the Gm's pair and tail, the LO swing and the match (the chain bench, the run CI, 69c7437, before the corrector,
 extracted core; targets from the plan, not rows), at 1.62 V / 1.98 V:
 
 | figure | target | tt | ss_cold | ss_hot | ff_hot | sf_cold |
@@ -293,19 +305,18 @@ tables` remakes the sizing tables.
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which this kind of machine provides. The
-project writes the circuits, the layout script, benches, posts and measurement code;
+project writes the circuits, the layout scripts, benches, posts and measurement code;
 `signoff` runs the benches at every corner, supply end and mismatch sample, checks the
-drawn core (DRC, LVS, extraction), and judges each figure against the locked limits. Its
-last line is the verdict. **Only SIGNOFF PASS is signed off.** In the run above both
-`signoff/pqm_quad_core.toml` and `signoff/ponquadmixer.toml` ended **SIGNOFF PASS**: every
-locked row and every row of the project's own was met, and every planted fault caught.
+drawn core and the drawn LO path (DRC, LVS, extraction), and judges each figure against the
+locked limits. Its last line is the verdict. **Only SIGNOFF PASS is signed off.** In the run above all three configurations ended
+**SIGNOFF PASS**: every locked row and every row of the project's own was met, and every
+planted fault caught.
 `signoff/pending` still holds what the sign-off does not judge: the stretch noise row
 (printed, gating nothing; unmet at the hot corners after three recorded attempts,
 doc/failures.rst 15), the IF amplifier's second pass (not taken), and the parts not built
-yet (the clock's duty corrector, the LO path's drawing, power-down, the DC-offset loop, and
-the netlists not yet in their final form). The IP's sign-off covers the circuit as it
-stands: with the clock at 50 % duty, the LO path a schematic with estimated wire
-capacitors, and no power-down or DC-offset loop.
+yet (power-down, the DC-offset loop, and the netlists not yet in their final form). The IP's
+sign-off covers the circuit as it stands: the core and the LO path drawn and extracted, the
+duty corrector running, and no power-down or DC-offset loop.
 
 Planted faults, each a patch under `tests/faults/` whose first lines say it is a
 deliberate test bug:
@@ -393,65 +404,64 @@ PNG is in `doc/`:
   two-tone chain on 8 mismatch samples at ss_cold, both ranges, I and Q
   (benches/iip2_check.py --gate; the rows run it on 4). Last run on the tree of bdc56f8:
   the transistors' lowest 42.40 to 56.96 dBm, the model within -0.03 to +0.45 dB of it.
-- `make leak-mc`: the LO leakage in 8 mismatch samples at ss_cold. Last run on the tree of
-  bdc56f8: -101.4 to -86.0 dBm.
+- `make leak-mc`: the LO leakage in 8 mismatch samples at ss_cold, with both drawn blocks
+  extracted. Last run on the tree of 6649be2 (the duty corrector's range not yet halved,
+  doc/failures.rst 44): the LO line -96.1 to -82.2 dBm (sd 4.8 dB), the 1.76 GHz line
+  -105.3 to -85.2 dBm, the common mode -83.9 to -72.1 dBm; without mismatch -146.8 dBm. The
+  tree of bdc56f8, the LO path a schematic: -101.4 to -86.0 dBm.
 - `make bb-gain`: the model's gain against baseband frequency at tt, ss_cold and ff_hot
   (doc/bb_gain.py, `doc/bb_gain.png`; the tree of bdee15e, not run again).
 - `make pin-sweep`: the high-range gain against input power with its 1 dB point at tt
   (doc/pin_sweep.py, `doc/gain_vs_pin.png`; recorded on the tree of bdee15e, not run
   again).
-- `make clock-sweep`: the I/Q phase and gain against the clock's duty (45 to 55 %) and
-  swing (0.3 to 1 V pk-pk a side) at tt (doc/clock_sweep.py, `doc/iq_vs_clock.png`; the
-  tree of bdee15e, not run again).
+- `make clock-sweep`: the I/Q phase and gain against the clock's duty (45 to 55 % in five
+  points, 0.6 V pk-pk a side) and swing (0.3 to 1 V pk-pk a side, 50 %) at tt, ss_cold and
+  ff_hot, both drawn blocks extracted, no mismatch (doc/clock_sweep.py,
+  `doc/iq_vs_clock.png`): last run on the tree of cfd998d: the I/Q phase error -0.043 to +0.167 degree over 45 to 55 % (ff_hot the widest) and 0.058 to 0.069 degree over 0.3 to 1 V, the I/Q gain -0.003 to +0.022 dB, the SSB 56.5 to 65.0 dB; without the corrector -4.39 to +4.56 degrees at tt (the tree of bdee15e). 27 runs.
+- `make duty-mc`: the sideband suppression with the clock at 45 % and at 55 % duty, 16
+  mismatch samples each at ss_cold, 1.62 V, both drawn blocks extracted (doc/duty_mc.py,
+  build/duty_mc/ssb.csv): last run on the tree of cfd998d: 16 of 16 samples at 28 dB or more at each duty, worst 34.67 dB at 45 % and 34.98 dB at 55 % (sample 13 at both), medians 43.0 and 42.8 dB; the I/Q phase error -1.44 to +0.76 degree (sd 0.62 and 0.66 degree), the I/Q gain's sd 0.13 dB.
 - `make crossed`: each block's bench and the whole chain at twelve crossed corners beyond
   the locked ones (corners/crossed.toml, corners/README.md); every locked limit held on the
   tree where it was last run (corners/README.md), not run again on this one.
 
 ## Simulation time (design-review R9)
 
-Each bench's run time in the run CI, 69c7437: the wall time of each ngspice run (or command
-bench), one thread each, eight at once on 8 cores; the figures come from the run folders'
-time stamps (from the first file a run writes to its last, so a few seconds short of the
-whole). The transient benches take a largest time step of 25 ps.
+Each bench's run time in the run CI, cfd998d: the wall time of each ngspice run (or command
+bench), one thread each, eight at once on 8 cores, from the run folders' time stamps. During
+its first 40 minutes two records (`make duty-mc` and `make clock-sweep`, three threads) ran
+on the same machine, so these times, and CI's, read longer than the circuit alone needs.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| chain (0.42 us of the whole IP: 60 ns settles, 150 ns windows) | 11 (5 corners x 2 supply ends, and tt at 1.8 V) | 44 to 88 | 614 |
-| p1db (0.8 us, three levels) | 5 | 89 to 121 | 521 |
-| ssb (0.25 us: a 150 ns window after 100 ns) | 60 samples | 32 to 48 | 2544 |
-| iip2 (the model's averaged run without the Gm's sweep, the front end's two-tone run of 0.55 us and the IF amplifiers' run, 200 ns settles) | 60 samples | 37 to 60 | 2815 |
-| iip2_gate (the model's averaged, two-tone and IF runs and a 1.2 us two-tone chain transient) | 4 samples | 258 to 268 | 1054 |
-| model (block runs with the conversion test alone, noise runs and a 0.25 us chain transient) | 5 | 63 to 77 | 351 |
-| iip2_check (the model's averaged, two-tone and IF runs and a 0.55 us two-tone chain transient) | 1 | 165 | 165 |
-| lo_leak (an operating point, then 0.35 us from a supply ramp) | 5 | 85 to 95 | 447 |
-| supply (0.4 us) | 1 | 79 | 79 |
-| noise (an LO run, then .noise at 16 phases) | 5 | 164 to 180 | 856 |
-| stab (.ac) | 5 | about 1 | 4 |
-| startup (150 us, pqm_bias with its receivers) | 5 | 3 | 16 |
-| the two planted circuit faults (function_tt and model_agreement_tt, at tt) | 2 | | 84 of wall time |
-| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 24 |
+| iip2 (the model's averaged run, the front end's two-tone run of 0.55 us and the IF amplifiers' run) | 60 samples | 97 to 223 | 7428 |
+| ssb (0.25 us: a 150 ns window after 100 ns; 60 samples and the 4 duty rows) | 64 | 60 to 126 | 5277 |
+| chain (0.42 us of the whole IP) | 11 | 140 to 169 | 1722 |
+| noise (an LO run, then .noise at 16 phases) | 5 | 324 to 372 | 1699 |
+| iip2_gate (the model's runs and a 1.2 us two-tone chain transient) | 4 samples | 100 to 438 | 1373 |
+| p1db (0.8 us, three levels) | 5 | 236 to 303 | 1328 |
+| lo_leak (an operating point, then 0.35 us from a supply ramp) | 5 | 186 to 193 | 944 |
+| model (block runs, noise runs and a 0.25 us chain transient) | 5 | 148 to 200 | 816 |
+| iip2_check (the model's runs and a two-tone chain transient) | 1 | 266 | 266 |
+| supply (0.4 us) | 1 | 156 | 156 |
+| startup, stab | 10 | 1 to 5 | 28 |
+| the planted circuit faults (function_tt and model_agreement_tt) | 2 | | 116 of wall time |
+| the drawn LO path: DRC, LVS, extraction, lo_path (3 corners) | | | about 60 |
+| the drawn core: DRC, LVS, extraction, core_iq (3 corners), layout fault | | | about 30 |
 
-The benches' runs add up to 9,466 s (158 CPU minutes). The whole CI, `time bash .ci/run` on
-the clean clone of 69c7437 with an empty HOME, took **24 min 13 s** on 8 cores and **160 CPU
-minutes** (157 min 58 s user, 2 min 35 s sys): pip, 69 tests, the drawn core's build and
-extraction, both sign-off runs with their faults; on 2 cores about 80 minutes of wall time,
-under CI's 120. The same runs vary with the machine by a fifth or more: the two runs of this
-circuit before it took 28 min 36 s and 193 CPU minutes (bdc56f8) and 28 min 32 s and 189
-CPU minutes (4e11dec), over the budget, with the benches that no change touched (ssb, p1db,
-noise, lo_leak, supply) 18 to 21 % slower than in the run of e4376cb (160 CPU minutes);
-in this run p1db, which no change touched, took 521 s against 822 s in the run of 4e11dec.
-For the model's front-end run of 0.55 us (0.43 us before: its outputs free need 150 ns to
-settle, doc/failures.rst 39) the averaged run of the two-tone benches leaves out the Gm's
-DC sweep (only the gain reads g1; the sweep was 4.4 s of its 6.6 s), the gate's high range
-settles 200 ns (within -0.15 to +0.03 dB of 300 ns on the 8 samples of `make iip2-check`),
-the chain's windows are three quarters of a 5 MHz period fitted by least squares (its
-eleven runs of CI, 4e11dec read the gains within 0.012 dB and the I/Q phase within 0.12 deg
-of whole periods), and the model bench's switching run keeps the conversion test alone
-(doc/failures.rst 41). Earlier: the chain, ssb and p1db benches lost 13, 17 and 24 % of
-their time points against the tree of dcd093e with their shorter settles, windows and levels
-(ssb no sample more than 0.19 dB higher over the row's 30 at ss_cold; chain and p1db within
-0.003 dB and 0.04 dB); the tone plans that would have halved the ssb and iip2 windows read
-higher and were not taken (doc/failures.rst 35).
+The whole CI, `time bash .ci/run` on the clean clone of cfd998d with an empty HOME, took
+**52 min 35 s** on 8 cores and **275 CPU minutes** (271 min 3 s user, 3 min 28 s sys): pip,
+74 tests, both drawn blocks' builds and extractions, the three sign-off runs with their
+faults. **That is over CI's budget** (30 minutes and 180 CPU minutes; the run of 69c7437,
+before this round, took 24 min 13 s and 160 CPU minutes). Why: the duty corrector adds 23
+transistors to the LO path, whose 24 ran in every whole-IP run and in every block run of the
+model, and the extraction adds its wiring. Run side by side on this machine (one thread
+each, while working), the model's front-end two-tone run of one iip2 sample took 27 s with
+the LO path of 69c7437, 43 s with the corrector (schematic) and 47 s extracted; one chain run
+73 s and 83 s (extracted); an iip2 sample 50 s and 82 s. The iip2 row's 60 samples carry
+most of it. On a 2-core machine this CI would run about 140 minutes of wall time, over CI's
+120. Not done yet, and the next cut: the model's runs hold the LO path running for 0.55 us a
+sample; the tone plans that would halve the windows read higher before (doc/failures.rst 35).
 
 ## Layout of the repository
 
