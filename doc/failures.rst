@@ -739,3 +739,20 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   (ssb, ss_cold, 1.62 V, the tree of cfd998d while working), and 45 and 55 % at 0.6 V stay
   corrected within the smaller range (the lo_div2 bench, extracted: -0.13 to +0.17 degree
   over the five corners and both supply ends, the same tree).
+
+45. CI over its budget with the duty corrector and the drawn LO path
+--------------------------------------------------------------------
+:Seen: the clean-clone run of cfd998d took 52 min 35 s on 8 cores and 275 CPU minutes,
+  every row met, against 24 min 13 s and 160 CPU minutes for 69c7437; the budget is 30
+  minutes and 180 CPU minutes. Two records shared the machine for its first 40 minutes.
+:Cause: the corrector's 23 transistors run in every whole-IP run and every block run of the
+  model, on top of the LO path's 24. Side by side on this machine, the model's front-end
+  two-tone run took 27 s with the LO path of 69c7437, 43 s with the corrector (schematic) and
+  47 s extracted; a chain run 73 s and 83 s (extracted). Neither the detector's coupling
+  network nor the extraction's small capacitors (199 under 0.3 fF dropped: no gain) set it;
+  the transistors' evaluation does (matrix load 31 s against 23 s, the same 35,500 time
+  points). Clock edges of 100 ps instead of 40 ps saved 6 % of the time points.
+:Fix: not found yet. The tone plans that would halve the model's windows read higher before
+  (35); the next levers are fewer transistors in the corrector (one tail for the correction
+  pair, resistor tails) and the block runs' lengths. Recorded in the README (Simulation
+  time) and in signoff/pending (ci_time).
