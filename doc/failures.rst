@@ -681,8 +681,9 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   with an offset between the clock buffer's gates, the input low-passed so that the offset
   could move the edges: (a) the mean of the buffer's outputs, as planned; (b) the mean of a
   small limiter on the buffer's outputs. Closed, (b) left the spacing up to 3.1 degrees off
-  (over 1 degree in 20) in 60 runs of the LO path (five corners, both supply ends, 45 and
-  55 %, 0.3, 0.6 and 1 V pk-pk of clock; sf_cold at 1.62 V and 1 V the worst, where its
+  (over 1 degree in 20) in 60 runs of the LO path alone (schematic, 0.34 pF a line; a
+  working copy of the lo_div2 deck while working, the tree of d314e9e with pqm_ckbuf's
+  drafts; five corners, both supply ends, 45 and 55 %, 0.3, 0.6 and 1 V pk-pk of clock; sf_cold at 1.62 V and 1 V the worst, where its
   integrator also ran out of headroom). Open-loop runs with the offset swept put the spacing, where each sensor
   reads zero, 0.5 to 2.1 degrees off for (a) and 0.4 to 1.3 degrees for (c), the mean of the
   latches' own data-pair source nodes; even the buffer outputs' zero-crossing duty held at
@@ -756,3 +757,16 @@ bench on the extracted core (``signoff sim signoff/ponquadmixer.toml noise``).
   (35); the next levers are fewer transistors in the corrector (one tail for the correction
   pair, resistor tails) and the block runs' lengths. Recorded in the README (Simulation
   time) and in signoff/pending (ci_time).
+
+46. The model's runs read as different draws in 11 of 60 iip2 samples
+--------------------------------------------------------------------
+:Seen: the clean-clone run of ecaa236 (the corrector in, the LO path extracted): the iip2
+  bench gave no value in 11 of 60 samples and the gate in 1 of 4: "the averaged run and the
+  front end's two-tone run drew differently", the bias diodes 10 uV to 0.67 mV apart against
+  a 1 uV tolerance.
+:Cause: the two runs start differently (the two-tone run's divider from .ic with its outputs
+  free, the averaged run's latches from their balance), and the duty corrector's loop settles
+  to a different point in each first operating point; the draws themselves are the same
+  (same devices, same order).
+:Fix: those two runs compared within 1 mV (model/blockruns.py). CI, cfd998d: the iip2 row in
+  all 60 samples and the gate in all 4.

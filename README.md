@@ -383,7 +383,7 @@ whole bus), the clock lines to both latches of equal length with one crossing ea
 the clock buffer with its input low-pass and gate MIMs, the corrector's integrator and
 correction pair; CKP and CKN enter east, IB on the north edge. Pairs are interdigitated with
 dummies at the row ends and the load resistors side by side with dummies. Extracted wiring
-capacitance (each net's capacitors summed from `make extract`): 57.1 to 57.3 fF on each LO
+capacitance (each net's capacitors summed from `make extract` on the tree of ff5f1dd): 57.1 to 57.3 fF on each LO
 line, 34.5 to 35.9 fF on the latch nets, 15.3 and 15.6 fF on the two clock lines; 1,568 fF in
 all.
 
