@@ -163,16 +163,19 @@ median of the samples).
      - 65.78 (tt)
      - 65.78
      - 70.26 (ss_hot)
-     - 5 corners, the worse range; CI, 69c7437; schematic (the IF amplifier alone); at both
-       supply ends 64.19 at worst (ss_cold, 1.98 V; ``signoff sim ... stab --at
-       vdd=1.62,1.98`` on the tree of 2e42b53); with the ratio of 6.63, 66.56 (CI, dcd093e)
+     - 5 corners, the worse range; CI, 69c7437; schematic (the IF amplifier alone, an
+       ideal 25 uA bias); at both supply ends 64.19 at worst (ss_cold, 1.98 V; ``signoff
+       sim ... stab --at vdd=1.62,1.98`` on the tree of 2e42b53); with the ratio of 6.63,
+       66.56 (CI, dcd093e)
    * - ifamp_cmfb_stability (deg)
      - >= 45
      - 52.97 (ff_hot)
      - 59.16
      - 63.32 (ss_hot)
-     - the same; schematic; at both supply ends 51.34 at worst (ss_hot, 1.98 V; the same
-       run of the tree of 2e42b53); with the ratio of 6.63, 51.24 (CI, dcd093e)
+     - the same; schematic (the IF amplifier alone, an ideal 25 uA bias); at both supply
+       ends 51.34 at worst (ss_hot, 1.98 V; the same run of the tree of 2e42b53); with the
+       ratio of 6.63, 51.24 (CI, dcd093e). With the IP's own reference the margin at ff_hot
+       is lower than this and nearer 45 deg.
    * - bias_startup (us)
      - <= 5
      - 0.09 (ff_hot)

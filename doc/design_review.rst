@@ -353,6 +353,13 @@ power-down and CI time) concern parts not built yet, which stand in signoff/pend
        P1dB -16.66 dBm at worst; the noise estimate 0.05 to 0.93 dB lower at every
        corner; ifamp_im2 56.4 to 70.3 dBm (high range, samples 1 to 8).
    * - T (lesser)
+     - The stab bench's ideal 25 uA bias: pqm_bias delivers more at ff_hot, where the IP's
+       common-mode margin is lower.
+     - minor
+     - None to the circuit; README and datasheet state the bias.
+     - stab bench.
+     - Met, nearer 45 deg at ff_hot.
+   * - T (lesser)
      - The IF amplifier's term must be taken through the chain's source impedance: an
        ideal source changes its noise gain by 0.8 dB.
      - moderate

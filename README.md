@@ -61,8 +61,8 @@ a row runs at both supply ends, a cell gives the value at 1.62 V / 1.98 V.
 | noise_figure_dsb (dB), stretch | <= 12 | 11.18 | 10.53 | 12.86 unmet | **13.07 unmet** | 10.71 | extracted, an estimate from .noise at frozen LO phases |
 | function_tt (deg) | 85 to 95 at tt, 1.8 V | 90.05 | | | | | extracted |
 | function (deg) | 85 to 95 | 90.06 / 90.05 | 89.98 / **89.97** | 90.04 / 89.99 | 90.07 / 90.06 | 89.98 / 89.98 | extracted |
-| ifamp_stability (deg) | >= 60 | **65.78** | 66.10 | 70.26 | 66.11 | 66.51 | schematic (the IF amplifier alone) |
-| ifamp_cmfb_stability (deg) | >= 45 | 59.16 | 63.25 | 63.32 | **52.97** | 62.21 | schematic |
+| ifamp_stability (deg) | >= 60 | **65.78** | 66.10 | 70.26 | 66.11 | 66.51 | schematic (the IF amplifier alone, an ideal 25 uA bias) |
+| ifamp_cmfb_stability (deg) | >= 45 | 59.16 | 63.25 | 63.32 | **52.97** | 62.21 | schematic (the IF amplifier alone, an ideal 25 uA bias) |
 | bias_startup (us) | <= 5 | 0.34 | **0.56** | 0.53 | 0.09 | 0.49 | schematic (pqm_bias with its receivers) |
 | model_agreement (dB): model less chain | -1 to 1 | -0.10 | -0.23 | -0.26 | 0.17 | **-0.27** | model against extracted |
 | model_agreement_tt (dB), the project's own: the same at tt alone, where the model fault is aimed | -1 to 1 | -0.10 | | | | | model against extracted |
@@ -71,6 +71,9 @@ a row runs at both supply ends, a cell gives the value at 1.62 V / 1.98 V.
 | iip2_gate_model (dB), the project's own: the model's lowest less the transistors', the same samples | -3 to 3 | | -1.15 to +0.46 (**-1.15**, sample 2) | | | | model against extracted |
 | iq_phase_duty (deg), the project's own: the I/Q phase with the clock at 45 % / 55 % duty, high range | 89 to 91 | | 90.02 / 90.09 | | **89.94** / **90.19** | | extracted |
 | lo_path_iq_phase (deg), the project's own (signoff/pqm_lo_div2.toml): the drawn LO path alone into the drawn core's gates, 50 % | -0.3 to 0.3 | -0.019 | -0.003 | | -0.013 | | extracted |
+
+The stability rows feed the OTA an ideal 25 uA bias. pqm_bias delivers more at ff_hot, so
+there the IP's common-mode margin is lower than the table's figure and nearer its limit.
 
 Bold: the worst value of the row. The stability rows run at each corner's own supply (the IF
 amplifier's OTA is the one of the CI run of dcd093e; its feedback ratio is now 6.31, doc/failures.rst 40). The drawn core's own
